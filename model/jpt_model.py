@@ -1,0 +1,325 @@
+import dataclasses
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# SEQUENCER
+CLOCK_PERIOD = 125e-9
+FIRST_EDGE = 5e-9          # first CLK rising edge after PWRUP in the testbench
+FAST_CYCLES = 8
+READY_CYCLES = 36
+
+
+class ModelError(Exception):
+    pass
+
+
+# PARAMETERS
+
+@dataclasses.dataclass
+class Params:
+    rf: float              # ohm
+    cf: float              # F
+    cin: float             # F, photodiode and OTA input
+    a0: float              # V/V
+    gbw: float             # Hz
+    f2: float              # Hz, effective second pole at the loop crossover
+    slew_up: float         # V/s
+    slew_down: float       # V/s
+    vout_high: float       # V
+    t_recover: float       # s, from a saturated output back into the linear range
+    t_bias: float          # s, PWRUP to a working OTA
+    v_hold: float          # V, ADC sampling capacitor before PWRUP
+    vcm: float             # V
+    tau_fast: float        # s, VCM through the fast divider
+    tau_string: float      # s, VCM through the string alone
+    en_white: float        # V/rtHz, OTA input
+    f_flicker: float       # Hz, OTA flicker corner
+    en_vcm: float          # V/rtHz at 10 kHz
+    temp: float            # C
+    vout_low: float = 0.0
+    rsh: float = 100e6     # photodiode shunt
+    c_hold: float = 2e-12  # ADC sampling capacitor
+    clock_period: float = CLOCK_PERIOD
+    first_edge: float = FIRST_EDGE
+    fast_cycles: int = FAST_CYCLES
+    ready_cycles: int = READY_CYCLES
+
+    @classmethod
+    def from_dict(cls, values):
+        if not isinstance(values, dict):
+            raise ModelError("parameters must be a table of names and numbers")
+        fields = {field.name: field for field in dataclasses.fields(cls)}
+        unknown = sorted(set(values) - set(fields))
+        if unknown:
+            raise ModelError(f"unknown parameters {unknown}")
+        missing = sorted(name for name, field in fields.items()
+                         if name not in values and field.default is dataclasses.MISSING)
+        if missing:
+            raise ModelError(f"missing parameters {missing}")
+        taken = {}
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"parameter {name} is not a finite number: {value!r}")
+            taken[name] = value
+        params = cls(**taken)
+        params.check()
+        return params
+
+    def check(self):
+        positive = ["rf", "cf", "cin", "a0", "gbw", "f2", "slew_up", "slew_down", "tau_fast", "tau_string",
+                    "en_white", "rsh", "c_hold", "clock_period"]
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
+        for name in ["t_bias", "t_recover", "v_hold", "vcm", "f_flicker", "en_vcm", "first_edge"]:
+            if getattr(self, name) < 0:
+                raise ModelError(f"parameter {name} must not be negative")
+        if not self.vout_low < self.vcm < self.vout_high:
+            raise ModelError(f"VCM {self.vcm} V lies outside the output range {self.vout_low} to {self.vout_high} V")
+        if not 0 < self.fast_cycles < self.ready_cycles:
+            raise ModelError("the fast-charge count must be positive and below the READY count")
+
+    @property
+    def t_fastchg(self):
+        return sequencer_time(self.fast_cycles, self.first_edge, self.clock_period)
+
+    @property
+    def t_ready(self):
+        return sequencer_time(self.ready_cycles, self.first_edge, self.clock_period)
+
+
+def sequencer_time(cycles, first_edge=FIRST_EDGE, clock_period=CLOCK_PERIOD):
+    """Time from PWRUP to the edge that ends a count of the sequencer.
+
+    The synchroniser takes the first two edges, and the count ends on the edge after its last cycle.
+    """
+    return first_edge + (cycles + 1) * clock_period
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            values = json.load(handle)
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    except ValueError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    try:
+        return Params.from_dict(values)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def save(params, path):
+    with open(path, "w") as handle:
+        json.dump(dataclasses.asdict(params), handle, indent=2)
+        handle.write("\n")
+
+
+# SMALL SIGNAL
+
+def open_loop(params, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    p1 = 2 * np.pi * params.gbw / params.a0
+    p2 = 2 * np.pi * params.f2
+    return params.a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def feedback_admittance(params, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / params.rf + s * params.cf
+
+
+def input_admittance(params, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / params.rsh + s * params.cin
+
+
+def transimpedance(params, frequency):
+    """VOUT over the photocurrent drawn out of VIN."""
+    gain = open_loop(params, frequency)
+    feedback = feedback_admittance(params, frequency)
+    return 1 / (feedback + (feedback + input_admittance(params, frequency)) / gain)
+
+
+def bandwidth(params):
+    frequency = np.logspace(2, 9, 7001)
+    magnitude = np.abs(transimpedance(params, frequency))
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ModelError("the transimpedance never falls by 3 dB below 1 GHz")
+    index = below[0]
+    level = 20 * np.log10(magnitude[index - 1:index + 1] / magnitude[0]) + 10 * math.log10(2)
+    fraction = level[0] / (level[0] - level[1])
+    log_f = np.log10(frequency[index - 1:index + 1])
+    return 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+
+
+def ota_noise(params, frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    return params.en_white * np.sqrt(1 + params.f_flicker / frequency)
+
+
+def input_noise(params, frequency):
+    """Input-referred current noise in A/rtHz. The OTA and VCM noise both sit at the OTA input."""
+    kelvin = params.temp + KELVIN
+    resistor = 4 * BOLTZMANN * kelvin / params.rf
+    voltage = ota_noise(params, frequency) ** 2 + params.en_vcm ** 2
+    around = np.abs(feedback_admittance(params, frequency) + input_admittance(params, frequency))
+    return np.sqrt(resistor + voltage * around ** 2)
+
+
+def output_noise_rms(params, low, high=None):
+    """VOUT noise integrated from low to high, with the kT/C of the sampling capacitor added."""
+    high = high or 100 * bandwidth(params)
+    frequency = np.logspace(math.log10(low), math.log10(high), 4001)
+    density = (input_noise(params, frequency) * np.abs(transimpedance(params, frequency))) ** 2
+    sampled = BOLTZMANN * (params.temp + KELVIN) / params.c_hold
+    return math.sqrt(np.trapezoid(density, frequency) + sampled)
+
+
+# WAKE-UP
+
+def vcm_wave(params, time, t_wake):
+    """VCM after PWRUP: the fast divider until FASTCHG falls, the string after it."""
+    since = np.asarray(time, dtype=float) - t_wake
+    fall = params.t_fastchg
+    at_fall = params.vcm * (1 - math.exp(-fall / params.tau_fast))
+    fast = params.vcm * (1 - np.exp(-np.clip(since, 0, None) / params.tau_fast))
+    slow = params.vcm + (at_fall - params.vcm) * np.exp(-np.clip(since - fall, 0, None) / params.tau_string)
+    return np.where(since < 0, 0.0, np.where(since < fall, fast, slow))
+
+
+def step_time(params):
+    tau2 = 1 / (2 * np.pi * params.f2)
+    return min(1e-9, tau2 / 20, 1 / (20 * 2 * np.pi * params.gbw))
+
+
+def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, light=0.0, every=1):
+    """VOUT and VIN from PWRUP at t_wake, with the photocurrent stepping by i_step light later.
+
+    i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN and
+    VOUT are held at AVSS until PWRUP. The ADC switch then shares the charge of the sampling
+    capacitor with VOUT, and VOUT floats on it until the bias is up. After that the first stage is an integrator
+    limited by the slew rate, which winds past the rails by as much as t_recover takes to
+    undo, followed by the effective second pole.
+    """
+    i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
+    i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
+    dt = step_time(params)
+    count = int(math.ceil(t_stop / dt)) + 1
+    time = np.arange(count) * dt
+    vcm = vcm_wave(params, time, t_wake)
+    t_alive = t_wake + params.t_bias
+
+    tau1 = params.a0 / (2 * np.pi * params.gbw)
+    decay1 = -math.expm1(-dt / tau1)
+    decay2 = -math.expm1(-dt / (1 / (2 * np.pi * params.f2)))
+    rise, fall = params.slew_up * dt, params.slew_down * dt
+    lowest = params.vout_low - params.slew_up * params.t_recover
+    highest = params.vout_high + params.slew_down * params.t_recover
+    c_node = params.cin + params.cf
+
+    # floating output: capacitance matrix of VOUT and VIN, inverted
+    c_series = params.cf * params.cin / c_node
+    determinant = (params.c_hold + params.cf) * c_node - params.cf ** 2
+    inverse = np.array([[c_node, params.cf], [params.cf, params.c_hold + params.cf]]) / determinant
+
+    vin = np.zeros_like(i_step)
+    first = np.zeros_like(i_step)
+    vout = np.zeros_like(i_step)
+    kept = np.arange(0, count, every)
+    wave = np.empty((len(kept), len(i_step)))
+    node = np.empty((len(kept), len(i_step)))
+    shared = False
+    for index in range(count):
+        now = time[index]
+        if index % every == 0:
+            wave[index // every] = vout
+            node[index // every] = vin
+        if now < t_wake:
+            continue
+        current = i_dark + i_step * min(max((now - t_wake - light) / edge, 0.0), 1.0)
+        through_rf = (vout - vin) / params.rf
+
+        # CHARGE SHARING AT PWRUP
+        if not shared:
+            vout = vout + params.v_hold * params.c_hold / (params.c_hold + c_series)
+            vin = vout * params.cf / c_node
+            first = vout.copy()
+            shared = True
+            continue
+
+        # FLOATING OUTPUT
+        if now < t_alive:
+            into_out = -through_rf
+            into_in = through_rf - current - vin / params.rsh
+            vout = vout + (inverse[0, 0] * into_out + inverse[0, 1] * into_in) * dt
+            vin = vin + (inverse[1, 0] * into_out + inverse[1, 1] * into_in) * dt
+            first = vout.copy()
+            continue
+
+        # OTA
+        target = vcm[index] + params.a0 * (vcm[index] - vin)
+        change = np.clip((target - first) * decay1, -fall, rise)
+        first = np.clip(first + change, lowest, highest)
+        change_out = (np.clip(first, params.vout_low, params.vout_high) - vout) * decay2
+        vout = vout + change_out
+
+        # FEEDBACK NODE
+        vin = vin + (through_rf - vin / params.rsh - current) * dt / c_node + change_out * params.cf / c_node
+    return time[kept], wave, node
+
+
+def settle(time, vout, t_pwrup, band=4e-3, final_window=1e-6):
+    """Wake-up time from PWRUP, by the transistor bench's own definition."""
+    final = measure.window_mean(time, vout, time[-1] - final_window)
+    return measure.settle_time(time, vout, final, band) - t_pwrup, final
+
+
+def t_settle(params, i_step=4e-6, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9):
+    time, wave, _ = wake(params, i_step, i_dark, t_wake, t_stop, edge)
+    return settle(time, wave[:, 0], t_wake + edge / 2)[0]
+
+
+# SUMMARY
+
+def figures(params):
+    return {
+        "zt_1k_model_kohm": abs(transimpedance(params, 1e3)) / 1e3,
+        "bw_model_khz": bandwidth(params) / 1e3,
+        "in_10k_model_pa": float(input_noise(params, 1e4)) * 1e12,
+        "t_settle_model_us": t_settle(params) * 1e6,
+    }
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="figures of the front-end model at one corner's parameters")
+    parser.add_argument("params", help="JSON file of parameters, as tb_model writes it")
+    args = parser.parse_args(argv)
+    try:
+        values = figures(load(args.params))
+    except ModelError as error:
+        print(f"jpt_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

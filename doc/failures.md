@@ -1,0 +1,30 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic.
+
+## Core (JPT_BIAS, JPT_OTA)
+
+- **Flicker noise of the mirror load.** The first cut read 1.64 pA/rtHz at 10 kHz (tt), with the OTA near 155 nV/rtHz. Each undegenerated unit NMOS of the load had about seven times the flicker noise of a pair device. We put five res_high_po units under each load device and raised the load to 32 units, and the OTA now reads 28 nV/rtHz.
+- **Pair in triode from the degeneration drop.** Eight units (80 kOhm) under the load lifted the diode node to 1.15 V at ss_hot with high passives, against TAIL at 1.18 V. That gave 37 mV of offset and cut GBW to 0.69 MHz. Five units leave the VIN device 0.27 V above Vdsat there.
+- **Output source near the edge of saturation.** The first VBPC left 15 mV above Vdsat. The output stack went to 100 + 100 units at 0.5 uA a unit and the VBPC diode runs at eight times the source density, which leaves 40 to 48 mV at every corner.
+- **GBW and phase margin short.** With Cc of 1.8 pF and Rz of three units in parallel, GBW was 6.3 MHz at tt and 5.0 MHz at ss_hot, and the loop had 56 deg at ss_hot_lowrc. Cc of eight units (1.6 pF) and Rz of one unit put the zero on the output pole: 8.0 and 6.5 MHz, and 61 deg.
+
+## Common-mode reference (JPT_VCM)
+
+- **VCM low with unit string switches.** VCM read 0.438 V at tt, because a unit PMOS (9.7 kOhm on) sat in the upper section only and upset the 9 to 3 ratio. The top switch is now three units and the bottom switch two, which keeps the ratio (VCM 0.4504 V at tt, within 0.5% of AVDD/4 at every corner). The fast divider's switches scale with it.
+- **C_VCM under 10 pF at low passives.** 55 MIM units gave 9.8 pF there, so C_VCM is 60 units (10.7 pF).
+
+## Sequencer (jpt_seq)
+
+- **Powered-down current over budget.** The kit clock gate contains two clock inverters that switch on every CLK edge whatever its enable, which cost 0.174 uA at ff_hot with CLK running. A kit or2b_1 ahead of the gate holds its clock input high while PWRUP is low, and the sequencer now draws 0.0046 uA there. The hold level is high so that PWRUP never makes a rising clock edge.
+- **Unsuitable cells from synthesis.** Yosys chose lpflow isolation buffers, which the stock flow refuses. The synthesis script excludes lpflow and probe cells.
+- **Port order from write_cdl.** The cell netlist came out with its ports sorted by name. The script rewrites the subcircuit line to the port order of the d_cosim view.
+- **Silent library build failure.** vlnggen exits 0 when the build fails. The make rule removes the old library first and checks that a new one exists.
+- **Flops not cleared in the Verilator bench.** The asynchronous clear acts on an edge in simulation, and PWRUP started low with random flop values. The bench starts PWRUP high and drops it at 1 ns.
+
+## Benches and measurements
+
+- **Tian probe read a loop gain of 2.** A one-line formula with the wrong sign convention gave 2 instead of 990 on an ideal loop of known gain. The measurement now forms the voltage and current ratios of the two injections and combines them in Middlebrook's form, and the ideal loop stays as a known-answer test.
+- **meas refused on .noise.** ngspice measures only tran, dc, ac and sp results, so tb_noise runs a single-point noise analysis at 10 kHz and reads the spectrum vectors directly.
+- **Complex columns in wrdata.** wrdata repeats a complex vector's name over its real and imaginary columns, which first read as two real vectors. The reader pairs such columns.
+- **Start level of the ADC capacitor.** With the sampling switch open before PWRUP, the capacitor's level was set by leakage in the operating point (0.87 V at tt, 0.05 V at ff_hot) and moved the wake-up by corner. The switch is now closed from before PWRUP, so the held VOUT empties the capacitor and every wake-up starts from one state.
