@@ -1,30 +1,10 @@
 tb_ac: transimpedance and bandwidth of the awake front end
-.include design/jpt_top.sp
-.include benches/lib/parts.sp
-
-* SUPPLIES
-VAVDD AVDD 0 {vdd}
-VBENCH VBENCH 0 {vdd}
-
-* CONTROL, AWAKE
-VPWRUP PWRUP_SRC 0 {vdd}
-RPWRUP PWRUP_SRC PWRUP 1k
-VFAST FASTCHG_SRC 0 0
-RFAST FASTCHG_SRC FASTCHG 1k
-VSAMPLE SAMPLE 0 {vdd}
-VSAMPLE_N SAMPLE_N 0 0
-VOFF GATE_OFF 0 0
-
-* DEVICE UNDER TEST
-XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP FASTCHG VIN VCM VOUT JPT_TOP
-XPD VIN 0 BENCH_PD
-IPH VIN 0 dc 0 ac 1
-XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
-CVCM_LOAD VCM 0 1p
+.include benches/lib/awake.sp
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vcm_op = v(VCM)
 let vin_op = v(VIN)
@@ -32,6 +12,7 @@ echo "vcm_op_v = $&vcm_op"
 echo "vin_op_v = $&vin_op"
 ac dec 40 10 100Meg
 let zt = abs(v(VOUT))
+wrdata zt.txt zt
 meas ac zt_1k find zt at=1k
 let zt_3db = zt_1k/sqrt(2)
 meas ac bw when zt=$&zt_3db fall=1

@@ -1,33 +1,11 @@
 tb_lin: static transfer of the awake front end over 0 to 8 uA
-.include design/jpt_top.sp
-.include benches/lib/parts.sp
-
-* SUPPLIES
-VAVDD AVDD 0 {vdd}
-VBENCH VBENCH 0 {vdd}
-
-* CONTROL, AWAKE
-VPWRUP PWRUP_SRC 0 {vdd}
-RPWRUP PWRUP_SRC PWRUP 1k
-VFAST FASTCHG_SRC 0 0
-RFAST FASTCHG_SRC FASTCHG 1k
-VSAMPLE SAMPLE 0 {vdd}
-VSAMPLE_N SAMPLE_N 0 0
-VOFF GATE_OFF 0 0
-
-* DEVICE UNDER TEST
-XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP FASTCHG VIN VCM VOUT JPT_TOP
-XPD VIN 0 BENCH_PD
-IPH VIN 0 dc 0
-XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
-CVCM_LOAD VCM 0 1p
+.include benches/lib/awake.sp
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc IPH 0 8u 0.1u
+dc IPH 0 8u 0.5u
 let vout = v(VOUT)
 let vcm = v(VCM)
 let vout_8u = vout[length(vout)-1]

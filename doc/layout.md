@@ -1,0 +1,85 @@
+# JPT_CORE layout
+
+The drawn core holds JPT_BIAS and JPT_OTA with Cc and Rz. It is written by one gdstk script, which reads the devices and their nets from design/jpt_bias.sp and design/jpt_ota.sp and places them by name. It is built with
+
+    python3 layout/jpt_core_layout.py --out build/layout/JPT_CORE.gds
+
+The script is deterministic and writes GDS only under build/. The picture in doc/layout_core.png is rendered from that file with `klayout -zz -r layout/render.py -rd gds=build/layout/JPT_CORE.gds -rd png=doc/layout_core.png`.
+
+![JPT_CORE](layout_core.png)
+
+## Floorplan
+
+The core is 128.8 um wide and 154.8 um high (19,939 um2). From the bottom up it contains:
+
+- the eleven res_high_po units and the MIM array of Cc,
+- four NMOS rows in the substrate,
+- four rows of the input pair in their own n-well, tied to TAIL,
+- eight PMOS rows in the AVDD n-well.
+
+A column of met3 spines runs along the left edge, one spine per net. The eight ports are labelled on their spines (met3 pin layer), and the spines of VIN, VCM, OUT1, DIODE and ZERO sit next to the rows to keep their runs short.
+
+## Unit transistor and rows
+
+Every MOS is one cell, a unit of two fingers with W = 1 um and L = 1 um around a 0.29 um drain, so the drawn junctions equal the ad, as, pd and ps of the schematic. The two gates are joined by a poly bar and contacted once. Units stand in rows with all gates vertical. The diffusion is broken between units, gates repeat at 1.29 um inside a unit and at 1.85 um across a unit border, and each row ends in a dummy poly line at the border spacing on both sides.
+
+Rows are drawn in pairs that face each other across one drain and gate channel. The upper row is turned by 180 degrees and shifted by 0.46 um, so its stubs fall between those of the lower row. Units above each other are the same device, so the drain stubs that run side by side carry one net. Sources go to a channel on the outer side of each row, next to its tap strip.
+
+| Rows | Well | Contents (units) |
+|---|---|---|
+| 1, 2 | substrate | mirror load, MNLD and MNLO in ABBA groups (32 each) |
+| 3 | substrate | MNO (8), bias mirror MNBP, MNBPC, MNREF (20) |
+| 4 | substrate | the six NMOS switches and the inverter, bias mirror (20) |
+| 5 to 8 | TAIL | input pair, MPIN and MPCM in ABBA groups (128) |
+| 9 to 16 | AVDD | MPT (20), bias PMOS (24), MPO and MPOC alternating (200) |
+
+## Matching
+
+- The input pair is common-centroid. Rows 5 and 6 use ABBA groups and rows 7 and 8 use BAAB groups, so every row is symmetric about its centre and both halves see the same gradient.
+- The mirror load is interdigitated in ABBA groups in both of its rows.
+- MNREF sits in the middle of the bias mirror rows, between MNBPC and MNBP.
+- The degeneration strings alternate, RSD0, RSO0, RSD1 and so on, with Rz last.
+
+## Wells
+
+Every transistor diffusion is at least 3 um from any n-well edge, inside and outside the wells, and the two n-wells are more than 1.27 um apart. Each row has its own tap strip (ptap to AVSS in the substrate, ntap to the well net inside a well) on its source side.
+
+## Passives
+
+The res_high_po units are drawn straight, w = 1.41 um and l = 41.5 um between the contact heads, with the heads and markers of the PDK's own device. The eight MIM units (10 um x 10 um) share one met3 plate on VOUT, and their met4 top plates are joined to ZERO. Note that Magic extracts about 9.5 fF between the plates of each MIM unit beside the device itself (a unit from the PDK's own generator shows the same), so the extracted core has 79 fF between VOUT and ZERO in parallel with Cc.
+
+## Wiring and the OTA
+
+Each terminal leaves its unit on a met1 stub and drops a via onto its net's met2 track. Tracks are 1 um apart and run to the spines. The first extraction lost a fifth of the GBW at ss_hot (6.2 MHz on the schematic, 4.9 MHz extracted), mostly through the wiring of the mirror node DIODE and the first-stage output OUT1. We recovered most of it by:
+
+- placing DIODE and OUT1 on outer tracks, never next to each other,
+- sharing one channel between two rows, which halves the track length,
+- stacking units of the same device in a pair of rows,
+- drawing the 0.29 um drain instead of a drain as wide as the border gap.
+
+The remaining loss is 13 to 14% at every corner and comes from the wiring of DIODE (152 fF), OUT1 (135 fF) and VOUT (294 fF, 79 fF of it to ZERO). The core's own testbench (benches/tb_core.sp) measures the OTA open loop with the 2 pF ADC load, and closes the loop for DC only.
+
+| Corner | GBW schematic (MHz) | GBW extracted (MHz) | A0 extracted (dB) |
+|---|---|---|---|
+| tt | 7.78 | 6.72 | 85.5 |
+| ss_cold | 7.39 | 6.35 | 86.4 |
+| ss_hot | 6.23 | 5.42 | 81.9 |
+| ss_hot_lowrc | 7.40 | 6.45 | 81.3 |
+| ff_hot | 6.88 | 5.92 | 83.8 |
+
+## Sign-off
+
+The results come from `signoff run signoff/jaspulsetia_core.toml` on the layout above. The rows ota_gbw (at least 5 MHz) and ota_a0 (at least 70 dB) hold at every corner on the extracted netlist.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, Magic and netgen | 35 merged devices and 8 ports match |
+| Extraction, C only | 2,702 fF of wiring |
+| ota_gbw, worst corner | 5.42 MHz at ss_hot |
+| ota_a0, worst corner | 81.3 dB at ss_hot_lowrc |
+| Planted fault layout_stub_via | caught by LVS |
+
+The planted fault (tests/faults/layout_stub_via.patch) draws the via of a stub only where the stub runs upwards. The source stubs of the upright rows and the drain and gate stubs of the turned rows then float, and LVS fails.
+
+Antenna rules and density are not checked on this block.
