@@ -41,6 +41,7 @@ class Params:
     t_recover: float       # s, from a saturated output back into the linear range
     t_bias: float          # s, PWRUP to a working OTA
     v_hold: float          # V, ADC sampling capacitor before PWRUP
+    q_wake: float          # C, given to VIN by the input pair as the bias comes up
     vcm: float             # V
     tau_fast: float        # s, VCM through the fast divider
     tau_string: float      # s, VCM through the string alone
@@ -83,7 +84,7 @@ class Params:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
-        for name in ["t_bias", "t_recover", "v_hold", "vcm", "f_flicker", "en_vcm", "first_edge"]:
+        for name in ["t_bias", "t_recover", "vcm", "f_flicker", "en_vcm", "first_edge"]:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative")
         if not self.vout_low < self.vcm < self.vout_high:
@@ -212,9 +213,10 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
 
     i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN and
     VOUT are held at AVSS until PWRUP. The ADC switch then shares the charge of the sampling
-    capacitor with VOUT, and VOUT floats on it until the bias is up. After that the first stage is an integrator
-    limited by the slew rate, which winds past the rails by as much as t_recover takes to
-    undo, followed by the effective second pole.
+    capacitor with VOUT, and VOUT floats on it until the bias is up. At that moment the input
+    pair puts q_wake on VIN. After that the first stage is an integrator limited by the slew
+    rate, which winds past the rails by as much as t_recover takes to undo, followed by the
+    effective second pole.
     """
     i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
     i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
@@ -244,6 +246,7 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     wave = np.empty((len(kept), len(i_step)))
     node = np.empty((len(kept), len(i_step)))
     shared = False
+    woken = False
     for index in range(count):
         now = time[index]
         if index % every == 0:
@@ -270,6 +273,13 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
             vin = vin + (inverse[1, 0] * into_out + inverse[1, 1] * into_in) * dt
             first = vout.copy()
             continue
+
+        # GATE CHARGE OF THE INPUT PAIR
+        # The charge is put on VIN in one step when the bias is up. On transistors it arrives
+        # as the tail rises under the pair, within the first 0.1 us of the slew.
+        if not woken:
+            vin = vin + params.q_wake / c_node
+            woken = True
 
         # OTA
         target = vcm[index] + params.a0 * (vcm[index] - vin)

@@ -120,6 +120,16 @@ CONTROL = "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
 UNIT = "L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1"
 
 
+def sample_drive(bench):
+    """The .param lines of a wake-up bench and the sources on SAMPLE and SAMPLE_N."""
+    lines = bench.splitlines()
+    values = [line for line in lines if re.match(r"(?i)^\.param\b", line)]
+    sources = [line for line in lines if re.match(r"(?i)^V\S*\s+(SAMPLE|SAMPLE_N)\s", line)]
+    if sorted(line.split()[1].upper() for line in sources) != ["SAMPLE", "SAMPLE_N"]:
+        raise BenchError("tb_wake must drive SAMPLE and SAMPLE_N with one source each")
+    return "\n".join(values + sources)
+
+
 def passive_deck():
     return f"""{inline("benches/lib/parts.sp")}
 
@@ -129,11 +139,12 @@ VOUT VOUT 0 dc {{vdd/4+0.5}} ac 1
 XFB VIN VOUT 0 JPT_FB
 
 * ADC LOAD
-* The open switch leaves the sampling capacitor at a level that only leakage sets, and
-* closing it at PWRUP shares that charge with VOUT.
+* The switch is driven as tb_wake drives it and VOUT is at AVSS, as before PWRUP. A closed
+* switch empties the sampling capacitor, and an open one leaves it at a level that only
+* leakage sets, which then shares its charge with VOUT at PWRUP.
 VBENCH VBENCH 0 {{vdd}}
-VSAMPLE_N SAMPLE_N 0 {{vdd}}
-XADC_OPEN 0 0 VBENCH 0 SAMPLE_N BENCH_ADC
+{sample_drive(repository_text("benches/tb_wake.sp"))}
+XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
 VHOLD DRIVE 0 dc 0 ac 1
 XADC_CLOSED DRIVE 0 VBENCH VBENCH 0 BENCH_ADC
 
@@ -141,7 +152,7 @@ XADC_CLOSED DRIVE 0 VBENCH VBENCH 0 BENCH_ADC
 {CONTROL}
 op
 let rf_ohm = 0.5/abs(i(VIN))
-let v_hold_v = v(xadc_open.hold)
+let v_hold_v = v(xadc_bench.hold)
 print rf_ohm v_hold_v
 ac lin 1 100k 100k
 let cf_farad = abs(imag(i(VIN)))/(2*pi*100e3)
@@ -185,6 +196,20 @@ CW_VCM_SLOW VCM_SLOW 0 30f
 CW_PWRUP_N_SLOW PWRUP_N_SLOW 0 20f
 CLOAD_SLOW VCM_SLOW 0 1p
 
+* INPUT CHARGE
+* VIN follows VCM, as it does in the closed loop, so the follower's current is the charge
+* that the waking input pair gives VIN.
+XIBP_CHARGE VBENCH 0 IBP_CHARGE GATE_OFF BENCH_IBP
+XCORE_CHARGE AVDD 0 IBP_CHARGE PWRUP PWRUP_N_CHARGE VIN_CHARGE VCM_CHARGE VOUT_CHARGE JPT_CORE
+EVIN_CHARGE VIN_CHARGE 0 VCM_CHARGE 0 1
+XFB_CHARGE REF_CHARGE VOUT_CHARGE 0 JPT_FB
+VREF_CHARGE REF_CHARGE 0 {{vdd/4}}
+XADC_CHARGE VOUT_CHARGE 0 VBENCH VBENCH 0 BENCH_ADC
+XVCM_CHARGE AVDD 0 PWRUP PWRUP_N_CHARGE FASTCHG VCM_CHARGE JPT_VCM
+CW_VCM_CHARGE VCM_CHARGE 0 30f
+CW_PWRUP_N_CHARGE PWRUP_N_CHARGE 0 20f
+CLOAD_CHARGE VCM_CHARGE 0 1p
+
 * AWAKE, FOR NOISE
 VPWRUP_QUIET PWRUP_QUIET 0 {{vdd}}
 XMINV PWRUP_N_QUIET PWRUP_QUIET AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
@@ -198,12 +223,14 @@ noise v(VCM_QUIET) VQUIET dec 10 1k 100k
 setplot noise1
 let vcm_noise = onoise_spectrum
 wrdata vcm_noise.txt vcm_noise
-save v(VCM) v(VCM_SLOW) v(VOUT)
+save v(VCM) v(VCM_SLOW) v(VOUT) v(VCM_CHARGE) i(EVIN_CHARGE)
 tran 1n 4u 0 2n
 let vcm = v(VCM)
 let vcm_slow = v(VCM_SLOW)
 let vout = v(VOUT)
-wrdata vcm.txt vcm vcm_slow vout
+let vcm_charge = v(VCM_CHARGE)
+let vin_current = i(EVIN_CHARGE)
+wrdata vcm.txt vcm vcm_slow vout vcm_charge vin_current
 .endc"""
 
 
@@ -397,6 +424,20 @@ def vcm_wake(columns):
     return {"vcm": final, "tau_fast": tau_fast, "tau_string": tau_string}
 
 
+def wake_charge(columns, c_ota):
+    """Charge that the waking input pair gives VIN, counted as the model counts it.
+
+    The model's Cin holds c_ota, which already takes c_ota VCM from VIN as VIN rises from
+    AVSS, so that part is added back to the charge the follower saw.
+    """
+    time, current = columns["time"], columns["vin_current"]
+    given = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    settled = plateau(time, given, 3.5e-6, 4e-6)
+    if abs(given[-1] - settled) > 0.02 * abs(settled) + 1e-15:
+        raise BenchError("the input charge is still moving at the end of the wake-up run")
+    return settled + c_ota * plateau(time, columns["vcm_charge"], 3.5e-6, 4e-6)
+
+
 # COMPARISON
 
 def extract(folder, pool):
@@ -416,7 +457,7 @@ def extract(folder, pool):
     loop = open_loop(table(folder, "open.txt", ["frequency", "gain", "drive"]), passive["cf_farad"])
     noise = ota_noise(table(folder, "ota_noise.txt", ["frequency", "en"]))
     step = step_response(table(folder, "step.txt", ["time", "vout", "vin"]), core["vout_high_v"])
-    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vcm_slow", "vout"])
+    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vcm_slow", "vout", "vcm_charge", "vin_current"])
     vcm = vcm_wake(vcm_columns)
 
     params = jpt_model.Params(
@@ -425,6 +466,7 @@ def extract(folder, pool):
         slew_up=step["slew_up"], slew_down=step["slew_down"], t_recover=step["t_recover"],
         vout_high=core["vout_high_v"], t_bias=bias_delay(vcm_columns, step["slew_up"]),
         v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],
+        q_wake=wake_charge(vcm_columns, loop["c_ota"]),
         vcm=vcm["vcm"], tau_fast=vcm["tau_fast"], tau_string=vcm["tau_string"],
         en_white=noise["en_white"], f_flicker=noise["f_flicker"], en_vcm=vcm_noise,
         temp=float(setting("SIGNOFF_TEMP")))

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -19,7 +20,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 def ideal_params(**changes):
     """An OTA far faster than the feedback network and a VCM that is there at once."""
     values = dict(rf=50e3, cf=3e-12, cin=1e-15, a0=1e5, gbw=30e6, f2=150e6, slew_up=1e12, slew_down=1e12,
-                  vout_high=1.7, t_recover=0.0, t_bias=0.0, v_hold=0.0, vcm=0.45, tau_fast=1e-10,
+                  vout_high=1.7, t_recover=0.0, t_bias=0.0, v_hold=0.0, q_wake=0.0, vcm=0.45, tau_fast=1e-10,
                   tau_string=1e-10, en_white=20e-9, f_flicker=0.0, en_vcm=0.0, temp=27.0)
     values.update(changes)
     return jpt_model.Params.from_dict(values)
@@ -56,6 +57,20 @@ def test_output_starts_from_the_shared_charge_of_the_sampling_capacitor():
     assert vout[index, 0] == pytest.approx(0.9 * 2e-12 / (2e-12 + series), rel=1e-3)
     assert vin[index, 0] == pytest.approx(vout[index, 0] * params.cf / (params.cf + params.cin), rel=1e-3)
     assert np.all(np.diff(vout[index:, 0]) < 0)
+
+
+def test_input_pair_charge_kicks_the_output_by_q_over_cf():
+    params = ideal_params(t_bias=0.3e-6, gbw=200e6, f2=1e9)
+    charged = dataclasses.replace(params, q_wake=0.4e-12)
+    time, plain, _ = jpt_model.wake(params, 0.0, t_stop=0.85e-6)
+    _, kicked, _ = jpt_model.wake(charged, 0.0, t_stop=0.85e-6)
+    t_alive = 0.2e-6 + params.t_bias
+    later = t_alive + 0.3e-6
+    index = np.searchsorted(time, later)
+    expected = -0.4e-12 / params.cf * math.exp(-(time[index] - t_alive) / (params.rf * params.cf))
+    assert kicked[index, 0] - plain[index, 0] == pytest.approx(expected, rel=0.01)
+    before = time < t_alive
+    assert np.array_equal(kicked[before, 0], plain[before, 0])
 
 
 # SMALL SIGNAL
@@ -178,6 +193,29 @@ def test_slew_and_bias_delay_of_a_ramp(slew):
     rate, leave = tb_model.edge(time, vout, 0.0, 0.0, 1.6, rising=True)
     assert rate == pytest.approx(slew, rel=1e-3)
     assert leave == pytest.approx(start + 0.16 / slew, abs=2e-9)
+
+
+def test_input_charge_is_the_follower_charge_with_c_ota_at_vcm_added():
+    time = np.arange(0, 4e-6, 1e-9)
+    current = np.where((time > 0.5e-6) & (time < 0.6e-6), 3e-6, 0.0)
+    vcm = np.full_like(time, 0.45)
+    found = tb_model.wake_charge({"time": time, "vin_current": current, "vcm_charge": vcm}, c_ota=0.3e-12)
+    assert found == pytest.approx(0.3e-12 + 0.3e-12 * 0.45, rel=0.01)
+    drifting = current + 1e-7
+    with pytest.raises(tb_model.BenchError):
+        tb_model.wake_charge({"time": time, "vin_current": drifting, "vcm_charge": vcm}, c_ota=0.3e-12)
+
+
+def test_sampling_switch_is_driven_as_the_wake_bench_drives_it():
+    bench = tb_model.repository_text("benches/tb_wake.sp")
+    drive = tb_model.sample_drive(bench)
+    sources = [line for line in drive.splitlines() if line.startswith("V")]
+    assert sorted(line.split()[1] for line in sources) == ["SAMPLE", "SAMPLE_N"]
+    assert all(line in bench.splitlines() for line in drive.splitlines())
+    assert "XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC" in tb_model.passive_deck()
+    without = "\n".join(line for line in bench.splitlines() if not line.startswith("VSAMPLE_N"))
+    with pytest.raises(tb_model.BenchError):
+        tb_model.sample_drive(without)
 
 
 def test_falling_edge_is_not_read_as_rising():
