@@ -2,7 +2,7 @@
 
 * CORE AND REFERENCE
 XCORE AVDD AVSS IBP_1U PWRUP PWRUP_N VIN VCM VOUT JPT_CORE
-XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG VCM JPT_VCM
+XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG VCM VIN JPT_VCM
 
 * FEEDBACK
 XFB VIN VOUT AVSS JPT_FB

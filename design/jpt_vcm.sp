@@ -1,4 +1,4 @@
-.subckt JPT_VCM AVDD AVSS PWRUP PWRUP_N FASTCHG VCM
+.subckt JPT_VCM AVDD AVSS PWRUP PWRUP_N FASTCHG VCM VIN
 
 * FASTCHG INVERTER
 XMFCP FASTCHG_N FASTCHG AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
@@ -42,6 +42,11 @@ XMFN FAST_BOTTOM FASTCHG AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 
 
 * FAST-CHARGE SWITCH
 XMFS VCM FASTCHG FAST_MID AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1 $ one unit, step 0.5 mV at tt
+
+* VIN PRECHARGE
+* VIN leaves its power-down clamp at AVSS and is taken to the fast divider, so
+* the loop does not have to charge the photodiode through Rf after wake-up.
+XMPRE VIN FASTCHG FAST_MID AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * HOLD AND DECOUPLING
 XMHOLD VCM PWRUP_N AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1

@@ -103,3 +103,21 @@ project. A run that does not exist yet says so and stands in the pending list.
      - The ADC switch must close no later than PWRUP rises and opens to sample
        only after READY. The benches drive it in that sequence.
      - tb_wake, tb_idd.
+   * - VIN precharge. While FASTCHG is high, VIN is pinned to the fast divider
+       while the OTA sees VCM, so the OTA drives VOUT against a pinned input.
+       With 8 uA of light the divider's tap sags by about 20 mV and VCM with
+       it, which leaves VOUT off by Rf/Ron times the difference at the release.
+     - medium
+     - The pin is one unit NMOS (about 3.5 kOhm) on the fast divider's own tap,
+       so VIN and VCM sag together. The loop removes the rest after FASTCHG
+       falls, and VCM recovers with the string's time constant. Worst wake-up
+       with light on before PWRUP fell from 3.8 us to 2.2 us at ss_hot
+       (extracted core).
+     - tb_wake with light on before PWRUP (rows wake_lit and
+       read_settled_lit), at every corner.
+   * - The precharge switch at VIN adds leakage and noise at the most sensitive
+       node.
+     - low
+     - The switch is off while awake and settled, so it adds only its junction
+       (a few pA at ff_hot) and about 1 fF.
+     - tb_noise and tb_pd at every corner.

@@ -40,11 +40,21 @@ class Params:
     vout_high: float       # V
     t_recover: float       # s, from a saturated output back into the linear range
     t_bias: float          # s, PWRUP to a working OTA
+    t_start: float         # s, PWRUP to an OTA that follows its input
+    v_start: float         # V, output at which the start-up leaves a balanced OTA
     v_hold: float          # V, ADC sampling capacitor before PWRUP
-    q_wake: float          # C, given to VIN by the input pair as the bias comes up
-    vcm: float             # V
-    tau_fast: float        # s, VCM through the fast divider
-    tau_string: float      # s, VCM through the string alone
+    q_wake: float          # C, given to each input by the pair as the bias comes up
+    t_charge: float        # s, PWRUP to the start of that charge
+    charge_span: float     # s, over which it arrives at an even rate
+    q_release_vin: float   # C, put on VIN by the precharge switch as FASTCHG falls
+    q_release_vcm: float   # C, put on VCM by the fast-charge switch as FASTCHG falls
+    vcm: float             # V, the string alone
+    v_fast: float          # V, fast divider at FAST_MID, unloaded
+    r_fast: float          # ohm, fast divider at FAST_MID
+    r_switch: float        # ohm, FAST_MID to VCM
+    r_precharge: float     # ohm, FAST_MID to VIN
+    r_string: float        # ohm, string at VCM
+    c_vcm: float           # F, VCM node with its loads
     en_white: float        # V/rtHz, OTA input
     f_flicker: float       # Hz, OTA flicker corner
     en_vcm: float          # V/rtHz at 10 kHz
@@ -79,12 +89,13 @@ class Params:
         return params
 
     def check(self):
-        positive = ["rf", "cf", "cin", "a0", "gbw", "f2", "slew_up", "slew_down", "tau_fast", "tau_string",
-                    "en_white", "rsh", "c_hold", "clock_period"]
+        positive = ["rf", "cf", "cin", "a0", "gbw", "f2", "slew_up", "slew_down", "r_fast", "r_switch",
+                    "r_precharge", "r_string", "c_vcm", "en_white", "rsh", "c_hold", "clock_period"]
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
-        for name in ["t_bias", "t_recover", "vcm", "f_flicker", "en_vcm", "first_edge"]:
+        for name in ["t_bias", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "vcm", "v_fast",
+                     "f_flicker", "en_vcm", "first_edge"]:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative")
         if not self.vout_low < self.vcm < self.vout_high:
@@ -193,38 +204,48 @@ def output_noise_rms(params, low, high=None):
 
 # WAKE-UP
 
-def vcm_wave(params, time, t_wake):
-    """VCM after PWRUP: the fast divider until FASTCHG falls, the string after it."""
-    since = np.asarray(time, dtype=float) - t_wake
-    fall = params.t_fastchg
-    at_fall = params.vcm * (1 - math.exp(-fall / params.tau_fast))
-    fast = params.vcm * (1 - np.exp(-np.clip(since, 0, None) / params.tau_fast))
-    slow = params.vcm + (at_fall - params.vcm) * np.exp(-np.clip(since - fall, 0, None) / params.tau_string)
-    return np.where(since < 0, 0.0, np.where(since < fall, fast, slow))
-
-
 def step_time(params):
     tau2 = 1 / (2 * np.pi * params.f2)
-    return min(1e-9, tau2 / 20, 1 / (20 * 2 * np.pi * params.gbw))
+    c_floating = params.cin + params.cf * params.c_hold / (params.cf + params.c_hold)
+    return min(1e-9, tau2 / 20, 1 / (20 * 2 * np.pi * params.gbw), params.r_precharge * c_floating / 20)
+
+
+def divider(params):
+    """FAST_MID with its switches closed, as a + b VCM + c VIN, returned as (a, b, c)."""
+    conductance = 1 / params.r_fast + 1 / params.r_switch + 1 / params.r_precharge
+    return (params.v_fast / params.r_fast / conductance,
+            1 / params.r_switch / conductance,
+            1 / params.r_precharge / conductance)
+
+
+def arrived(params, since):
+    """Share of the gate charge that has arrived a time since after PWRUP."""
+    if since < params.t_charge:
+        return 0.0
+    if since >= params.t_charge + params.charge_span:
+        return 1.0
+    return (since - params.t_charge) / params.charge_span
 
 
 def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, light=0.0, every=1):
-    """VOUT and VIN from PWRUP at t_wake, with the photocurrent stepping by i_step light later.
+    """VOUT, VIN and VCM from PWRUP at t_wake, with the photocurrent stepping by i_step light later.
 
-    i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN and
-    VOUT are held at AVSS until PWRUP. The ADC switch then shares the charge of the sampling
-    capacitor with VOUT, and VOUT floats on it until the bias is up. At that moment the input
-    pair puts q_wake on VIN. After that the first stage is an integrator limited by the slew
-    rate, which winds past the rails by as much as t_recover takes to undo, followed by the
-    effective second pole.
+    i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN, VOUT
+    and VCM are held at AVSS until PWRUP. The ADC switch then shares the charge of the
+    sampling capacitor with VOUT, and VOUT floats on it until the bias is up. While FASTCHG
+    is high, FAST_MID feeds VCM and VIN through their switches. As the bias comes up, the
+    input pair puts q_wake on each input. Once the bias is up the first stage is an integrator
+    limited by the slew rate, which winds past the rails by as much as t_recover takes to
+    undo, followed by the effective second pole.
     """
     i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
     i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
     dt = step_time(params)
     count = int(math.ceil(t_stop / dt)) + 1
     time = np.arange(count) * dt
-    vcm = vcm_wave(params, time, t_wake)
     t_alive = t_wake + params.t_bias
+    t_following = t_wake + params.t_start
+    t_released = t_wake + params.t_fastchg
 
     tau1 = params.a0 / (2 * np.pi * params.gbw)
     decay1 = -math.expm1(-dt / tau1)
@@ -233,6 +254,7 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     lowest = params.vout_low - params.slew_up * params.t_recover
     highest = params.vout_high + params.slew_down * params.t_recover
     c_node = params.cin + params.cf
+    mid_fixed, mid_vcm, mid_vin = divider(params)
 
     # floating output: capacitance matrix of VOUT and VIN, inverted
     c_series = params.cf * params.cin / c_node
@@ -242,25 +264,45 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     vin = np.zeros_like(i_step)
     first = np.zeros_like(i_step)
     vout = np.zeros_like(i_step)
+    vcm = np.zeros_like(i_step)
     kept = np.arange(0, count, every)
     wave = np.empty((len(kept), len(i_step)))
     node = np.empty((len(kept), len(i_step)))
+    reference = np.empty((len(kept), len(i_step)))
     shared = False
-    woken = False
     for index in range(count):
         now = time[index]
         if index % every == 0:
             wave[index // every] = vout
             node[index // every] = vin
+            reference[index // every] = vcm
         if now < t_wake:
             continue
         current = i_dark + i_step * min(max((now - t_wake - light) / edge, 0.0), 1.0)
         through_rf = (vout - vin) / params.rf
+        gate = params.q_wake * (arrived(params, now - t_wake + dt) - arrived(params, now - t_wake))
+        releasing = now - dt < t_released <= now
+        into_vin = gate + params.q_release_vin * releasing
+        into_vcm = gate + params.q_release_vcm * releasing
+
+        # DIVIDERS
+        # VCM takes the exact exponential of each step, so that a stiff divider stays stable.
+        if now < t_released:
+            mid = mid_fixed + mid_vcm * vcm + mid_vin * vin
+            precharge = (mid - vin) / params.r_precharge
+            conductance = 1 / params.r_string + (1 - mid_vcm) / params.r_switch
+            level = (params.vcm / params.r_string + (mid_fixed + mid_vin * vin) / params.r_switch) / conductance
+        else:
+            precharge = 0.0
+            conductance = 1 / params.r_string
+            level = params.vcm
+        vcm = level + (vcm + into_vcm / params.c_vcm - level) * np.exp(-dt * conductance / params.c_vcm)
 
         # CHARGE SHARING AT PWRUP
         if not shared:
             vout = vout + params.v_hold * params.c_hold / (params.c_hold + c_series)
-            vin = vout * params.cf / c_node
+            vin = vout * params.cf / c_node + inverse[1, 1] * into_vin
+            vout = vout + inverse[0, 1] * into_vin
             first = vout.copy()
             shared = True
             continue
@@ -268,29 +310,28 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
         # FLOATING OUTPUT
         if now < t_alive:
             into_out = -through_rf
-            into_in = through_rf - current - vin / params.rsh
-            vout = vout + (inverse[0, 0] * into_out + inverse[0, 1] * into_in) * dt
-            vin = vin + (inverse[1, 0] * into_out + inverse[1, 1] * into_in) * dt
+            into_in = through_rf - current - vin / params.rsh + precharge
+            vout = vout + inverse[0, 0] * into_out * dt + inverse[0, 1] * (into_in * dt + into_vin)
+            vin = vin + inverse[1, 0] * into_out * dt + inverse[1, 1] * (into_in * dt + into_vin)
             first = vout.copy()
             continue
 
-        # GATE CHARGE OF THE INPUT PAIR
-        # The charge is put on VIN in one step when the bias is up. On transistors it arrives
-        # as the tail rises under the pair, within the first 0.1 us of the slew.
-        if not woken:
-            vin = vin + params.q_wake / c_node
-            woken = True
-
         # OTA
-        target = vcm[index] + params.a0 * (vcm[index] - vin)
-        change = np.clip((target - first) * decay1, -fall, rise)
-        first = np.clip(first + change, lowest, highest)
+        # Until its first stage takes over, the waking OTA sets its own output and does not
+        # follow the input. The balanced wake-up shows where it lands.
+        if now < t_following:
+            first = np.full_like(vout, params.v_start)
+        else:
+            target = vcm + params.a0 * (vcm - vin)
+            change = np.clip((target - first) * decay1, -fall, rise)
+            first = np.clip(first + change, lowest, highest)
         change_out = (np.clip(first, params.vout_low, params.vout_high) - vout) * decay2
         vout = vout + change_out
 
         # FEEDBACK NODE
-        vin = vin + (through_rf - vin / params.rsh - current) * dt / c_node + change_out * params.cf / c_node
-    return time[kept], wave, node
+        into_in = through_rf - vin / params.rsh - current + precharge
+        vin = vin + (into_in * dt + into_vin + change_out * params.cf) / c_node
+    return time[kept], wave, node, reference
 
 
 def settle(time, vout, t_pwrup, band=4e-3, final_window=1e-6):
@@ -300,7 +341,7 @@ def settle(time, vout, t_pwrup, band=4e-3, final_window=1e-6):
 
 
 def t_settle(params, i_step=4e-6, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9):
-    time, wave, _ = wake(params, i_step, i_dark, t_wake, t_stop, edge)
+    time, wave, _, _ = wake(params, i_step, i_dark, t_wake, t_stop, edge)
     return settle(time, wave[:, 0], t_wake + edge / 2)[0]
 
 

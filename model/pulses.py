@@ -42,7 +42,7 @@ def play(params, currents, period, width, lead=0.0, i_dark=0.0, seed=1):
 
     every = max(1, round(10e-9 / jpt_model.step_time(params)))
     t_stop = T_WAKE + lead + width + 2e-6
-    time, wave, _ = jpt_model.wake(params, currents, i_dark, T_WAKE, t_stop, EDGE, light=lead, every=every)
+    time, wave, _, _ = jpt_model.wake(params, currents, i_dark, T_WAKE, t_stop, EDGE, light=lead, every=every)
     t_pwrup = T_WAKE + EDGE / 2
     readings = np.array([np.interp(t_pwrup + t_sample, time, wave[:, pulse]) for pulse in range(len(currents))])
 

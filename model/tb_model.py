@@ -20,9 +20,11 @@ PHOTODIODE = 15e-12
 T_WAKE = 0.2e-6
 T_PWRUP = T_WAKE + 1e-9   # middle of the 2 ns PWRUP edge
 OVERDRIVE = 0.2
+DECK_MINUTES = 8
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
-                    r"^Too (few|many) parameters for subcircuit|is not a valid .* line, ignored", re.M)
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit|is not a valid .* line, ignored",
+                    re.M)
 
 
 class BenchError(Exception):
@@ -95,8 +97,12 @@ def run(folder, name, body):
     with open(deck, "w") as handle:
         handle.write(f"{name}: model parameters at {os.environ.get('SIGNOFF_CORNER', 'one corner')}\n"
                      f".include {header}\n.include {netlist}\n{body}\n.end\n")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                  timeout=DECK_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice took more than {DECK_MINUTES} minutes, see {log}") from None
     with open(log, errors="replace") as handle:
         text = handle.read()
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
@@ -167,11 +173,11 @@ def vcm_deck(t_fastchg):
 
 * SUPPLIES
 VAVDD AVDD 0 {{vdd}}
-VQUIET AVDD_QUIET 0 dc {{vdd}} ac 1
 VBENCH VBENCH 0 {{vdd}}
 
 * WAKE-UP WITH FAST CHARGE
-* The core wakes on the same VCM with VIN held low, as it does at the start of a reading.
+* The core wakes on the same VCM with VIN held low. The precharge switch of each JPT_VCM
+* works into its own photodiode, so that VCM carries the load it has in the circuit.
 VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
 RPWRUP PWRUP_SRC PWRUP 1k
 VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {T_WAKE + 2e-9} 0)
@@ -182,19 +188,11 @@ XCORE AVDD 0 IBP_1U PWRUP PWRUP_N VIN_LOW VCM VOUT JPT_CORE
 VVIN_LOW VIN_LOW 0 0
 XFB VIN_LOW VOUT 0 JPT_FB
 XADC VOUT 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM AVDD 0 PWRUP PWRUP_N FASTCHG VCM JPT_VCM
+XVCM AVDD 0 PWRUP PWRUP_N FASTCHG VCM VIN_PRE JPT_VCM
+XPD VIN_PRE 0 BENCH_PD
 CW_VCM VCM 0 30f
 CW_PWRUP_N PWRUP_N 0 20f
 CLOAD VCM 0 1p
-
-* WAKE-UP ON THE STRING ALONE
-VSLOW FASTCHG_SLOW 0 0
-XIBP_SLOW VBENCH 0 IBP_SLOW GATE_OFF BENCH_IBP
-XCORE_SLOW AVDD 0 IBP_SLOW PWRUP PWRUP_N_SLOW FOLLOW_SLOW VCM_SLOW FOLLOW_SLOW JPT_CORE
-XVCM_SLOW AVDD 0 PWRUP PWRUP_N_SLOW FASTCHG_SLOW VCM_SLOW JPT_VCM
-CW_VCM_SLOW VCM_SLOW 0 30f
-CW_PWRUP_N_SLOW PWRUP_N_SLOW 0 20f
-CLOAD_SLOW VCM_SLOW 0 1p
 
 * INPUT CHARGE
 * VIN follows VCM, as it does in the closed loop, so the follower's current is the charge
@@ -205,37 +203,79 @@ EVIN_CHARGE VIN_CHARGE 0 VCM_CHARGE 0 1
 XFB_CHARGE REF_CHARGE VOUT_CHARGE 0 JPT_FB
 VREF_CHARGE REF_CHARGE 0 {{vdd/4}}
 XADC_CHARGE VOUT_CHARGE 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM_CHARGE AVDD 0 PWRUP PWRUP_N_CHARGE FASTCHG VCM_CHARGE JPT_VCM
+XVCM_CHARGE AVDD 0 PWRUP PWRUP_N_CHARGE FASTCHG VCM_CHARGE VIN_PRE_CHARGE JPT_VCM
+XPD_CHARGE VIN_PRE_CHARGE 0 BENCH_PD
 CW_VCM_CHARGE VCM_CHARGE 0 30f
 CW_PWRUP_N_CHARGE PWRUP_N_CHARGE 0 20f
 CLOAD_CHARGE VCM_CHARGE 0 1p
 
+.control
+{CONTROL}
+save v(VCM) v(VIN_PRE) v(VOUT) v(VCM_CHARGE) v(VOUT_CHARGE) i(EVIN_CHARGE)
+tran 1n 4u 0 2n
+let vcm = v(VCM)
+let vin_pre = v(VIN_PRE)
+let vout = v(VOUT)
+let vcm_charge = v(VCM_CHARGE)
+let vout_charge = v(VOUT_CHARGE)
+let vin_current = i(EVIN_CHARGE)
+wrdata vcm.txt vcm vin_pre vout vcm_charge vout_charge vin_current
+.endc"""
+
+
+def divider_deck():
+    return f"""* SUPPLIES AND CONTROLS
+* VIN_HELD stands for VIN where the loop holds it.
+VAVDD AVDD 0 {{vdd}}
+VQUIET AVDD_QUIET 0 dc {{vdd}} ac 1
+VPWRUP_ON PWRUP_ON 0 {{vdd}}
+VFAST_ON FASTCHG_ON 0 {{vdd}}
+VFAST_OFF FASTCHG_OFF 0 0
+VVIN_HELD VIN_HELD 0 {{vdd/4}}
+
 * AWAKE, FOR NOISE
-VPWRUP_QUIET PWRUP_QUIET 0 {{vdd}}
-XMINV PWRUP_N_QUIET PWRUP_QUIET AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN PWRUP_N_QUIET PWRUP_QUIET 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XVCM_QUIET AVDD_QUIET 0 PWRUP_QUIET PWRUP_N_QUIET FASTCHG_SLOW VCM_QUIET JPT_VCM
+XMINV PWRUP_N_QUIET PWRUP_ON AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
+XMINVN PWRUP_N_QUIET PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
+XVCM_QUIET AVDD_QUIET 0 PWRUP_ON PWRUP_N_QUIET FASTCHG_OFF VCM_QUIET VIN_HELD JPT_VCM
 CLOAD_QUIET VCM_QUIET 0 1p
+
+* AWAKE, FOR THE DIVIDER NETWORK
+* A unit AC current goes into VIN with FASTCHG high, into VCM with FASTCHG high, and
+* into VCM with FASTCHG low. The precharge input has no DC path but its switch, so it
+* sits at the unloaded FAST_MID.
+XMINV_ON PWRUP_N_ON PWRUP_ON AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
+XMINVN_ON PWRUP_N_ON PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
+XVCM_PRE AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_ON VCM_PRE VIN_PRE_AC JPT_VCM
+IPRE 0 VIN_PRE_AC dc 0 ac 1
+XVCM_FAST AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_ON VCM_FAST VIN_FAST JPT_VCM
+IFAST 0 VCM_FAST dc 0 ac 1
+CPD_FAST VIN_FAST 0 15p
+XVCM_STRING AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_OFF VCM_STRING VIN_HELD JPT_VCM
+ISTRING 0 VCM_STRING dc 0 ac 1
+CW_VCM_STRING VCM_STRING 0 30f
+CLOAD_STRING VCM_STRING 0 1p
 
 .control
 {CONTROL}
+op
+let mid_v = v(VIN_PRE_AC)
+let vcm_v = v(VCM_STRING)
+print mid_v vcm_v
+ac dec 1 10 100k
+let z_pre = v(VIN_PRE_AC)
+let z_pre_vcm = v(VCM_PRE)
+let z_fast = v(VCM_FAST)
+let z_string = v(VCM_STRING)
+wrdata network.txt z_pre z_pre_vcm z_fast z_string
 noise v(VCM_QUIET) VQUIET dec 10 1k 100k
 setplot noise1
 let vcm_noise = onoise_spectrum
 wrdata vcm_noise.txt vcm_noise
-save v(VCM) v(VCM_SLOW) v(VOUT) v(VCM_CHARGE) i(EVIN_CHARGE)
-tran 1n 4u 0 2n
-let vcm = v(VCM)
-let vcm_slow = v(VCM_SLOW)
-let vout = v(VOUT)
-let vcm_charge = v(VCM_CHARGE)
-let vin_current = i(EVIN_CHARGE)
-wrdata vcm.txt vcm vcm_slow vout vcm_charge vin_current
 .endc"""
 
 
 def core_deck():
-    low, high = f"{{vdd/4-{OVERDRIVE}}}", f"{{vdd/4+{OVERDRIVE}}}"
+    low = f"{{vdd/4-{OVERDRIVE}}}"
     return f"""{inline("benches/lib/parts.sp")}
 .options sparse
 
@@ -265,7 +305,34 @@ XFB_HIGH REF_HIGH VOUT_HIGH 0 JPT_FB
 VREF_HIGH REF_HIGH 0 {{vdd/4}}
 XADC_HIGH VOUT_HIGH 0 VBENCH VBENCH 0 BENCH_ADC
 
+.control
+{CONTROL}
+op
+let vout_high_v = v(VOUT_HIGH)
+print vout_high_v
+ac dec 20 1 1G
+let gain = -v(VOUT_OPEN)/v(VIN_OPEN)
+let drive = i(VDRIVE)
+wrdata open.txt gain drive
+noise v(VOUT_OPEN) VDRIVE dec 20 100 1Meg
+setplot noise1
+let en = inoise_spectrum
+wrdata ota_noise.txt en
+.endc"""
+
+
+def step_deck():
+    low, high = f"{{vdd/4-{OVERDRIVE}}}", f"{{vdd/4+{OVERDRIVE}}}"
+    return f"""{inline("benches/lib/parts.sp")}
+.options sparse
+
+* SUPPLIES
+VAVDD AVDD 0 {{vdd}}
+VBENCH VBENCH 0 {{vdd}}
+
 * WAKE-UP AND SLEW, INPUT OVERDRIVEN
+* Keep this transient apart from the open-loop and high-limit cores. With them in the
+* same circuit the extracted core's transient did not finish within 20 minutes at tt.
 XIBP_STEP VBENCH 0 IBP_STEP GATE_OFF BENCH_IBP
 VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {T_WAKE + 2e-9} 0)
 VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
@@ -280,17 +347,7 @@ CW_PWRUP_N PWRUP_N_STEP 0 20f
 
 .control
 {CONTROL}
-op
-let vout_high_v = v(VOUT_HIGH)
-print vout_high_v
-ac dec 20 1 1G
-let gain = -v(VOUT_OPEN)/v(VIN_OPEN)
-let drive = i(VDRIVE)
-wrdata open.txt gain drive
-noise v(VOUT_OPEN) VDRIVE dec 20 100 1Meg
-setplot noise1
-let en = inoise_spectrum
-wrdata ota_noise.txt en
+save v(VOUT_STEP) v(VIN_STEP)
 tran 2n 7u 0 2n
 let vout = v(VOUT_STEP)
 let vin = v(VIN_STEP)
@@ -414,28 +471,96 @@ def bias_delay(columns, slew_up):
     return t_bias
 
 
-def vcm_wake(columns):
-    time = columns["time"]
-    final = plateau(time, columns["vcm"], 3.5e-6, 4e-6)
-    final_slow = plateau(time, columns["vcm_slow"], 3.5e-6, 4e-6)
-    share = 1 - math.exp(-1)
-    tau_fast = crossing(time, columns["vcm"], share * final, T_PWRUP, rising=True) - T_PWRUP
-    tau_string = crossing(time, columns["vcm_slow"], share * final_slow, T_PWRUP, rising=True) - T_PWRUP
-    return {"vcm": final, "tau_fast": tau_fast, "tau_string": tau_string}
+def start_up(columns, band=10e-3):
+    """End of the start-up of an OTA that wakes with its inputs tied, and where its output lands.
+
+    After the start-up the output only drifts with the offset. The drift is fitted from 0.9 to
+    1.1 us after PWRUP, before FASTCHG falls, and the start-up ends where the output last
+    leaves a band around that line.
+    """
+    time, vout = columns["time"], columns["vout_charge"]
+    keep = (time >= T_PWRUP + 0.9e-6) & (time <= T_PWRUP + 1.1e-6)
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("too few samples to fit the drift after the balanced start-up")
+    slope, offset = np.polyfit(time[keep], vout[keep], 1)
+    line = offset + slope * time
+    outside = np.nonzero((np.abs(vout - line) > band) & (time < T_PWRUP + 0.9e-6))[0]
+    if len(outside) == 0:
+        raise BenchError("the balanced output never leaves its drift line")
+    last = outside[-1]
+    return {"t_start": time[last] - T_PWRUP, "v_start": float(line[last])}
+
+
+def divider_network(columns, mid, vcm, c_ota):
+    """Thevenin parts of the fast divider, the two switches and the string, from unit AC currents.
+
+    At the lowest frequency the capacitors are open, so with r_fast a, r_switch b, r_precharge p
+    and r_string s the string alone gives s, VCM with FASTCHG high gives (a + b) || s, and the
+    current into the precharge input gives p + a || (b + s) at VIN and a s / (a + b + s) at VCM.
+    """
+    frequency = np.real(columns["frequency"])
+    string = float(np.real(columns["z_string"][0]))
+    fast = float(np.real(columns["z_fast"][0]))
+    into_vin = float(np.real(columns["z_pre"][0]))
+    to_vcm = float(np.real(columns["z_pre_vcm"][0]))
+    if not 0 < fast < string:
+        raise BenchError(f"VCM sees {fast:.4g} ohm with FASTCHG high and {string:.4g} ohm without")
+    both = fast * string / (string - fast)
+    r_fast = to_vcm * (both + string) / string
+    r_switch = both - r_fast
+    r_precharge = into_vin - r_fast * (r_switch + string) / (both + string)
+    if min(r_fast, r_switch, r_precharge) <= 0:
+        raise BenchError(f"the divider network gives r_fast {r_fast:.4g}, r_switch {r_switch:.4g} "
+                         f"and r_precharge {r_precharge:.4g} ohm")
+    v_fast = (mid * (both + string) - vcm * r_fast) / (r_switch + string)
+
+    # VCM capacitance, with the VCM half of the input pair taken as equal to the VIN half
+    top = frequency[-1]
+    admittance = 1 / columns["z_string"][-1]
+    c_vcm = float(np.imag(admittance)) / (2 * math.pi * top) + c_ota
+    return {"v_fast": v_fast, "r_fast": r_fast, "r_switch": r_switch, "r_precharge": r_precharge,
+            "r_string": string, "c_vcm": c_vcm}
 
 
 def wake_charge(columns, c_ota):
-    """Charge that the waking input pair gives VIN, counted as the model counts it.
+    """Charge that the waking input pair gives VIN, counted as the model counts it, and its timing.
 
     The model's Cin holds c_ota, which already takes c_ota VCM from VIN as VIN rises from
-    AVSS, so that part is added back to the charge the follower saw.
+    AVSS, so that part is added back to the charge the follower saw. The timing is that of
+    an even current with the same 10 % and 90 % points as the rise of the follower's charge.
     """
     time, current = columns["time"], columns["vin_current"]
     given = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     settled = plateau(time, given, 3.5e-6, 4e-6)
     if abs(given[-1] - settled) > 0.02 * abs(settled) + 1e-15:
         raise BenchError("the input charge is still moving at the end of the wake-up run")
-    return settled + c_ota * plateau(time, columns["vcm_charge"], 3.5e-6, 4e-6)
+    dip = int(np.argmin(given))
+    rise = settled - given[dip]
+    if rise <= 0:
+        raise BenchError("the waking input pair gives VIN no charge")
+    t10, t90 = (crossing(time, given, given[dip] + share * rise, time[dip], rising=True) for share in (0.1, 0.9))
+    span = (t90 - t10) / 0.8
+    return {"q_wake": settled + c_ota * plateau(time, columns["vcm_charge"], 3.5e-6, 4e-6),
+            "t_charge": max(t10 - 0.1 * span - T_PWRUP, 0.0), "charge_span": span}
+
+
+def release_charge(columns, fall, c_vcm):
+    """Charge that the two switches put on VIN and VCM as FASTCHG falls, from the step of each node.
+
+    VIN_PRE carries only its photodiode and VCM recovers with the string, far slower than the
+    edge, so the largest change in the first 20 ns is the step.
+    """
+    time = columns["time"]
+    steps = {}
+    for name in ["vin_pre", "vcm"]:
+        wave = columns[name]
+        before = (time > fall - 40e-9) & (time < fall - 2e-9)
+        after = (time > fall) & (time < fall + 20e-9)
+        if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
+            raise BenchError(f"too few samples of {name} around the FASTCHG fall")
+        change = wave[after] - np.mean(wave[before])
+        steps[name] = float(change[np.argmax(np.abs(change))])
+    return {"q_release_vin": steps["vin_pre"] * PHOTODIODE, "q_release_vcm": steps["vcm"] * c_vcm}
 
 
 # COMPARISON
@@ -443,22 +568,23 @@ def wake_charge(columns, c_ota):
 def extract(folder, pool):
     t_fastchg = jpt_model.sequencer_time(jpt_model.FAST_CYCLES)
 
-    jobs = {
-        "wake": pool.submit(run, folder, "wake", wake_deck()),
-        "core": pool.submit(run, folder, "core", core_deck()),
-        "passive": pool.submit(run, folder, "passive", passive_deck()),
-        "vcm": pool.submit(run, folder, "vcm", vcm_deck(t_fastchg)),
-    }
+    # longest first, two at a time
+    decks = [("vcm", vcm_deck(t_fastchg)), ("wake", wake_deck()), ("step", step_deck()), ("core", core_deck()),
+             ("passive", passive_deck()), ("divider", divider_deck())]
+    jobs = {name: pool.submit(run, folder, name, body) for name, body in decks}
     logs = {name: job.result() for name, job in jobs.items()}
 
     passive = parse_values(logs["passive"], ["rf_ohm", "cf_farad", "v_hold_v", "c_hold_farad"])
     core = parse_values(logs["core"], ["vout_high_v"])
+    levels = parse_values(logs["divider"], ["mid_v", "vcm_v"])
     vcm_noise = spot_noise(table(folder, "vcm_noise.txt", ["frequency", "vcm_noise"]), "vcm_noise", 1e4)
     loop = open_loop(table(folder, "open.txt", ["frequency", "gain", "drive"]), passive["cf_farad"])
     noise = ota_noise(table(folder, "ota_noise.txt", ["frequency", "en"]))
     step = step_response(table(folder, "step.txt", ["time", "vout", "vin"]), core["vout_high_v"])
-    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vcm_slow", "vout", "vcm_charge", "vin_current"])
-    vcm = vcm_wake(vcm_columns)
+    network = divider_network(table(folder, "network.txt", ["frequency", "z_pre", "z_pre_vcm", "z_fast", "z_string"]),
+                              levels["mid_v"], levels["vcm_v"], loop["c_ota"])
+    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vin_pre", "vout", "vcm_charge", "vout_charge",
+                                            "vin_current"])
 
     params = jpt_model.Params(
         rf=passive["rf_ohm"], cf=passive["cf_farad"], cin=PHOTODIODE + loop["c_ota"],
@@ -466,8 +592,8 @@ def extract(folder, pool):
         slew_up=step["slew_up"], slew_down=step["slew_down"], t_recover=step["t_recover"],
         vout_high=core["vout_high_v"], t_bias=bias_delay(vcm_columns, step["slew_up"]),
         v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],
-        q_wake=wake_charge(vcm_columns, loop["c_ota"]),
-        vcm=vcm["vcm"], tau_fast=vcm["tau_fast"], tau_string=vcm["tau_string"],
+        **start_up(vcm_columns), **wake_charge(vcm_columns, loop["c_ota"]), vcm=levels["vcm_v"], **network,
+        **release_charge(vcm_columns, T_WAKE + 2e-9 + t_fastchg, network["c_vcm"]),
         en_white=noise["en_white"], f_flicker=noise["f_flicker"], en_vcm=vcm_noise,
         temp=float(setting("SIGNOFF_TEMP")))
     try:

@@ -14,6 +14,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **VCM low with unit string switches.** VCM read 0.438 V at tt, because a unit PMOS (9.7 kOhm on) sat in the upper section only and upset the 9 to 3 ratio. The top switch is now three units and the bottom switch two, which keeps the ratio (VCM 0.4504 V at tt, within 0.5% of AVDD/4 at every corner). The fast divider's switches scale with it.
 - **C_VCM under 10 pF at low passives.** 55 MIM units gave 9.8 pF there, so C_VCM is 60 units (10.7 pF).
 
+- **Wake-up spent on the photodiode.** After PWRUP the loop had to charge the 15 pF photodiode from its power-down clamp at AVSS to VCM through Rf, with VOUT on the rail, which took about 0.8 us and put the worst wake-up at 2.6 us (ss_hot, extracted core) and 3.8 us with 8 uA of light on before PWRUP. A unit NMOS switch now takes VIN to the fast divider's tap while FASTCHG is high, and the worst wake-up is 2.2 us in both cases.
+
 ## Sequencer (jpt_seq)
 
 - **Powered-down current over budget.** The kit clock gate contains two clock inverters that switch on every CLK edge whatever its enable, which cost 0.174 uA at ff_hot with CLK running. A kit or2b_1 ahead of the gate holds its clock input high while PWRUP is low, and the sequencer now draws 0.0046 uA there. The hold level is high so that PWRUP never makes a rising clock edge.

@@ -11,6 +11,7 @@ VCM is the tap of a 12-unit res_high_po string, nine units above and three below
 - A fast divider of eight string copies in parallel (eight units per resistor position, 24 and 16 switch units) is powered only while FASTCHG is high. A one-unit NMOS switch connects its tap FAST_MID to VCM.
 - FASTCHG_N for the fast divider's PMOS switch is made by a unit inverter on AVDD.
 - While PWRUP is low, both string switches are off and a unit NMOS (gate PWRUP_N) holds VCM at AVSS, so every wake-up starts from 0 V.
+- A second one-unit NMOS switch (gate FASTCHG) takes VIN from its power-down clamp at AVSS to FAST_MID for the fast-charge window. Without it the loop charged the 15 pF photodiode from AVSS to VCM through Rf, with VOUT on the rail, and that took most of the wake-up.
 
 Because the fast divider is an exact scaled copy of the string, switches included, FAST_MID and the final VCM agree at every corner. When FASTCHG falls the only disturbance is the charge injected by the fast-charge switch, which pulls VCM down by about 0.5 mV and decays with the slow time constant.
 
@@ -21,6 +22,7 @@ Because the fast divider is an exact scaled copy of the string, switches include
 | PWRUP_N | input | complement of PWRUP from JPT_BIAS, high holds VCM at AVSS |
 | FASTCHG | input | high connects C_VCM to the fast divider, from the sequencer |
 | VCM | output | AVDD/4 to the OTA's non-inverting gate, at most 1 pF of outside load |
+| VIN | inout | photodiode node, taken to FAST_MID while FASTCHG is high |
 
 ### Noise
 
