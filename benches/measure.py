@@ -68,6 +68,11 @@ def rising_edge(time, wave, level, start=0.0):
     return None
 
 
+def falling_edge(time, wave, level, start=0.0):
+    """First time after `start` at which `wave` falls through `level`."""
+    return rising_edge(time, -wave, -level, start)
+
+
 def window_mean(time, wave, start):
     keep = time >= start
     if np.count_nonzero(keep) < 2:
@@ -123,6 +128,10 @@ def wake(columns, band=4e-3, final_window=1e-6):
     if current <= 0:
         raise MeasureError("no photocurrent at READY")
 
+    t_fastchg = falling_edge(time, columns["fastchg"], half, t_pwrup)
+    if t_fastchg is None:
+        raise MeasureError("FASTCHG never falls after PWRUP")
+
     vcm_final = window_mean(time, vcm, time[-1] - final_window)
     t_vcm = settle_time(time, vcm, vcm_final, 1e-3)
     return {
@@ -130,6 +139,7 @@ def wake(columns, band=4e-3, final_window=1e-6):
         "t_ready_us": (t_ready - t_pwrup) * 1e6,
         "err_ready_mv": err_ready * 1e3,
         "zread_kohm": reading / current / 1e3,
+        "t_fastchg_us": (t_fastchg - t_pwrup) * 1e6,
         "vcm_settle_us": (t_vcm - t_pwrup) * 1e6,
         "vout_final_v": final,
         "vcm_final_v": vcm_final,
@@ -198,7 +208,7 @@ def linearity(columns, span=8e-6):
 # COMMAND LINE
 
 BENCHES = {
-    "wake": ("wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "iph"], wake),
+    "wake": ("wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "fastchg", "iph"], wake),
     "loop": ("loop.txt", ["frequency", "v_x", "v_y", "i_probe"], loop),
     "lin": ("lin.txt", ["vout"], linearity),
 }

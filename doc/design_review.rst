@@ -69,7 +69,9 @@ project. A run that does not exist yet says so and stands in the pending list.
        1 mV by 1 us, and the VCM noise term was mis-added.
      - low
      - VCM within 1 mV by 1.75 us. VCM noise term 0.23 pA/rtHz, total near
-       0.64 pA/rtHz.
+       0.64 pA/rtHz. FAST_CYCLES later went from 8 to 5 (FASTCHG falls 0.75
+       to 0.875 us after PWRUP), since VCM settles to 1 mV within 0.6 us at
+       every corner and the earlier release shortens the wake-up.
      - tb_wake prints vcm_settle_us. tb_noise.
    * - READY at 4.625 to 4.75 us caps the reading, so a 2 us settle alone does
        not give a 2 us reading.

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,8 +18,19 @@ KELVIN = 273.15
 # SEQUENCER
 CLOCK_PERIOD = 125e-9
 FIRST_EDGE = 5e-9          # first CLK rising edge after PWRUP in the testbench
-FAST_CYCLES = 8
-READY_CYCLES = 36
+
+
+def rtl_parameter(name, path=os.path.join(ROOT, "rtl", "jpt_seq.sv")):
+    """Default value of an integer parameter of the sequencer's RTL."""
+    with open(path) as handle:
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", handle.read())
+    if len(found) != 1:
+        raise ValueError(f"{path}: parameter {name} found {len(found)} times")
+    return int(found[0])
+
+
+FAST_CYCLES = rtl_parameter("FAST_CYCLES")
+READY_CYCLES = rtl_parameter("READY_CYCLES")
 
 
 class ModelError(Exception):

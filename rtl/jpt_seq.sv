@@ -1,6 +1,6 @@
 // Wake-up sequencer that times the fast-charge window and READY from PWRUP.
 module jpt_seq #(
-  parameter int FAST_CYCLES  = 8,
+  parameter int FAST_CYCLES  = 5,
   parameter int READY_CYCLES = 36
 ) (
   input  logic PWRUP,

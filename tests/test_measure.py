@@ -40,6 +40,7 @@ def wake_wave(tau=0.36e-6, ready_at=4.7e-6, bumps=()):
         "vout": vout,
         "vcm": np.full_like(time, 0.45),
         "ready": 1.8 * step(ready_at),
+        "fastchg": 1.8 * step(t_pwrup) * (1 - step(0.955e-6)),
         "pwrup": 1.8 * step(t_pwrup),
         "avdd": np.full_like(time, 1.8),
         "iph": 4e-6 * step(t_pwrup),
@@ -70,6 +71,15 @@ def test_error_after_ready_takes_the_worst_sample(bumps):
     columns, _ = wake_wave(bumps=bumps)
     figures = measure.wake(columns)
     assert figures["err_ready_mv"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_fastchg_fall_is_timed_from_pwrup():
+    columns, _ = wake_wave()
+    figures = measure.wake(columns)
+    assert figures["t_fastchg_us"] == pytest.approx(0.755, abs=2e-3)
+    columns["fastchg"] = 1.8 * np.clip((columns["time"] - 0.2e-6) / 2e-9, 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(columns)
 
 
 def test_ready_falling_edge_is_not_taken():

@@ -175,9 +175,11 @@ def test_input_noise_at_10_khz():
     assert jpt_model.input_noise(params, 1e4) == pytest.approx(expected, rel=1e-6)
 
 
-def test_sequencer_times():
+@pytest.mark.parametrize("fast_cycles, t_fastchg", [(8, 1.13e-6), (5, 0.755e-6)])
+def test_sequencer_times(fast_cycles, t_fastchg):
     params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
-    assert params.t_fastchg == pytest.approx(1.13e-6)
+    params = dataclasses.replace(params, fast_cycles=fast_cycles, ready_cycles=36)
+    assert params.t_fastchg == pytest.approx(t_fastchg)
     assert params.t_ready == pytest.approx(4.63e-6)
 
 
@@ -394,3 +396,12 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tb_model.main() == 1
     assert capsys.readouterr().out == ""
+
+
+def test_sequencer_counts_come_from_the_rtl(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(\n  parameter int FAST_CYCLES  = 5,\n  parameter int READY_CYCLES = 36\n) ();\nendmodule\n")
+    assert jpt_model.rtl_parameter("FAST_CYCLES", str(rtl)) == 5
+    assert jpt_model.rtl_parameter("READY_CYCLES", str(rtl)) == 36
+    with pytest.raises(ValueError):
+        jpt_model.rtl_parameter("SLOW_CYCLES", str(rtl))

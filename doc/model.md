@@ -24,7 +24,7 @@ The wake-up runs on a fixed step of 1 ns or less and follows the steps of the re
 - From t_bias to t_start the waking OTA does not follow its input. Its output goes to v_start, the level at which a balanced start-up leaves it.
 - After t_start the first stage integrates A0 (VCM - VIN) towards its target with time constant A0 / (2 pi GBW), at no more than slew_up or slew_down. It may wind past the rails by as much as t_recover takes to undo. VOUT follows through the second pole and is clipped to the output range.
 - VIN integrates the current through Rf, the photocurrent, the precharge current and the Cf coupling of every VOUT step.
-- When FASTCHG falls (1.13 us after PWRUP), the two switches put their channel charge on VIN and VCM (q_release_vin, q_release_vcm). VIN is released to the loop and VCM recovers on the string alone.
+- When FASTCHG falls (FAST_CYCLES clocks after the release, 0.755 us after PWRUP in tb_wake), the two switches put their channel charge on VIN and VCM (q_release_vin, q_release_vcm). VIN is released to the loop and VCM recovers on the string alone.
 
 VCM takes the exact exponential of each step, so that a stiff divider does not make the integration unstable.
 
@@ -66,21 +66,21 @@ The network is solved from four impedances. With a = r_fast, b = r_switch, p = r
 
 t_start is where the balanced output last leaves a 10 mV band around its later drift, which is fitted from 0.9 to 1.1 us after PWRUP. The drift comes from the offset. Moving the band between 4 and 20 mV changes t_settle at tt by 0.1 %. The charge timing is that of an even current with the same 10 % and 90 % points as the follower's charge.
 
-The FASTCHG fall (1.13 us) and READY (4.63 us) come from the sequencer counts and the testbench clock, and are not measured. The parameters are written to model_params.json in the run folder. The sixth deck is tb_wake itself, built from benches/tb_wake.sp with its includes written out, $ROOT replaced and the kit buffer cell added. Its t_settle is measured by measure.wake.
+The FASTCHG fall (0.755 us) and READY (4.63 us) come from the sequencer counts, read from the parameters of rtl/jpt_seq.sv, and the testbench clock. They are not measured. The parameters are written to model_params.json in the run folder. The sixth deck is tb_wake itself, built from benches/tb_wake.sp with its includes written out, $ROOT replaced and the kit buffer cell added. Its t_settle is measured by measure.wake.
 
 The transient of the step deck must not share a circuit with the cores of the core deck. With the extracted core at tt, the transient takes about 1 minute alone, 1.7 minutes beside the high-limit core and 4.5 minutes beside the open loop with its 1 F drive capacitor and 1 GH inductor. With all three cores it did not finish within 10 minutes, and the earlier combined deck, which also ran .op, .ac and .noise first, did not finish within the bench's 20 minutes at tt and ss_hot. Every deck has a time limit of 8 minutes, so that a stuck run fails with its name instead of holding the bench. The transient decks save only the vectors they write.
 
 ## Comparison
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER --out RUN`, one corner at a time. The transistor side is the whole circuit with the extracted JPT_CORE, JPT_VCM and JPT_FB as schematics, and the sequencer in d_cosim. The model side uses that corner's parameters, which come from the same cells. The run time is that of the whole bench on one machine, with two ngspice runs at a time.
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER --out RUN`, one corner at a time, with FAST_CYCLES = 5. The transistor side is the whole circuit with the extracted JPT_CORE, JPT_VCM and JPT_FB as schematics, and the sequencer in d_cosim. The model side uses that corner's parameters, which come from the same cells. The whole bench takes 100 to 160 s a corner on one machine, with two ngspice runs at a time.
 
-| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | q_wake (pC) | zt_1k, model (kOhm) | bw, model (kHz) | in_10k, model (pA/rtHz) | Run time (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.724 | 1.723 | 0.06 | 0.532 | 98.34 | 708 | 0.548 | 160 |
-| ss_cold | 2.003 | 1.995 | 0.41 | 0.561 | 109.7 | 529 | 0.487 | 126 |
-| ss_hot | 2.018 | 1.990 | 1.41 | 0.491 | 114.7 | 516 | 0.545 | 119 |
-| ss_hot_lowrc | 1.834 | 1.790 | 2.38 | 0.469 | 85.94 | 976 | 0.670 | 113 |
-| ff_hot | 2.107 | 2.099 | 0.39 | 0.506 | 116.5 | 499 | 0.532 | 99 |
+| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | q_wake (pC) | zt_1k, model (kOhm) | bw, model (kHz) | in_10k, model (pA/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.438 | 1.455 | 1.17 | 0.532 | 98.34 | 708 | 0.548 |
+| ss_cold | 1.913 | 1.927 | 0.69 | 0.561 | 109.7 | 529 | 0.487 |
+| ss_hot | 1.756 | 1.720 | 2.05 | 0.491 | 114.7 | 516 | 0.545 |
+| ss_hot_lowrc | 1.603 | 1.600 | 0.20 | 0.469 | 85.94 | 976 | 0.670 |
+| ff_hot | 1.806 | 1.794 | 0.68 | 0.506 | 116.5 | 499 | 0.532 |
 
 From the end of the start-up on, the model's VOUT, VIN and VCM follow tb_wake within a few mV at tt. Before that, VIN rises up to 20 mV behind the transistor VIN. The model takes the switch resistance at its final bias, while the transistor switch is stronger as long as VIN is low. The OTA is not yet awake then.
 

@@ -19,7 +19,7 @@ The first counted edge is the first CLK rise after PWRUP, whatever its phase. Ed
 
 | Parameter | Value | Event | Edge | Time after PWRUP |
 |---|---|---|---|---|
-| FAST_CYCLES | 8 | FASTCHG falls | 10 | 1.125 to 1.25 us |
+| FAST_CYCLES | 5 | FASTCHG falls | 7 | 0.75 to 0.875 us |
 | READY_CYCLES | 36 | READY rises | 38 | 4.625 to 4.75 us |
 
 Both counts are parameters, and elaboration stops unless 1 <= FAST_CYCLES <= READY_CYCLES. The counter is $clog2(READY_CYCLES + 1) bits wide.
@@ -81,7 +81,7 @@ Both logic benches were checked against broken copies of the RTL. Every copy bel
 
 ## Results
 
-Transistor figures come from the schematic (the cell netlist and the kit models) in standalone transients. PWRUP and CLK came through 1 kOhm with 2 ns edges, the first CLK rise was 5 ns after PWRUP, and each output carried 20 fF.
+Transistor figures come from the schematic (the cell netlist and the kit models) in standalone transients, taken while FAST_CYCLES was 8. With 5 the FASTCHG fall comes three clocks (0.375 us) earlier, and tb_wake prints it as t_fastchg_us. PWRUP and CLK came through 1 kOhm with 2 ns edges, the first CLK rise was 5 ns after PWRUP, and each output carried 20 fF.
 
 | Figure | d_cosim, tt | cells, tt | cells, ff_hot |
 |---|---|---|---|

@@ -78,7 +78,7 @@ PWRUP rises at 0.1 us with a 2 ns edge, FASTCHG is high from 0.1 us to 1.3 us, a
 | ff, low passives, 85 C, 1.9 V | 0.4777 | 0.34 | -0.71 | -0.07 | 17.5 | 157 |
 | ff, typical passives, 0 C, 1.9 V | 0.4752 | 0.36 | -0.60 | -0.10 | 15.7 | 142 |
 
-At ss_hot we also moved the FASTCHG fall to both ends of its window (1.125 and 1.25 us after PWRUP). The error 1.75 us after PWRUP was -0.09 and -0.12 mV. The AVDD current peaks at 449 uA at tt and 699 uA at ff_hot when PWRUP rises, and stays above 200 uA for less than 5 ns.
+The sequencer now ends the fast charge five clocks after its release, 0.75 to 0.875 us after PWRUP, which is later than the 1 mV settling of VCM at every corner of the table. At ss_hot we also moved the FASTCHG fall to both ends of the earlier window of eight clocks (1.125 and 1.25 us after PWRUP). The error 1.75 us after PWRUP was -0.09 and -0.12 mV. The AVDD current peaks at 449 uA at tt and 699 uA at ff_hot when PWRUP rises, and stays above 200 uA for less than 5 ns.
 
 ### Rf and Cf spread
 
