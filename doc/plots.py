@@ -48,7 +48,7 @@ def plot_wake(out):
         top.plot(time, data["vout"], label=f"{corner} ({figures['t_settle_us']:.2f} us)")
         bottom.plot(time, (data["vout"] - final) * 1e3, label=corner)
     top.set_ylabel("VOUT (V)")
-    top.set_title("Wake-up from PWRUP at 0.2 us with a 4 uA step (schematic, tb_wake)")
+    top.set_title("Wake-up from PWRUP at 0.2 us with a 4 uA step (extracted core, tb_wake)")
     top.legend(fontsize=8)
     bottom.axhspan(-4, 4, color="0.85")
     bottom.set_ylim(-20, 20)
@@ -67,7 +67,7 @@ def plot_ac(out):
         left.loglog(data["frequency"], data["zt"] / 1e3, label=corner)
     left.set_xlabel("frequency (Hz)")
     left.set_ylabel("|Zt| (kOhm)")
-    left.set_title("Transimpedance (schematic, tb_ac)")
+    left.set_title("Transimpedance (extracted core, tb_ac)")
     left.set_ylim(10, 200)
     left.legend(fontsize=8)
     for corner in ["tt", "ss_hot_lowrc"]:
@@ -76,7 +76,7 @@ def plot_ac(out):
     right.axhline(0.8, color="k", linestyle=":", linewidth=1)
     right.set_xlabel("frequency (Hz)")
     right.set_ylabel("input noise (pA/rtHz)")
-    right.set_title("Input-referred noise (schematic, tb_noise)")
+    right.set_title("Input-referred noise (extracted core, tb_noise)")
     right.legend(fontsize=8)
     save(figure, "ac_noise.png", out)
 

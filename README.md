@@ -2,7 +2,7 @@
 
 jaspulsetia is the photodiode transimpedance front end of the optical heart-rate channel of a wearable sensor chip on SKY130. It converts the photocurrent of an outside photodiode into VOUT = VCM + Iph * Rf with Rf near 100 kOhm, and drives the 2 pF sampling capacitor of an ADC. The channel sleeps between LED pulses, so its main figure is wake-up: from PWRUP to a reading settled within 4 mV in at most 5 us at every corner.
 
-The circuit is hand-written SPICE on the kit's devices. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer holds the fast-charge switch of the common-mode reference for a counted number of clocks and then raises READY. It acts in the ngspice run through d_cosim and Verilator.
+The circuit is hand-written SPICE on the kit's devices. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer holds the fast-charge switch of the common-mode reference for a counted number of clocks and then raises READY. It acts in the ngspice run through d_cosim and Verilator. While FASTCHG is high, VIN is also taken from its power-down clamp to the fast divider, so the loop does not have to charge the photodiode through Rf. The bias and OTA core is drawn by a gdstk script and signed off with DRC, LVS and extraction, and every row below simulates its extracted netlist.
 
 ```
   IBP_1U   PWRUP                                                      CLK
@@ -24,7 +24,33 @@ The circuit is hand-written SPICE on the kit's devices. Every device of a type i
 
 ## Results
 
-RESULTS_TABLE
+The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF PASS. The drawn core JPT_CORE is simulated as extracted by Magic (capacitance only) and JPT_VCM, JPT_FB and the sequencer's cells as schematics, which is why signoff marks the rows "on the schematic". Each row holds at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot), and "Worst" gives its worst figure and where. The core also passes its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.4 MHz at ss_hot against 5 MHz).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 kHz, extracted core | at least 80, at most 120 | 116.51 | kOhm | ff_hot | 85.942 | 116.51 | met on the schematic |
+| -3 dB bandwidth with the 15 pF photodiode, extracted core | at least 200 | 502.75 | kHz | ff_hot | 502.75 | 983.79 | met on the schematic |
+| Loop phase margin, extracted core | at least 50 | 57.638 | deg | ss_hot_lowrc | 57.638 | 70.053 | met on the schematic |
+| Input-referred current noise at 10 kHz, from .noise | at most 0.8 | 0.65925 | pA/rtHz | ss_hot_lowrc | 0.48308 | 0.65925 | met on the schematic |
+| PWRUP to VOUT within 4 mV of final, 4 uA step, extracted core | at most 5 | 1.9134 | us | ss_cold | 1.4384 | 1.9134 | met on the schematic |
+| Active AVDD current | at most 160 | 87.129 | uA | tt | 87.129 | 87.129 | met on the schematic |
+| Powered-down AVDD current, IBP_1U gated | at most 0.5 | 0.0051369 | uA | ff_hot | 0.0012346 | 0.0051369 | met on the schematic |
+| Stretch: PWRUP to VOUT within 4 mV of final | at most 2 | 1.9134 | us | ss_cold | 1.4384 | 1.9134 | met on the schematic (stretch) |
+| Stretch: untrimmed output offset at zero input, 3 sigma of mismatch | at least -10, at most 10 | 2.2856 | mV | tt, 3sigma of 30 samples | -1.5657 | 2.2856 | met on the schematic (stretch) |
+| Whole circuit with the sequencer: VOUT - VCM at READY over the 4 uA input | at least 95, at most 105 | 98.353 | kOhm | tt | 98.353 | 98.353 | met on the schematic |
+| PWRUP to READY | at most 5 | 4.6309 | us | ss_cold | 4.6309 | 4.6309 | met on the schematic |
+| VOUT at READY within 4 mV of final | at most 4 | 0.0048343 | mV | ff_hot | 5.4395e-06 | 0.0048343 | met on the schematic |
+| Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.00033835 | % | ss_hot_lowrc | 0.00015426 | 0.00033835 | met on the schematic |
+| Model settling time against the transistors at the same corner | at most 10 | 2.0492 | % | ss_hot | 0.19676 | 2.0492 | met on the schematic |
+| Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.32 | ns | tt | 121.32 | 121.32 | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.208 | ns | tt | 0.208 | 0.208 | met |
+| Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| PWRUP to VOUT within 4 mV of final, light on before PWRUP | at most 5 | 1.9407 | us | tt i_dark=8u i_step=0 | 1.4377 | 1.9407 | met on the schematic |
+| VOUT from READY on within 4 mV of final, light on before PWRUP | at most 4 | 0.012023 | mV | ff_hot i_dark=8u i_step=0 | 5.3334e-06 | 0.012023 | met on the schematic |
+
+The wake_2us stretch is met on the settling time at every corner, but READY stays at 4.63 us (READY_CYCLES = 36), so a 2 us reading is not claimed. doc/datasheet.md has the figures at each corner, and crossings/results.md those at the crossings of the ranges.
 
 ## Ports
 
@@ -50,17 +76,19 @@ make sim      # the whole circuit at typical: wake-up, READY and the reading
 make check    # the tests and the sign-off of every configuration in signoff/
 ```
 
-`make` builds the sequencer's d_cosim library and kit-cell netlist and the sizing tables under build/. `make tables` writes only the tables, and `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make` builds the sequencer's d_cosim library and kit-cell netlist, the GDS of the drawn core and the sizing tables under build/. `make tables` writes only the tables, `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand, `make crossings` runs the benches at the crossings of the ranges outside CI and rewrites crossings/results.md, and `make plots` remakes the datasheet's plots. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 ## Tools
 
-The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, the sky130A PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/jaspulsetia.toml, which includes the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, the sky130A PDK under PDK_ROOT, Python 3 with numpy, pytest, gdstk and matplotlib, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/jaspulsetia.toml, which includes the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 ## Documents
 
+- doc/datasheet.md: figures at each corner, wake-up, transimpedance, noise, pulsed operation.
 - doc/design_review.rst: the failing cases found in the plan and where each is covered.
 - doc/sizing.md: the unit devices and operating points, from the gm/ID and delay tables.
 - doc/vcm_fb.md: the common-mode reference and the feedback network.
 - doc/sequencer.md: the wake-up sequencer, its views and its benches.
 - doc/model.md: the Python model and its agreement with the transistors.
+- doc/layout.md: the drawn core.
 - doc/failures.md: design failures met on the way, with cause and fix.

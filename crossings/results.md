@@ -7,89 +7,88 @@ Rows that hold at the typical corner only (read_tt, idd_on) are printed by signo
 
 - row zt_1k, met on the schematic: 82.1792 kOhm (at least 80, at most 120) at x_ss_low_cold
 - row bw, met on the schematic: 1028.61 kHz (at least 200) at x_ss_low_cold
-- row pm, met on the schematic: 59.3026 deg (at least 50) at x_ss_low_cold
-- row linear, met on the schematic: 0.000163969 % (at most 0.5) at x_ss_low_cold
+- row pm, met on the schematic: 59.3013 deg (at least 50) at x_ss_low_cold
+- row linear, met on the schematic: 0.000150805 % (at most 0.5) at x_ss_low_cold
 - row noise_10k, met on the schematic: 0.591365 pA/rtHz (at most 0.8) at x_ss_low_cold
-- row wake, met on the schematic: 2.41361 us (at most 5) at x_ss_low_cold
-- row wake_2us, missed on the schematic: 2.41361 us (at most 2) at x_ss_low_cold
+- row wake, met on the schematic: 1.20737 us (at most 5) at x_ss_low_cold
+- row wake_2us, met on the schematic: 1.20737 us (at most 2) at x_ss_low_cold
 - row ready, met on the schematic: 4.63094 us (at most 5) at x_ss_low_cold
-- row read_settled, met on the schematic: 3.54223e-05 mV (at most 4) at x_ss_low_cold
-- row wake_lit, met on the schematic: 2.81277 us (at most 5) at x_ss_low_cold i_dark=8u i_step=0; 2 values from 2.4243 to 2.8128
-- row read_settled_lit, met on the schematic: 0.000534163 mV (at most 4) at x_ss_low_cold i_dark=8u i_step=0; 2 values from 4.0239e-05 to 0.00053416
-- row idd_off, met on the schematic: 0.00121766 uA (at most 0.5) at x_ss_low_cold
+- row read_settled, met on the schematic: 7.42041e-07 mV (at most 4) at x_ss_low_cold
+- row wake_lit, met on the schematic: 1.70692 us (at most 5) at x_ss_low_cold i_dark=8u i_step=0; 2 values from 1.2069 to 1.7069
+- row read_settled_lit, met on the schematic: 1.12207e-06 mV (at most 4) at x_ss_low_cold i_dark=8u i_step=0; 2 values from 6.7384e-07 to 1.1221e-06
+- row idd_off, met on the schematic: 0.00123466 uA (at most 0.5) at x_ss_low_cold
 
 ## x_ff_high_hot_lowv
 
 - row zt_1k, met on the schematic: 116.506 kOhm (at least 80, at most 120) at x_ff_high_hot_lowv
-- row bw, met on the schematic: 506.643 kHz (at least 200) at x_ff_high_hot_lowv
-- row pm, met on the schematic: 69.4583 deg (at least 50) at x_ff_high_hot_lowv
-- row linear, met on the schematic: 0.000343566 % (at most 0.5) at x_ff_high_hot_lowv
+- row bw, met on the schematic: 506.651 kHz (at least 200) at x_ff_high_hot_lowv
+- row pm, met on the schematic: 69.4573 deg (at least 50) at x_ff_high_hot_lowv
+- row linear, met on the schematic: 0.000315066 % (at most 0.5) at x_ff_high_hot_lowv
 - row noise_10k, met on the schematic: 0.530539 pA/rtHz (at most 0.8) at x_ff_high_hot_lowv
-- row wake, met on the schematic: 2.01921 us (at most 5) at x_ff_high_hot_lowv
-- row wake_2us, missed on the schematic: 2.01921 us (at most 2) at x_ff_high_hot_lowv
+- row wake, met on the schematic: 1.78145 us (at most 5) at x_ff_high_hot_lowv
+- row wake_2us, met on the schematic: 1.78145 us (at most 2) at x_ff_high_hot_lowv
 - row ready, met on the schematic: 4.6309 us (at most 5) at x_ff_high_hot_lowv
-- row read_settled, met on the schematic: 0.00406378 mV (at most 4) at x_ff_high_hot_lowv
-- row wake_lit, met on the schematic: 3.78361 us (at most 5) at x_ff_high_hot_lowv i_dark=8u i_step=0; 2 values from 2.4398 to 3.7836
-- row read_settled_lit, met on the schematic: 0.104855 mV (at most 4) at x_ff_high_hot_lowv i_dark=8u i_step=0; 2 values from 0.0036925 to 0.10486
-- row idd_off, met on the schematic: 0.00417351 uA (at most 0.5) at x_ff_high_hot_lowv
+- row read_settled, met on the schematic: 0.00344349 mV (at most 4) at x_ff_high_hot_lowv
+- row wake_lit, met on the schematic: 1.83384 us (at most 5) at x_ff_high_hot_lowv i_dark=8u i_step=0; 2 values from 1.7795 to 1.8338
+- row read_settled_lit, met on the schematic: 0.0102446 mV (at most 4) at x_ff_high_hot_lowv i_dark=8u i_step=0; 2 values from 0.0034977 to 0.010245
+- row idd_off, met on the schematic: 0.0042239 uA (at most 0.5) at x_ff_high_hot_lowv
 
 ## x_ff_low_cold
 
 - row zt_1k, met on the schematic: 83.471 kOhm (at least 80, at most 120) at x_ff_low_cold
-- row bw, met on the schematic: 1001.6 kHz (at least 200) at x_ff_low_cold
-- row pm, met on the schematic: 61.3348 deg (at least 50) at x_ff_low_cold
-- row linear, met on the schematic: 0.000121118 % (at most 0.5) at x_ff_low_cold
+- row bw, met on the schematic: 1001.61 kHz (at least 200) at x_ff_low_cold
+- row pm, met on the schematic: 61.3337 deg (at least 50) at x_ff_low_cold
+- row linear, met on the schematic: 0.000111475 % (at most 0.5) at x_ff_low_cold
 - row noise_10k, met on the schematic: 0.573086 pA/rtHz (at most 0.8) at x_ff_low_cold
-- row wake, met on the schematic: 2.00131 us (at most 5) at x_ff_low_cold
-- row wake_2us, missed on the schematic: 2.00131 us (at most 2) at x_ff_low_cold
+- row wake, met on the schematic: 1.54032 us (at most 5) at x_ff_low_cold
+- row wake_2us, met on the schematic: 1.54032 us (at most 2) at x_ff_low_cold
 - row ready, met on the schematic: 4.63089 us (at most 5) at x_ff_low_cold
-- row read_settled, met on the schematic: 2.85166e-06 mV (at most 4) at x_ff_low_cold
-- row wake_lit, met on the schematic: 2.33018 us (at most 5) at x_ff_low_cold i_dark=8u i_step=0; 2 values from 2.0078 to 2.3302
-- row read_settled_lit, met on the schematic: 9.04124e-05 mV (at most 4) at x_ff_low_cold i_dark=8u i_step=0; 2 values from 3.3578e-06 to 9.0412e-05
-- row idd_off, met on the schematic: 0.00153365 uA (at most 0.5) at x_ff_low_cold
+- row read_settled, met on the schematic: 1.90708e-06 mV (at most 4) at x_ff_low_cold
+- row wake_lit, met on the schematic: 1.72506 us (at most 5) at x_ff_low_cold i_dark=8u i_step=0; 2 values from 1.5404 to 1.7251
+- row read_settled_lit, met on the schematic: 5.43997e-06 mV (at most 4) at x_ff_low_cold i_dark=8u i_step=0; 2 values from 1.8937e-06 to 5.44e-06
+- row idd_off, met on the schematic: 0.00152498 uA (at most 0.5) at x_ff_low_cold
 
 ## x_ff_low_hot
 
 - row zt_1k, met on the schematic: 87.2942 kOhm (at least 80, at most 120) at x_ff_low_hot
-- row bw, met on the schematic: 963.044 kHz (at least 200) at x_ff_low_hot
-- row pm, met on the schematic: 59.4939 deg (at least 50) at x_ff_low_hot
-- row linear, met on the schematic: 0.000251612 % (at most 0.5) at x_ff_low_hot
+- row bw, met on the schematic: 963.049 kHz (at least 200) at x_ff_low_hot
+- row pm, met on the schematic: 59.4927 deg (at least 50) at x_ff_low_hot
+- row linear, met on the schematic: 0.000232353 % (at most 0.5) at x_ff_low_hot
 - row noise_10k, met on the schematic: 0.640668 pA/rtHz (at most 0.8) at x_ff_low_hot
-- row wake, met on the schematic: 2.3969 us (at most 5) at x_ff_low_hot
-- row wake_2us, missed on the schematic: 2.3969 us (at most 2) at x_ff_low_hot
+- row wake, met on the schematic: 1.68297 us (at most 5) at x_ff_low_hot
+- row wake_2us, met on the schematic: 1.68297 us (at most 2) at x_ff_low_hot
 - row ready, met on the schematic: 4.63089 us (at most 5) at x_ff_low_hot
-- row read_settled, met on the schematic: 0.000118214 mV (at most 4) at x_ff_low_hot
-- row wake_lit, met on the schematic: 2.70076 us (at most 5) at x_ff_low_hot i_dark=8u i_step=0; 2 values from 2.4069 to 2.7008
-- row read_settled_lit, met on the schematic: 0.000319175 mV (at most 4) at x_ff_low_hot i_dark=8u i_step=0; 2 values from 0.00012691 to 0.00031917
-- row idd_off, met on the schematic: 0.005097 uA (at most 0.5) at x_ff_low_hot
+- row read_settled, met on the schematic: 8.42362e-06 mV (at most 4) at x_ff_low_hot
+- row wake_lit, met on the schematic: 1.80436 us (at most 5) at x_ff_low_hot i_dark=8u i_step=0; 2 values from 1.6828 to 1.8044
+- row read_settled_lit, met on the schematic: 1.90271e-05 mV (at most 4) at x_ff_low_hot i_dark=8u i_step=0; 2 values from 8.4389e-06 to 1.9027e-05
+- row idd_off, met on the schematic: 0.0051406 uA (at most 0.5) at x_ff_low_hot
 
 ## x_ff_cold
 
 - row zt_1k, met on the schematic: 97.8774 kOhm (at least 80, at most 120) at x_ff_cold
-- row bw, met on the schematic: 704.761 kHz (at least 200) at x_ff_cold
-- row pm, met on the schematic: 67.0148 deg (at least 50) at x_ff_cold
-- row linear, met on the schematic: 0.000117275 % (at most 0.5) at x_ff_cold
+- row bw, met on the schematic: 704.772 kHz (at least 200) at x_ff_cold
+- row pm, met on the schematic: 67.0138 deg (at least 50) at x_ff_cold
+- row linear, met on the schematic: 0.000117234 % (at most 0.5) at x_ff_cold
 - row noise_10k, met on the schematic: 0.513295 pA/rtHz (at most 0.8) at x_ff_cold
-- row wake, met on the schematic: 2.28991 us (at most 5) at x_ff_cold
-- row wake_2us, missed on the schematic: 2.28991 us (at most 2) at x_ff_cold
+- row wake, met on the schematic: 1.46131 us (at most 5) at x_ff_cold
+- row wake_2us, met on the schematic: 1.46131 us (at most 2) at x_ff_cold
 - row ready, met on the schematic: 4.63089 us (at most 5) at x_ff_cold
-- row read_settled, met on the schematic: 0.00022154 mV (at most 4) at x_ff_cold
-- row wake_lit, met on the schematic: 2.8133 us (at most 5) at x_ff_cold i_dark=8u i_step=0; 2 values from 2.3014 to 2.8133
-- row read_settled_lit, met on the schematic: 0.00250256 mV (at most 4) at x_ff_cold i_dark=8u i_step=0; 2 values from 0.00019986 to 0.0025026
-- row idd_off, met on the schematic: 0.00153366 uA (at most 0.5) at x_ff_cold
+- row read_settled, met on the schematic: 9.19103e-05 mV (at most 4) at x_ff_cold
+- row wake_lit, met on the schematic: 1.84451 us (at most 5) at x_ff_cold i_dark=8u i_step=0; 2 values from 1.4609 to 1.8445
+- row read_settled_lit, met on the schematic: 0.000357906 mV (at most 4) at x_ff_cold i_dark=8u i_step=0; 2 values from 9.2541e-05 to 0.00035791
+- row idd_off, met on the schematic: 0.001525 uA (at most 0.5) at x_ff_cold
 
 ## x_ss_cold_highv
 
 - row zt_1k, met on the schematic: 82.1804 kOhm (at least 80, at most 120) at x_ss_cold_highv
-- row bw, met on the schematic: 1025.95 kHz (at least 200) at x_ss_cold_highv
-- row pm, met on the schematic: 60.1503 deg (at least 50) at x_ss_cold_highv
-- row linear, met on the schematic: 0.000111541 % (at most 0.5) at x_ss_cold_highv
+- row bw, met on the schematic: 1025.96 kHz (at least 200) at x_ss_cold_highv
+- row pm, met on the schematic: 60.149 deg (at least 50) at x_ss_cold_highv
+- row linear, met on the schematic: 0.000111544 % (at most 0.5) at x_ss_cold_highv
 - row noise_10k, met on the schematic: 0.586725 pA/rtHz (at most 0.8) at x_ss_cold_highv
-- row wake, met on the schematic: 2.32332 us (at most 5) at x_ss_cold_highv
-- row wake_2us, missed on the schematic: 2.32332 us (at most 2) at x_ss_cold_highv
+- row wake, met on the schematic: 1.19348 us (at most 5) at x_ss_cold_highv
+- row wake_2us, met on the schematic: 1.19348 us (at most 2) at x_ss_cold_highv
 - row ready, met on the schematic: 4.63093 us (at most 5) at x_ss_cold_highv
-- row read_settled, met on the schematic: 8.46487e-06 mV (at most 4) at x_ss_cold_highv
-- row wake_lit, met on the schematic: 2.61797 us (at most 5) at x_ss_cold_highv i_dark=8u i_step=0; 2 values from 2.3331 to 2.618
-- row read_settled_lit, met on the schematic: 0.000167467 mV (at most 4) at x_ss_cold_highv i_dark=8u i_step=0; 2 values from 1.0565e-05 to 0.00016747
-- row idd_off, met on the schematic: 0.00157392 uA (at most 0.5) at x_ss_cold_highv
-
+- row read_settled, met on the schematic: 6.58141e-07 mV (at most 4) at x_ss_cold_highv
+- row wake_lit, met on the schematic: 1.69878 us (at most 5) at x_ss_cold_highv i_dark=8u i_step=0; 2 values from 1.1932 to 1.6988
+- row read_settled_lit, met on the schematic: 3.37086e-06 mV (at most 4) at x_ss_cold_highv i_dark=8u i_step=0; 2 values from 6.7709e-07 to 3.3709e-06
+- row idd_off, met on the schematic: 0.00159042 uA (at most 0.5) at x_ss_cold_highv

@@ -30,3 +30,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **meas refused on .noise.** ngspice measures only tran, dc, ac and sp results, so tb_noise runs a single-point noise analysis at 10 kHz and reads the spectrum vectors directly.
 - **Complex columns in wrdata.** wrdata repeats a complex vector's name over its real and imaginary columns, which first read as two real vectors. The reader pairs such columns.
 - **Start level of the ADC capacitor.** With the sampling switch open before PWRUP, the capacitor's level was set by leakage in the operating point (0.87 V at tt, 0.05 V at ff_hot) and moved the wake-up by corner. The switch is now closed from before PWRUP, so the held VOUT empties the capacitor and every wake-up starts from one state.
+- **Slow DC sweep on the extracted core.** The extracted JPT_CORE holds about 1000 single-finger devices, and ngspice spends about 12 s expanding it in every run. tb_lin with 0.1 uA steps then fell back to gmin stepping at almost every point and took 4 to 5 minutes a corner. The sweep now steps 0.5 uA (17 points, about 25 s), which still resolves a bow near 8 uA.
+- **Model bench stuck on the extracted core.** The core deck of tb_model ran its waking-core transient beside the open-loop core, whose 1 F and 1 GH DC loop made the transient crawl, and the bench timed out at tt and ss_hot. The transient now has a deck of its own, and every deck of the bench stops with a named error after 8 minutes.
+- **Floating dummy poly.** The row-end dummies were left floating, which put 32 nodes with only a 1e15 Ohm path into the extracted netlist. Each dummy is now tied to its row's body through a poly contact to the tap strip.
+
