@@ -18,9 +18,10 @@ $(SEQ_COSIM): rtl/jpt_seq_cosim.v $(SEQ_RTL)
 	  ../../rtl/jpt_seq_cosim.v ../../$(SEQ_RTL) > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 $(SEQ_BUILD)/vlnggen.log; exit 1; }
 
+# abc can hang under a long TMPDIR when TERM is unset, as in CI, so it gets /tmp.
 $(SEQ_SYNTH): rtl/jpt_seq_synth.tcl $(SEQ_RTL)
 	@mkdir -p $(SEQ_BUILD)
-	TMPDIR=$(CURDIR)/$(SEQ_BUILD) yosys -q -l $(SEQ_BUILD)/synth.log -c rtl/jpt_seq_synth.tcl
+	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/synth.log -c rtl/jpt_seq_synth.tcl
 
 $(SEQ_CELLS): rtl/jpt_seq_cells.tcl $(SEQ_SYNTH)
 	openroad -no_init -exit rtl/jpt_seq_cells.tcl > $(SEQ_BUILD)/cells.log 2>&1 || \
