@@ -24,7 +24,7 @@ The circuit is hand-written SPICE on the kit's devices. Every device of a type i
 
 ## Results
 
-The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF PASS. The drawn core JPT_CORE is simulated as extracted by Magic (capacitance only) and JPT_VCM, JPT_FB and the sequencer's cells as schematics, which is why signoff marks the rows "on the schematic". Each row holds at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot), and "Worst" gives its worst figure and where. The core also passes its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.4 MHz at ss_hot against 5 MHz).
+The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF PASS. The drawn core JPT_CORE is simulated as extracted by Magic (capacitance only) and JPT_VCM, JPT_FB and the sequencer's cells as schematics, which is why signoff marks the rows "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. The core also passes its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.4 MHz at ss_hot against 5 MHz).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
