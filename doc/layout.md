@@ -21,7 +21,7 @@ A column of met3 spines runs along the left edge, one spine per net. The eight p
 
 ## Unit transistor and rows
 
-Every MOS is one cell, a unit of two fingers with W = 1 um and L = 1 um around a 0.29 um drain, so the drawn junctions equal the ad, as, pd and ps of the schematic. The two gates are joined by a poly bar and contacted once. Units stand in rows with all gates vertical. The diffusion is broken between units, gates repeat at 1.29 um inside a unit and at 1.85 um across a unit border, and each row ends in a dummy poly line at the border spacing on both sides.
+Every MOS is one cell, a unit of two fingers with W = 1 um and L = 1 um around a 0.29 um drain, so the drawn junctions equal the ad, as, pd and ps of the schematic. The two gates are joined by a poly bar and contacted once. Units stand in rows with all gates vertical. The diffusion is broken between units, gates repeat at 1.29 um inside a unit and at 1.85 um across a unit border, and each row ends in a dummy poly line at the border spacing on both sides. Each dummy runs down to a poly contact beside the row's tap strip and is tied to the row's body (AVSS or the well net), so no poly floats in the extracted netlist.
 
 Rows are drawn in pairs that face each other across one drain and gate channel. The upper row is turned by 180 degrees and shifted by 0.46 um, so its stubs fall between those of the lower row. Units above each other are the same device, so the drain stubs that run side by side carry one net. Sources go to a channel on the outer side of each row, next to its tap strip.
 
@@ -69,13 +69,13 @@ The remaining loss is 13 to 14% at every corner and comes from the wiring of DIO
 
 ## Sign-off
 
-The results come from `signoff run signoff/jaspulsetia_core.toml` on the layout above. The rows ota_gbw (at least 5 MHz) and ota_a0 (at least 70 dB) hold at every corner on the extracted netlist.
+The results come from `signoff run signoff/jaspulsetia_core.toml` on the layout above, in the clean-clone CI run of the final commit. The rows ota_gbw (at least 5 MHz) and ota_a0 (at least 70 dB) hold at every corner on the extracted netlist.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and netgen | 35 merged devices and 8 ports match |
-| Extraction, C only | 2,702 fF of wiring |
+| Extraction, C only | 2,688 fF of wiring |
 | ota_gbw, worst corner | 5.42 MHz at ss_hot |
 | ota_a0, worst corner | 81.3 dB at ss_hot_lowrc |
 | Planted fault layout_stub_via | caught by LVS |
