@@ -9,5 +9,5 @@ set_timing_derate -late 1.05
 # the clock gate opens only in a low phase of CLK, so its paths are false.
 set_false_path -from [get_ports PWRUP]
 set_input_transition 2.0 [get_ports {CLK PWRUP}]
-set_load 0.02 [get_ports {READY FASTCHG}]
-set_output_delay 0.0 -clock clk [get_ports {READY FASTCHG}]
+set_load 0.02 [get_ports {READY FASTCHG PRECHG}]
+set_output_delay 0.0 -clock clk [get_ports {READY FASTCHG PRECHG}]

@@ -1,18 +1,20 @@
-// Wake-up sequencer that times the fast-charge window and READY from PWRUP.
+// Wake-up sequencer that times the precharge and fast-charge windows and READY from PWRUP.
 module jpt_seq #(
-  parameter int FAST_CYCLES  = 5,
-  parameter int READY_CYCLES = 36
+  parameter int PRE_CYCLES   = 1,
+  parameter int FAST_CYCLES  = 4,
+  parameter int READY_CYCLES = 13
 ) (
   input  logic PWRUP,
   input  logic CLK,
   output logic READY,
-  output logic FASTCHG
+  output logic FASTCHG,
+  output logic PRECHG
 );
 
   localparam int COUNT_WIDTH = $clog2(READY_CYCLES + 1);
 
-  if (FAST_CYCLES < 1 || FAST_CYCLES > READY_CYCLES) begin : check_counts
-    $error("jpt_seq needs 1 <= FAST_CYCLES <= READY_CYCLES");
+  if (PRE_CYCLES < 1 || PRE_CYCLES > FAST_CYCLES || FAST_CYCLES > READY_CYCLES) begin : check_counts
+    $error("jpt_seq needs 1 <= PRE_CYCLES <= FAST_CYCLES <= READY_CYCLES");
   end
 
   logic                   root_clock;
@@ -21,6 +23,7 @@ module jpt_seq #(
   logic [1:0]             sync;         // PWRUP release synchroniser
   logic                   released;
   logic [COUNT_WIDTH-1:0] count;
+  logic                   pre_done;
   logic                   fast_done;
   logic                   ready;
 
@@ -60,19 +63,23 @@ module jpt_seq #(
     if (!PWRUP) begin
       sync      <= '0;
       count     <= '0;
+      pre_done  <= 1'b0;
       fast_done <= 1'b0;
       ready     <= 1'b0;
     end else begin
       sync <= {sync[0], 1'b1};
       if (released) begin
         count <= count + 1'b1;
+        if (count == COUNT_WIDTH'(PRE_CYCLES - 1))   pre_done  <= 1'b1;
         if (count == COUNT_WIDTH'(FAST_CYCLES - 1))  fast_done <= 1'b1;
         if (count == COUNT_WIDTH'(READY_CYCLES - 1)) ready     <= 1'b1;
       end
     end
 
   // OUTPUTS
-  // PWRUP is gated in directly so that FASTCHG rises without waiting for a clock.
+  // PWRUP is gated in directly so that PRECHG and FASTCHG rise without waiting
+  // for a clock.
+  assign PRECHG  = PWRUP & ~pre_done;
   assign FASTCHG = PWRUP & ~fast_done;
   assign READY   = ready;
 

@@ -1,31 +1,53 @@
-# The netlist written here is generated at build time from the synthesised
-# sequencer and is never edited by hand.
+# The netlist written here is generated at build time from the routed
+# sequencer of the build's own flow run and is never edited by hand.
 set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+set routed build/seq/flow/results/sky130hd/jpt_seq/base/6_final.odb
 set output build/seq/jpt_seq_cells.sp
-set ports {AVDD AVSS PWRUP CLK READY FASTCHG}
+set ports {AVDD AVSS PWRUP CLK READY FASTCHG PRECHG}
 
 # LOAD
-read_lef $cells/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef $cells/lef/sky130_fd_sc_hd.lef
-read_liberty $cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_verilog build/seq/jpt_seq_synth.v
-link_design jpt_seq
+read_db $routed
+set block [ord::get_db_block]
 
 # SUPPLIES
-set block [ord::get_db_block]
-foreach name {AVDD AVSS} type {POWER GROUND} {
-  set net [odb::dbNet_create $block $name]
-  $net setSpecial
-  $net setSigType $type
-  odb::dbBTerm_create $net $name
+# The flow names its grid VDD and VSS, with VPWR and VPB on VDD and VGND and
+# VNB on VSS.
+foreach old {VDD VSS} new {AVDD AVSS} {
+  set net [$block findNet $old]
+  if {$net eq "NULL"} {
+    error "$routed has no net $old"
+  }
+  $net rename $new
+  [$block findBTerm $old] rename $new
 }
-add_global_connection -net AVDD -pin_pattern {^VPWR$} -power
-add_global_connection -net AVDD -pin_pattern {^VPB$}
-add_global_connection -net AVSS -pin_pattern {^VGND$} -ground
-add_global_connection -net AVSS -pin_pattern {^VNB$}
-global_connect
+
+# NAMES
+# Brackets and dollar signs are not safe in ngspice, so bus bits become count_0
+# and any other character outside words becomes an underscore.
+proc spice_name {name} {
+  set name [string map {\\ {}} $name]
+  regsub -all {\[([0-9]+)\]} $name {_\1} name
+  regsub -all {[^A-Za-z0-9_]} $name _ name
+  return $name
+}
+
+foreach kind {Nets Insts} {
+  set taken {}
+  foreach object [$block get$kind] {
+    set name [spice_name [$object getName]]
+    if {[dict exists $taken [string tolower $name]]} {
+      error "two [string tolower $kind] map to $name"
+    }
+    dict set taken [string tolower $name] 1
+    if {$name ne [$object getName]} {
+      $object rename $name
+    }
+  }
+}
 
 # WRITE
+# Fill cells are left out because they contain no devices. Tap cells stay, as
+# empty subcircuits of the kit.
 write_cdl -masters $cells/spice/sky130_fd_sc_hd.spice $output.cdl
 
 # write_cdl sorts the ports by name, so the header is replaced to give the
@@ -37,7 +59,10 @@ file delete $output.cdl
 
 set lines {}
 foreach line [split [string trimright $text] "\n"] {
-  if {[regexp -nocase {^\.SUBCKT\s+jpt_seq\s} $line]} {
+  if {[regexp -nocase {^\.SUBCKT\s+jpt_seq\s+(.*)$} $line -> written]} {
+    if {[lsort $written] ne [lsort $ports]} {
+      error "routed ports are $written, expected $ports"
+    }
     set line ".subckt JPT_SEQ $ports"
   } elseif {[regexp -nocase {^\.ENDS} $line]} {
     set line ".ends JPT_SEQ"

@@ -1,27 +1,18 @@
 `timescale 1ns / 1ps
 
-module seq_check #(
-  parameter int FAST_CYCLES  = 8,
-  parameter int READY_CYCLES = 36
-) (
-  input  logic PWRUP,
-  input  logic CLK,
-  output int   failures,
-  output int   checks
+module seq_check (
+  input  logic  PWRUP,
+  input  logic  CLK,
+  input  logic  READY,
+  input  logic  FASTCHG,
+  input  logic  PRECHG,
+  input  logic  gated_clock,
+  input  int    pre_cycles,
+  input  int    fast_cycles,
+  input  int    ready_cycles,
+  output int    failures,
+  output int    checks
 );
-
-  logic READY;
-  logic FASTCHG;
-
-  jpt_seq #(
-    .FAST_CYCLES  (FAST_CYCLES),
-    .READY_CYCLES (READY_CYCLES)
-  ) dut (
-    .PWRUP   (PWRUP),
-    .CLK     (CLK),
-    .READY   (READY),
-    .FASTCHG (FASTCHG)
-  );
 
   initial begin
     failures = 0;
@@ -39,18 +30,20 @@ module seq_check #(
     if (PWRUP) edges = edges + 1;
 
   function automatic void compare(string event_name);
+    logic expected_pre;
     logic expected_fast;
     logic expected_ready;
 
-    expected_fast  = PWRUP && edges < 2 + FAST_CYCLES;
-    expected_ready = PWRUP && edges >= 2 + READY_CYCLES;
+    expected_pre   = PWRUP && edges < 2 + pre_cycles;
+    expected_fast  = PWRUP && edges < 2 + fast_cycles;
+    expected_ready = PWRUP && edges >= 2 + ready_cycles;
     checks = checks + 1;
-    if (FASTCHG !== expected_fast || READY !== expected_ready) begin
+    if (PRECHG !== expected_pre || FASTCHG !== expected_fast || READY !== expected_ready) begin
       failures = failures + 1;
       if (failures <= 10)
-        $display("%0d/%0d %s at %0t, edge %0d: FASTCHG %b READY %b, expected %b %b",
-                 FAST_CYCLES, READY_CYCLES, event_name, $time, edges,
-                 FASTCHG, READY, expected_fast, expected_ready);
+        $display("%0d/%0d/%0d %s at %0t, edge %0d: PRECHG %b FASTCHG %b READY %b, expected %b %b %b",
+                 pre_cycles, fast_cycles, ready_cycles, event_name, $time, edges,
+                 PRECHG, FASTCHG, READY, expected_pre, expected_fast, expected_ready);
     end
   endfunction
 
@@ -68,7 +61,7 @@ module seq_check #(
   int gated_edges = 0;
   int gated_mark  = 0;
 
-  always @(posedge dut.gated_clock) gated_edges = gated_edges + 1;
+  always @(posedge gated_clock) gated_edges = gated_edges + 1;
 
   always @(negedge PWRUP) begin
     if (READY === 1'b1) check_quiet("after READY");
@@ -88,8 +81,8 @@ module seq_check #(
     if (gated_edges != gated_mark) begin
       failures = failures + 1;
       if (failures <= 10)
-        $display("%0d/%0d gated clock ran %0d edges %s, at %0t",
-                 FAST_CYCLES, READY_CYCLES, gated_edges - gated_mark, phase, $realtime);
+        $display("%0d/%0d/%0d gated clock ran %0d edges %s, at %0t",
+                 pre_cycles, fast_cycles, ready_cycles, gated_edges - gated_mark, phase, $realtime);
     end
   endfunction
 
@@ -98,25 +91,81 @@ endmodule
 
 module tb_seq;
 
-  localparam int  PULSES = 400;
+  localparam int  PULSES = 600;
   localparam real HALF_PERIOD = 62.5;   // 8 MHz
 
   // Start PWRUP high and drop it at 1 ns. The clear is edge-triggered in
   // simulation and would otherwise leave the random power-on state in place.
   logic PWRUP = 1'b1;
   logic CLK   = 1'b0;
-  int   failures [2];
-  int   checks [2];
+  logic READY [3];
+  logic FASTCHG [3];
+  logic PRECHG [3];
+  int   failures [3];
+  int   checks [3];
 
   always #(HALF_PERIOD) CLK = ~CLK;
 
-  seq_check #(.FAST_CYCLES(8), .READY_CYCLES(36)) full_count (
-    .PWRUP (PWRUP), .CLK (CLK), .failures (failures[0]), .checks (checks[0])
+  // SHIPPED COUNTS
+  jpt_seq shipped (
+    .PWRUP (PWRUP), .CLK (CLK), .READY (READY[0]), .FASTCHG (FASTCHG[0]), .PRECHG (PRECHG[0])
   );
 
-  seq_check #(.FAST_CYCLES(2), .READY_CYCLES(5)) short_count (
-    .PWRUP (PWRUP), .CLK (CLK), .failures (failures[1]), .checks (checks[1])
+  seq_check check_shipped (
+    .PWRUP (PWRUP), .CLK (CLK),
+    .READY (READY[0]), .FASTCHG (FASTCHG[0]), .PRECHG (PRECHG[0]),
+    .gated_clock (shipped.gated_clock),
+    .pre_cycles (shipped.PRE_CYCLES), .fast_cycles (shipped.FAST_CYCLES),
+    .ready_cycles (shipped.READY_CYCLES),
+    .failures (failures[0]), .checks (checks[0])
   );
+
+  // BOUNDS OF THE COUNTS
+  jpt_seq #(.PRE_CYCLES(2), .FAST_CYCLES(2), .READY_CYCLES(5)) equal_windows (
+    .PWRUP (PWRUP), .CLK (CLK), .READY (READY[1]), .FASTCHG (FASTCHG[1]), .PRECHG (PRECHG[1])
+  );
+
+  seq_check check_equal_windows (
+    .PWRUP (PWRUP), .CLK (CLK),
+    .READY (READY[1]), .FASTCHG (FASTCHG[1]), .PRECHG (PRECHG[1]),
+    .gated_clock (equal_windows.gated_clock),
+    .pre_cycles (equal_windows.PRE_CYCLES), .fast_cycles (equal_windows.FAST_CYCLES),
+    .ready_cycles (equal_windows.READY_CYCLES),
+    .failures (failures[1]), .checks (checks[1])
+  );
+
+  jpt_seq #(.PRE_CYCLES(3), .FAST_CYCLES(6), .READY_CYCLES(6)) ready_at_fast (
+    .PWRUP (PWRUP), .CLK (CLK), .READY (READY[2]), .FASTCHG (FASTCHG[2]), .PRECHG (PRECHG[2])
+  );
+
+  seq_check check_ready_at_fast (
+    .PWRUP (PWRUP), .CLK (CLK),
+    .READY (READY[2]), .FASTCHG (FASTCHG[2]), .PRECHG (PRECHG[2]),
+    .gated_clock (ready_at_fast.gated_clock),
+    .pre_cycles (ready_at_fast.PRE_CYCLES), .fast_cycles (ready_at_fast.FAST_CYCLES),
+    .ready_cycles (ready_at_fast.READY_CYCLES),
+    .failures (failures[2]), .checks (checks[2])
+  );
+
+  // COVERAGE OF THE SHIPPED INSTANCE
+  int wake_high_phase = 0;
+  int wake_low_phase  = 0;
+  int clear_in_pre    = 0;
+  int clear_in_fast   = 0;
+  int clear_counting  = 0;
+  int clear_ready     = 0;
+
+  always @(posedge PWRUP)
+    if (CLK) wake_high_phase++;
+    else wake_low_phase++;
+
+  // The outputs have already cleared when this runs, so the window is taken
+  // from the reference model's edge count.
+  always @(negedge PWRUP)
+    if (check_shipped.edges < 2 + shipped.PRE_CYCLES) clear_in_pre++;
+    else if (check_shipped.edges < 2 + shipped.FAST_CYCLES) clear_in_fast++;
+    else if (check_shipped.edges < 2 + shipped.READY_CYCLES) clear_counting++;
+    else clear_ready++;
 
   // STIMULUS
   int unsigned     seed = 32'h2545_f491;
@@ -147,21 +196,34 @@ module tb_seq;
     #(real'(step) / 1000.0);
   endtask
 
+  // One pulse in six ends near the precharge window and one in six before or
+  // near READY of the shipped counts.
   initial begin
     wait_ps(1000, 1000);
     PWRUP = 1'b0;
     repeat (PULSES) begin
       wait_ps(10_000, 1_000_000);
       PWRUP = 1'b1;
-      if (next_random() % 4 == 0) wait_ps(10_000, 1_500_000);
-      else wait_ps(1_000_000, 7_000_000);
+      case (next_random() % 6)
+        0:       wait_ps(10_000, 400_000);
+        1:       wait_ps(400_000, 1_900_000);
+        default: wait_ps(1_900_000, 4_000_000);
+      endcase
       PWRUP = 1'b0;
     end
     wait_ps(1_000_000, 1_000_000);
 
-    $display("checks = %0d", checks[0] + checks[1]);
-    if (checks[0] == 0 || checks[1] == 0) $fatal(1, "no checks were made");
-    $display("failures = %0d", failures[0] + failures[1]);
+    $display("shipped counts = %0d/%0d/%0d", shipped.PRE_CYCLES, shipped.FAST_CYCLES,
+             shipped.READY_CYCLES);
+    $display("wake-ups in high and low CLK phase = %0d, %0d", wake_high_phase, wake_low_phase);
+    $display("clears in precharge, fast charge, count, READY = %0d, %0d, %0d, %0d",
+             clear_in_pre, clear_in_fast, clear_counting, clear_ready);
+    $display("checks = %0d", checks[0] + checks[1] + checks[2]);
+    if (checks[0] == 0 || checks[1] == 0 || checks[2] == 0) $fatal(1, "no checks were made");
+    if (wake_high_phase == 0 || wake_low_phase == 0 || clear_in_pre == 0 || clear_in_fast == 0 ||
+        clear_counting == 0 || clear_ready == 0)
+      $fatal(1, "the stimulus missed a phase or a window");
+    $display("failures = %0d", failures[0] + failures[1] + failures[2]);
     $finish;
   end
 

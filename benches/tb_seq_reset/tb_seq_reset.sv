@@ -6,12 +6,14 @@ module tb_seq_reset;
   logic CLK = 1'b0;
   wire  READY;
   wire  FASTCHG;
+  wire  PRECHG;
 
   int   unknowns = 0;
   int   samples  = 0;
   bit   sampling = 1'b0;
   bit   saw_ready = 1'b0;
   bit   saw_fast_fall = 1'b0;
+  bit   saw_pre_fall = 1'b0;
 
   always #62.5 CLK = ~CLK;
 
@@ -19,7 +21,8 @@ module tb_seq_reset;
     .PWRUP   (PWRUP),
     .CLK     (CLK),
     .READY   (READY),
-    .FASTCHG (FASTCHG)
+    .FASTCHG (FASTCHG),
+    .PRECHG  (PRECHG)
   );
 
   // SAMPLING
@@ -27,40 +30,55 @@ module tb_seq_reset;
     samples = samples + 1;
     // Each output is tested on its own because Icarus 13 reports any
     // concatenation of nets as unknown.
-    if ($isunknown(READY) || $isunknown(FASTCHG)) begin
+    if ($isunknown(READY) || $isunknown(FASTCHG) || $isunknown(PRECHG)) begin
       unknowns = unknowns + 1;
       if (unknowns <= 10)
-        $display("unknown output at %0t: PWRUP %b READY %b FASTCHG %b",
-                 $realtime, PWRUP, READY, FASTCHG);
+        $display("unknown output at %0t: PWRUP %b READY %b FASTCHG %b PRECHG %b",
+                 $realtime, PWRUP, READY, FASTCHG, PRECHG);
     end
   endtask
 
   always #1 if (sampling) sample();
 
-  always @(READY or FASTCHG) if (sampling) sample();
+  always @(READY or FASTCHG or PRECHG) if (sampling) sample();
 
   always @(posedge READY) saw_ready = 1'b1;
 
   always @(negedge FASTCHG) if (PWRUP === 1'b1) saw_fast_fall = 1'b1;
 
+  always @(negedge PRECHG) if (PWRUP === 1'b1) saw_pre_fall = 1'b1;
+
   // WAKE-UPS
   // The first starts in a high phase of CLK and the second in a low phase.
-  // The third ends before READY.
+  // The third ends during the count and the fourth in the precharge window.
   initial begin
     #20 PWRUP = 1'b0;
+`ifdef CLOCK_GATE_START
+    // The latch in the clock-gate cell has no reset, and the held clock keeps it
+    // closed while PWRUP is low. The kit's model leaves it unknown, and a flop
+    // whose reset is released under an unknown clock turns unknown. Silicon
+    // powers the latch up at 0 or 1, so the routed netlist runs from each value,
+    // loaded through the cell's own pins while PWRUP is low.
+    #10 force dut.clock_gate.CLK = 1'b0;
+    force dut.clock_gate.GATE = `CLOCK_GATE_START;
+    #5 release dut.clock_gate.CLK;
+    release dut.clock_gate.GATE;
+`endif
     repeat (4) @(posedge CLK);
     sampling = 1'b1;
 
     #510.3  PWRUP = 1'b1;
-    #5200   PWRUP = 1'b0;
-    #400.1  PWRUP = 1'b1;
-    #5200   PWRUP = 1'b0;
+    #3000   PWRUP = 1'b0;
+    #350.1  PWRUP = 1'b1;
+    #3000   PWRUP = 1'b0;
     #300.7  PWRUP = 1'b1;
-    #2000.4 PWRUP = 1'b0;
+    #1200.4 PWRUP = 1'b0;
+    #300    PWRUP = 1'b1;
+    #200.3  PWRUP = 1'b0;
     #1000;
 
     $display("samples = %0d", samples);
-    if (unknowns == 0 && (samples == 0 || !saw_ready || !saw_fast_fall))
+    if (unknowns == 0 && (samples == 0 || !saw_ready || !saw_fast_fall || !saw_pre_fall))
       $fatal(1, "the wake-up was not exercised");
     $display("unknowns = %0d", unknowns);
     $finish;
