@@ -3,5 +3,5 @@
 
 .subckt JPT_CORE AVDD AVSS IBP_1U PWRUP PWRUP_N VIN VCM VOUT
 XBIAS AVDD AVSS IBP_1U PWRUP PWRUP_N VBP VBPC JPT_BIAS
-XOTA AVDD AVSS VIN VCM VOUT PWRUP_N VBP VBPC JPT_OTA
+XOTA AVDD AVSS VIN VCM VOUT PWRUP PWRUP_N VBP VBPC JPT_OTA
 .ends JPT_CORE

@@ -198,7 +198,7 @@ def placement(devices):
     rows += [("TAIL", outer), ("TAIL", outer), ("TAIL", inner), ("TAIL", inner)]
 
     # AVDD well
-    bias = (units("MPBP", 5) + units("MPBPC", 5) + ["MINVP", "MPBPCD", "MSBP", "MSBPC"]
+    bias = (units("MPBP", 5) + units("MPBPC", 5) + ["MINVP", "MPBPCD", "MSBP", "MSBPC", "MSBPS", "MSOS"]
             + units("MPBPC", 5) + units("MPBP", 5))
     stack = units("MPT", 4) + bias + units("MPT", 16) + alternate("MPO", "MPOC", 200)
     for start in range(0, len(stack), UNITS_PER_ROW):
@@ -270,8 +270,8 @@ class Block:
 
     The upper row is turned by 180 degrees and shifted by STAGGER, so that its
     stubs fall between those of the lower row and both rows can land on every
-    track. Units above each other are the same device, so the drain stubs that
-    run side by side carry one net.
+    track. Where units above each other are the same device, the drain stubs
+    that run side by side carry one net.
     """
 
     def __init__(self, devices, well, rows):

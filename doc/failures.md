@@ -8,6 +8,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **Pair in triode from the degeneration drop.** Eight units (80 kOhm) under the load lifted the diode node to 1.15 V at ss_hot with high passives, against TAIL at 1.18 V. That gave 37 mV of offset and cut GBW to 0.69 MHz. Five units leave the VIN device 0.27 V above Vdsat there.
 - **Output source near the edge of saturation.** The first VBPC left 15 mV above Vdsat. The output stack went to 100 + 100 units at 0.5 uA a unit and the VBPC diode runs at eight times the source density, which leaves 40 to 48 mV at every corner.
 - **GBW and phase margin short.** With Cc of 1.8 pF and Rz of three units in parallel, GBW was 6.3 MHz at tt and 5.0 MHz at ss_hot, and the loop had 56 deg at ss_hot_lowrc. Cc of eight units (1.6 pF) and Rz of one unit put the zero on the output pole: 8.0 and 6.5 MHz, and 61 deg.
+- **Cascode sources floating while powered down.** With VBP and VBPC clamped to AVDD, both PMOS of the bias stack (XMPBP, XMPBPC) and of the output stack (XMPO, XMPOC) are off, so BP_SRC and OUT_SRC were held only by leakage. Their impedance to the rails was 49 GOhm and 4.9 GOhm at tt and 3.8 GOhm and 0.38 GOhm at ss_hot (small-signal, powered-down core). A unit PMOS clamp on PWRUP now ties each to AVDD (XMSBPS, XMSOS), in the form of the clamps on VBP and VBPC. The OTA's open-loop GBW and gain and the core's powered-down AVDD current (0.32 nA at tt, 0.53 nA at ff_hot) are unchanged to four digits.
 
 ## Common-mode reference (JPT_VCM)
 

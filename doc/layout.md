@@ -23,15 +23,19 @@ A column of met3 spines runs along the left edge, one spine per net. The eight p
 
 Every MOS is one cell, a unit of two fingers with W = 1 um and L = 1 um around a 0.29 um drain, so the drawn junctions equal the ad, as, pd and ps of the schematic. The two gates are joined by a poly bar and contacted once. Units stand in rows with all gates vertical. The diffusion is broken between units, gates repeat at 1.29 um inside a unit and at 1.85 um across a unit border, and each row ends in a dummy poly line at the border spacing on both sides. Each dummy runs down to a poly contact beside the row's tap strip and is tied to the row's body (AVSS or the well net), so no poly floats in the extracted netlist.
 
-Rows are drawn in pairs that face each other across one drain and gate channel. The upper row is turned by 180 degrees and shifted by 0.46 um, so its stubs fall between those of the lower row. Units above each other are the same device, so the drain stubs that run side by side carry one net. Sources go to a channel on the outer side of each row, next to its tap strip.
+Rows are drawn in pairs that face each other across one drain and gate channel. The upper row is turned by 180 degrees and shifted by 0.46 um, so its stubs fall between those of the lower row. Sources go to a channel on the outer side of each row, next to its tap strip.
+
+In the load, the input pair and the output stack, units above each other are the same device, and the drain stubs that run side by side carry one net. The two pairs that hold the bias, the clamps and MNO are mixed. Of the 240 columns in which two units stand above each other, 44 hold different devices (16 in rows 3 and 4, 28 in rows 9 and 10), and in 43 of these the two drain stubs carry different nets. We counted the columns in build/layout/JPT_CORE.gds as written by the script, from the tracks that each unit's stubs land on.
 
 | Rows | Well | Contents (units) |
 |---|---|---|
 | 1, 2 | substrate | mirror load, MNLD and MNLO in ABBA groups (32 each) |
 | 3 | substrate | MNO (8), bias mirror MNBP, MNBPC, MNREF (20) |
-| 4 | substrate | the six NMOS switches and the inverter, bias mirror (20) |
+| 4 | substrate | the five NMOS clamps and the inverter's NMOS, bias mirror (20) |
 | 5 to 8 | TAIL | input pair, MPIN and MPCM in ABBA groups (128) |
-| 9 to 16 | AVDD | MPT (20), bias PMOS (24), MPO and MPOC alternating (200) |
+| 9 to 16 | AVDD | MPT (20), bias PMOS with the inverter's PMOS and the four PMOS clamps (26), MPO and MPOC alternating (200) |
+
+The PMOS clamps of the two cascode sources, MSBPS on BP_SRC and MSOS on OUT_SRC, stand in the middle of row 9 beside MSBP and MSBPC. BP_SRC, OUT_SRC and PWRUP already had tracks in the channel of rows 9 and 10, so the two units add no track and the core keeps its size.
 
 ## Matching
 
@@ -42,7 +46,7 @@ Rows are drawn in pairs that face each other across one drain and gate channel. 
 
 ## Wells
 
-Every transistor diffusion is at least 3 um from any n-well edge, inside and outside the wells, and the two n-wells are more than 1.27 um apart. Each row has its own tap strip (ptap to AVSS in the substrate, ntap to the well net inside a well) on its source side.
+Every transistor diffusion is at least 3 um from any n-well edge, inside and outside the wells, and the two n-wells are exactly 1.27 um apart, the kit's minimum n-well spacing. Both figures were measured in build/layout/JPT_CORE.gds as written by the script (least diffusion to well edge 3.000 um over all 492 units, well gap 1.270 um). Each row has its own tap strip (ptap to AVSS in the substrate, ntap to the well net inside a well) on its source side.
 
 ## Passives
 
@@ -61,7 +65,7 @@ The remaining loss is 13 to 14% at every corner and comes from the wiring of DIO
 
 | Corner | GBW schematic (MHz) | GBW extracted (MHz) | A0 extracted (dB) |
 |---|---|---|---|
-| tt | 7.78 | 6.72 | 85.5 |
+| tt | 7.78 | 6.71 | 85.5 |
 | ss_cold | 7.39 | 6.35 | 86.4 |
 | ss_hot | 6.23 | 5.42 | 81.9 |
 | ss_hot_lowrc | 7.40 | 6.45 | 81.3 |
@@ -69,13 +73,13 @@ The remaining loss is 13 to 14% at every corner and comes from the wiring of DIO
 
 ## Sign-off
 
-The results come from `signoff run signoff/jaspulsetia_core.toml` on the layout above, in the clean-clone CI run of the final commit. The rows ota_gbw (at least 5 MHz) and ota_a0 (at least 70 dB) hold at every corner on the extracted netlist.
+The results come from `signoff run signoff/jaspulsetia_core.toml -j 2` on the layout above with the two cascode clamps, which ends SIGNOFF PASS. The rows ota_gbw (at least 5 MHz) and ota_a0 (at least 70 dB) hold at every corner on the extracted netlist. The extracted columns of the GBW table and the wiring figures above come from the same run, and the schematic column from `signoff sim signoff/jaspulsetia_core.toml tb_core --schematic` at each corner.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS, Magic and netgen | 35 merged devices and 8 ports match |
-| Extraction, C only | 2,688 fF of wiring |
+| LVS, Magic and netgen | 37 merged devices and 8 ports match |
+| Extraction, C only | 2,693 fF of wiring |
 | ota_gbw, worst corner | 5.42 MHz at ss_hot |
 | ota_a0, worst corner | 81.3 dB at ss_hot_lowrc |
 | Planted fault layout_stub_via | caught by LVS |

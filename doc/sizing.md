@@ -11,8 +11,8 @@ Both take `--out DIR` (default `build/tables`) and `--jobs N` (default 2) and fa
 
 We checked the unit against the four things the core asks of it:
 
-- Intrinsic gain. At the pair's density of 0.086 uA a unit the PMOS has gm/gds of 430 and the NMOS at 0.17 uA has 96 (gmid pfet and nfet, tt). Two stages then reach 70 dB with room to spare, and a longer L would only slow the mirror and the output pole.
-- Speed. The pair's unit has fT near 33 MHz (gmid pfet, tt), four times the 8 MHz GBW, and the second-stage NMOS has 1.1 GHz at 6.6 uA a unit (gmid nfet, tt).
+- Intrinsic gain. At the pair's density of 0.085 uA a unit (operating point of benches/tb_core.sp at tt, schematic) the PMOS has gm/gds of 430 and the NMOS at 0.17 uA has 96 (gmid pfet and nfet, tt). Two stages then reach 70 dB with room to spare, and a longer L would only slow the mirror and the output pole.
+- Speed. The pair's unit has fT near 33 MHz (gmid pfet, tt), four times the 8 MHz GBW, and the second-stage NMOS has 1.1 GHz at 6.5 uA a unit, its density at the same operating point (gmid nfet, tt).
 - Matching. A unit has 2 um2 of gate. The pair of 64 units a side has 128 um2, which gives 0.52 mV of threshold sigma a device with the kit's PMOS coefficient of 5.86 mV um.
 - Switching. A unit NMOS switch has 3.5 kOhm at 0.45 V (ron, tt) and 5.3 kOhm at ss_hot. Into the 10 pF VCM capacitor it settles to 1 mV in 202 ns at tt and 306 ns at ss_hot, and into 2 pF in 40 ns and 62 ns (delay, tt and ss_hot).
 
@@ -56,4 +56,4 @@ The output stack stays saturated up to VOUT = 1.40 V at AVDD = 1.7 V and 85 C, s
 
 ## Power-down
 
-While PWRUP is low the bias clamps hold IBP_1U at AVSS and VBP and VBPC at AVDD, which turns every current source off. In the OTA, unit NMOS switches driven by PWRUP_N hold VOUT, VIN, the first-stage output and the tail at AVSS, so each wake-up starts from the same state. VIN is held because light during sleep would otherwise pull it below ground through Rf, and the loop would then need far longer to recover.
+While PWRUP is low the bias clamps hold IBP_1U at AVSS and VBP and VBPC at AVDD, which turns every current source off. In the OTA, unit NMOS switches driven by PWRUP_N hold VOUT, VIN, the first-stage output and the tail at AVSS, so each wake-up starts from the same state. VIN is held because light during sleep would otherwise pull it below ground through Rf, and the loop would then need far longer to recover. Both devices of each cascoded PMOS stack are off while asleep, so unit PMOS clamps on PWRUP tie the stack sources BP_SRC and OUT_SRC to AVDD as well.
