@@ -3,32 +3,40 @@ PYTHON ?= python3
 CONFIG := signoff/jaspulsetia.toml
 JOBS ?= 4
 
-.PHONY: all layout tables sim test check clean crossings plots
+.PHONY: all deps layout tables sim test check clean crossings plots
 
-all: seq layout tables
+all: deps seq layout tables
+
+# PYTHON PACKAGES
+# The stamp is kept outside build/ so that make clean does not reinstall.
+deps: .deps-installed
+
+.deps-installed: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include rtl/seq.mk
 
 # DRAWN CORE
 layout: build/layout/JPT_CORE.gds
 
-build/layout/JPT_CORE.gds: layout/jpt_core_layout.py design/jpt_bias.sp design/jpt_ota.sp design/jpt_core.sp
+build/layout/JPT_CORE.gds: .deps-installed layout/jpt_core_layout.py design/jpt_bias.sp design/jpt_ota.sp design/jpt_core.sp
 	$(PYTHON) layout/jpt_core_layout.py --out $@
 
 # SIZING TABLES
 tables: build/tables/.done
 
-build/tables/.done: sizing/common.py sizing/gmid.py sizing/delay.py
+build/tables/.done: .deps-installed sizing/common.py sizing/gmid.py sizing/delay.py
 	$(PYTHON) sizing/gmid.py --out build/tables --jobs $(JOBS)
 	$(PYTHON) sizing/delay.py --out build/tables --jobs $(JOBS)
 	touch $@
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: seq layout
+sim: deps seq layout
 	$(SIGNOFF) sim $(CONFIG) tb_wake --corner tt
 
 # TESTS AND SIGN-OFF
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 check: all test
@@ -44,9 +52,9 @@ clean:
 	rm -rf build
 
 # CROSSINGS OUTSIDE CI
-crossings: seq layout
+crossings: deps seq layout
 	sh crossings/run.sh
 
 # DATASHEET PLOTS
-plots: seq layout
+plots: deps seq layout
 	$(PYTHON) doc/plots.py

@@ -131,6 +131,18 @@ def wake(columns, band=4e-3, final_window=1e-6):
     t_fastchg = falling_edge(time, columns["fastchg"], half, t_pwrup)
     if t_fastchg is None:
         raise MeasureError("FASTCHG never falls after PWRUP")
+    t_prechg = falling_edge(time, columns["prechg"], half, t_pwrup)
+    if t_prechg is None:
+        raise MeasureError("PRECHG never falls after PWRUP")
+    if t_prechg > t_fastchg:
+        raise MeasureError("PRECHG falls after FASTCHG")
+
+    # Charge from AVDD between PWRUP and READY, times the supply, is the
+    # energy that one reading costs before the ADC samples.
+    power = columns["idd"] * columns["avdd"]
+    inside = (time > t_pwrup) & (time < t_ready)
+    span = np.concatenate(([t_pwrup], time[inside], [t_ready]))
+    energy = np.trapezoid(np.interp(span, time, power), span)
 
     vcm_final = window_mean(time, vcm, time[-1] - final_window)
     t_vcm = settle_time(time, vcm, vcm_final, 1e-3)
@@ -140,6 +152,8 @@ def wake(columns, band=4e-3, final_window=1e-6):
         "err_ready_mv": err_ready * 1e3,
         "zread_kohm": reading / current / 1e3,
         "t_fastchg_us": (t_fastchg - t_pwrup) * 1e6,
+        "t_prechg_us": (t_prechg - t_pwrup) * 1e6,
+        "energy_nj": energy * 1e9,
         "vcm_settle_us": (t_vcm - t_pwrup) * 1e6,
         "vout_final_v": final,
         "vcm_final_v": vcm_final,
@@ -208,7 +222,7 @@ def linearity(columns, span=8e-6):
 # COMMAND LINE
 
 BENCHES = {
-    "wake": ("wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "fastchg", "iph"], wake),
+    "wake": ("wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "fastchg", "prechg", "iph", "idd"], wake),
     "loop": ("loop.txt", ["frequency", "v_x", "v_y", "i_probe"], loop),
     "lin": ("lin.txt", ["vout"], linearity),
 }

@@ -28,14 +28,14 @@ IPH VIN 0 pwl(0 0 {t_wake} 0 {t_wake+2n} 4u)
 XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
 CVCM_LOAD VCM 0 1p
 
-* The window starts after READY, where the root clock gate holds every flop
-* still; it spans whole CLK periods.
+* The window starts after READY and after the fast-charge timeout, where the
+* root clock gate holds every flop still; it spans whole CLK periods.
 .control
 set num_threads=1
 save i(VAVDD) v(READY) v(VOUT)
-tran 2n 7.2u 0 5n
-meas tran iavg avg i(VAVDD) from=6.2u to=7.2u
-meas tran ready_end find v(READY) at=7.2u
+tran 2n 4u 0 5n
+meas tran iavg avg i(VAVDD) from=3u to=4u
+meas tran ready_end find v(READY) at=4u
 let idd_on_ua = -iavg*1e6
 echo "idd_on_ua = $&idd_on_ua"
 echo "ready_end_v = $&ready_end"

@@ -10,6 +10,8 @@ VPWRUP PWRUP_SRC 0 {vdd}
 RPWRUP PWRUP_SRC PWRUP 1k
 VFAST FASTCHG_SRC 0 0
 RFAST FASTCHG_SRC FASTCHG 1k
+VPRE PRECHG_SRC 0 0
+RPRE PRECHG_SRC PRECHG 1k
 VSAMPLE SAMPLE 0 {vdd}
 VSAMPLE_N SAMPLE_N 0 0
 VOFF GATE_OFF 0 0
@@ -19,7 +21,7 @@ VOFF GATE_OFF 0 0
 * the probe sees the loop with all of its own loads.
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
 XCORE AVDD 0 IBP_1U PWRUP PWRUP_N VIN VCM VOUT_AMP JPT_CORE
-XVCM AVDD 0 PWRUP PWRUP_N FASTCHG VCM VIN JPT_VCM
+XVCM AVDD 0 PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN JPT_VCM
 XFB VIN VOUT 0 JPT_FB
 CW_VCM VCM 0 30f
 CW_PWRUP_N PWRUP_N 0 20f

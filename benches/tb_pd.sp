@@ -25,15 +25,39 @@ XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
 CVCM_LOAD VCM 0 1p
 
 * The average runs over 16 whole CLK periods after 1 us of settling, so the
-* clock input's switching charge is counted with the leakage.
+* clock input's switching charge is counted with the leakage. The node
+* voltages at the end of the run show that nothing is left to leakage alone.
+* OUT_SRC and BP_SRC are probed by their names in the extracted core.
 .control
 set num_threads=1
-save i(VAVDD) v(READY) v(VOUT)
+save i(VAVDD) v(READY) v(VOUT) v(VIN) v(VCM) v(XDUT.XTOP.XVCM.FAST_TOP) v(XDUT.XTOP.XVCM.FAST_MID) v(XDUT.XTOP.XVCM.FAST_BOTTOM) v(XDUT.XTOP.XVCM.PRE_MID) v(XDUT.XTOP.XVCM.REPLICA) v(XDUT.XTOP.XVCM.TIMER) v(XDUT.XTOP.XCORE.xota_out_src) v(XDUT.XTOP.XCORE.xbias_bp_src)
 tran 1n 3.02u 0 2n
 meas tran iavg avg i(VAVDD) from=1.02u to=3.02u
 meas tran ready_max max v(READY) from=1u to=3.02u
+meas tran v_vin find v(VIN) at=3.02u
+meas tran v_vout find v(VOUT) at=3.02u
+meas tran v_vcm find v(VCM) at=3.02u
+meas tran v_fast_top find v(XDUT.XTOP.XVCM.FAST_TOP) at=3.02u
+meas tran v_fast_mid find v(XDUT.XTOP.XVCM.FAST_MID) at=3.02u
+meas tran v_fast_bottom find v(XDUT.XTOP.XVCM.FAST_BOTTOM) v(XDUT.XTOP.XVCM.PRE_MID) v(XDUT.XTOP.XVCM.REPLICA) at=3.02u
+meas tran v_pre_mid find v(XDUT.XTOP.XVCM.PRE_MID) at=3.02u
+meas tran v_replica find v(XDUT.XTOP.XVCM.REPLICA) at=3.02u
+meas tran v_timer find v(XDUT.XTOP.XVCM.TIMER) at=3.02u
+meas tran v_out_src find v(XDUT.XTOP.XCORE.xota_out_src) at=3.02u
+meas tran v_bp_src find v(XDUT.XTOP.XCORE.xbias_bp_src) at=3.02u
 let idd_off_ua = -iavg*1e6
 echo "idd_off_ua = $&idd_off_ua"
 echo "ready_max_v = $&ready_max"
+echo "vin_v = $&v_vin"
+echo "vout_v = $&v_vout"
+echo "vcm_v = $&v_vcm"
+echo "fast_top_v = $&v_fast_top"
+echo "fast_mid_v = $&v_fast_mid"
+echo "fast_bottom_v = $&v_fast_bottom"
+echo "pre_mid_v = $&v_pre_mid"
+echo "replica_v = $&v_replica"
+echo "timer_v = $&v_timer"
+echo "out_src_v = $&v_out_src"
+echo "bp_src_v = $&v_bp_src"
 .endc
 .end

@@ -1,4 +1,4 @@
-tb_wake: wake-up from PWRUP with a 4 uA photocurrent step, sequencer in d_cosim
+tb_wake: wake-up from PWRUP with a photocurrent step, sequencer in d_cosim
 .include design/jpt_ip.sp
 .include design/jpt_seq_cosim.sp
 .include benches/lib/parts.sp
@@ -6,17 +6,19 @@ tb_wake: wake-up from PWRUP with a 4 uA photocurrent step, sequencer in d_cosim
 .param t_wake=0.2u
 .param i_step=4u
 .param i_dark=0
+.param t_edge=5n
 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
 VBENCH VBENCH 0 {vdd}
 
 * PWRUP AND CLK
-* The first CLK rising edge comes 5 ns after PWRUP, which gives the earliest
-* READY that the synchroniser allows.
+* t_edge places the first CLK rising edge after PWRUP. 5 ns gives the earliest
+* READY. -1 ns puts an edge just before PWRUP, so the first edge that counts
+* comes a whole period later and every event of the sequence is 124 ns late.
 VPWRUP PWRUP_SRC 0 pwl(0 0 {t_wake} 0 {t_wake+2n} {vdd})
 RPWRUP PWRUP_SRC PWRUP 1k
-VCLK CLK_SRC 0 pulse(0 {vdd} {t_wake+5n-125n} 2n 2n 60.5n 125n)
+VCLK CLK_SRC 0 pulse(0 {vdd} {t_wake+t_edge-125n} 2n 2n 60.5n 125n)
 RCLK CLK_SRC CLK 1k
 
 * BENCH SIDE OF THE CHANNEL
@@ -41,16 +43,18 @@ CVCM_LOAD VCM 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VOUT) v(VCM) v(READY) v(PWRUP) v(AVDD) v(XDUT.FASTCHG) v(VIN) v(IPH_MON)
-tran 2n 12u 0 5n
+save v(VOUT) v(VCM) v(READY) v(PWRUP) v(AVDD) v(XDUT.FASTCHG) v(XDUT.PRECHG) v(VIN) v(IPH_MON) i(VAVDD)
+tran 2n 4u 0 5n
 let vout = v(VOUT)
 let vcm = v(VCM)
 let ready = v(READY)
 let pwrup = v(PWRUP)
 let avdd = v(AVDD)
 let fastchg = v(XDUT.FASTCHG)
+let prechg = v(XDUT.PRECHG)
 let vin = v(VIN)
 let iph = v(IPH_MON)
-wrdata wake.txt vout vcm ready pwrup avdd fastchg vin iph
+let idd = -i(VAVDD)
+wrdata wake.txt vout vcm ready pwrup avdd fastchg prechg vin iph idd
 .endc
 .end

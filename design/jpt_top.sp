@@ -1,8 +1,8 @@
-.subckt JPT_TOP AVDD AVSS IBP_1U PWRUP FASTCHG VIN VCM VOUT
+.subckt JPT_TOP AVDD AVSS IBP_1U PWRUP FASTCHG PRECHG VIN VCM VOUT
 
 * CORE AND REFERENCE
 XCORE AVDD AVSS IBP_1U PWRUP PWRUP_N VIN VCM VOUT JPT_CORE
-XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG VCM VIN JPT_VCM
+XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN JPT_VCM
 
 * FEEDBACK
 XFB VIN VOUT AVSS JPT_FB

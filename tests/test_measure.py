@@ -41,9 +41,11 @@ def wake_wave(tau=0.36e-6, ready_at=4.7e-6, bumps=()):
         "vcm": np.full_like(time, 0.45),
         "ready": 1.8 * step(ready_at),
         "fastchg": 1.8 * step(t_pwrup) * (1 - step(0.955e-6)),
+        "prechg": 1.8 * step(t_pwrup) * (1 - step(0.455e-6)),
         "pwrup": 1.8 * step(t_pwrup),
         "avdd": np.full_like(time, 1.8),
         "iph": 4e-6 * step(t_pwrup),
+        "idd": np.where(time < t_pwrup, 1e-9, 100e-6),
     }
     expected = t_rail + tau * math.log((rail - final) / 4e-3) - t_pwrup
     return columns, expected
@@ -80,6 +82,37 @@ def test_fastchg_fall_is_timed_from_pwrup():
     columns["fastchg"] = 1.8 * np.clip((columns["time"] - 0.2e-6) / 2e-9, 0, 1)
     with pytest.raises(measure.MeasureError):
         measure.wake(columns)
+
+
+def test_prechg_fall_is_timed_and_ordered():
+    columns, _ = wake_wave()
+    assert measure.wake(columns)["t_prechg_us"] == pytest.approx(0.255, abs=2e-3)
+    step = lambda at: np.clip((columns["time"] - at) / 2e-9, 0, 1)
+    columns["prechg"] = 1.8 * step(0.2e-6) * (1 - step(1.2e-6))
+    with pytest.raises(measure.MeasureError, match="after FASTCHG"):
+        measure.wake(columns)
+    columns["prechg"] = 1.8 * step(0.2e-6)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.wake(columns)
+
+
+@pytest.mark.parametrize("current, ready_at", [(100e-6, 4.7e-6), (50e-6, 1.9e-6)])
+def test_energy_is_supply_charge_from_pwrup_to_ready(current, ready_at):
+    columns, _ = wake_wave(ready_at=ready_at)
+    time = columns["time"]
+    columns["idd"] = np.where(time < 0.2e-6, 1e-9, current)
+    expected = 1.8 * current * (ready_at + 1e-9 - 0.2e-6 - 1e-9) * 1e9
+    assert measure.wake(columns)["energy_nj"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_energy_counts_only_the_wake_window():
+    columns, _ = wake_wave(ready_at=1.9e-6)
+    base = measure.wake(columns)["energy_nj"]
+    time = columns["time"]
+    columns["idd"] = columns["idd"] + 1e-3 * ((time > 0.05e-6) & (time < 0.15e-6)) + 1e-3 * (time > 2.5e-6)
+    assert measure.wake(columns)["energy_nj"] == pytest.approx(base, rel=1e-6)
+    columns["idd"] = columns["idd"] + 1e-3 * ((time > 1.0e-6) & (time < 1.1e-6))
+    assert measure.wake(columns)["energy_nj"] == pytest.approx(base + 1.8 * 1e-3 * 0.1e-6 * 1e9, rel=0.02)
 
 
 def test_ready_falling_edge_is_not_taken():
