@@ -39,7 +39,7 @@ meas tran v_vout find v(VOUT) at=3.02u
 meas tran v_vcm find v(VCM) at=3.02u
 meas tran v_fast_top find v(XDUT.XTOP.XVCM.FAST_TOP) at=3.02u
 meas tran v_fast_mid find v(XDUT.XTOP.XVCM.FAST_MID) at=3.02u
-meas tran v_fast_bottom find v(XDUT.XTOP.XVCM.FAST_BOTTOM) v(XDUT.XTOP.XVCM.PRE_MID) v(XDUT.XTOP.XVCM.REPLICA) at=3.02u
+meas tran v_fast_bottom find v(XDUT.XTOP.XVCM.FAST_BOTTOM) at=3.02u
 meas tran v_pre_mid find v(XDUT.XTOP.XVCM.PRE_MID) at=3.02u
 meas tran v_replica find v(XDUT.XTOP.XVCM.REPLICA) at=3.02u
 meas tran v_timer find v(XDUT.XTOP.XVCM.TIMER) at=3.02u

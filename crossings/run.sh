@@ -5,13 +5,13 @@ config=crossings/crossings.toml
 out=crossings/results.md
 work=build/crossings
 corners="x_ss_low_cold x_ff_high_hot_lowv x_ff_low_cold x_ff_low_hot x_ff_cold x_ss_cold_highv"
-benches="tb_ac tb_loop tb_lin tb_noise tb_wake tb_pd"
+benches="tb_ac tb_loop tb_lin tb_noise tb_wake tb_stopclk tb_pd"
 
 # one corner a worker, each in its own run folder
 run_corner() {
 	corner=$1
 	for bench in $benches; do
-		signoff sim "$config" "$bench" --corner "$corner" --out "$work/$corner/$bench" 2>&1 |
+		signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "$work/$corner/$bench" 2>&1 |
 			grep -E '^row ' | grep -vE '^row (read_tt|idd_on),' | sed 's/^/- /'
 	done > "$work/$corner.md"
 }
@@ -37,6 +37,6 @@ wait
 } > "$out"
 cat "$out"
 
-# stretch rows (wake_2us, offset) are printed and gate nothing
-grep -vE '^- row (wake_2us|offset),' "$out" | grep -qE '^- row .*(missed|not measured)' && exit 1
+# stretch rows (wake_2us, offset, energy_read) are printed and gate nothing
+grep -vE "^- row (wake_2us|offset|energy_read)," "$out" | grep -qE '^- row .*(missed|not measured)' && exit 1
 exit 0

@@ -32,27 +32,30 @@ project. A run that does not exist yet says so and stands in the pending list.
      - The drawn core gets a configuration of kind analog (DRC, LVS, C-only
        extraction, one row on the core) and its layout key in the models
        configuration.
-     - Not built yet: the core is still a schematic (pending).
+     - signoff/jaspulsetia_core.toml (DRC, LVS, C-only extraction, the OTA's
+       rows) and the planted fault layout_stub_via, which LVS catches. Every
+       row of signoff/jaspulsetia.toml simulates the extracted core.
    * - With Cf of 2.5 pF the phase margin falls to 52 to 54 deg at ss, 85 C,
        low passives and at ff, 85 C, low passives.
      - medium
      - Cf near 3 pF (15 MIM units). The corner ss_hot_lowrc is run in CI and
        fast with low passives is a crossing.
-     - tb_loop at ss_hot_lowrc and ff_hot. The crossings run is not done yet.
+     - tb_loop at ss_hot_lowrc and ff_hot, and the crossings run
+       (crossings/results.md), fast with low passives at 0 C and 85 C.
    * - Output headroom was budgeted at ss_cold, but res_high_po rises with
        temperature, so VOUT at 8 uA is highest at ss_hot (1.36 V) and at fast,
        high passives, 85 C, 1.7 V (1.37 V).
      - medium
      - The output stack stays saturated to 1.40 V at 1.7 V and 85 C.
-     - tb_lin at ss_hot (and every corner). The 1.7 V fast crossing is not run
-       yet.
+     - tb_lin at every corner, and the fast, high passives, 85 C, 1.7 V
+       crossing in crossings/results.md.
    * - Rf centred on -12% to +17.5% left 1.6% to the 80 kOhm limit, because the
        poly width spread at ss and ff was left out.
      - medium
      - Rf is centred on -16.4% to +18.5% (unit near 9.84 kOhm, Rf near
        98.4 kOhm). ff_hot carries high passives.
-     - tb_ac at ff_hot and ss_cold. Slow, low passives, 0 C is a crossing, not
-       run yet.
+     - tb_ac at ff_hot and ss_cold, and the slow, low passives, 0 C crossing
+       in crossings/results.md.
    * - A forward search for the first time within 4 mV reads about 0.5 us at
        every corner, because VOUT passes its final value while it slews to the
        rail.
@@ -69,16 +72,16 @@ project. A run that does not exist yet says so and stands in the pending list.
        1 mV by 1 us, and the VCM noise term was mis-added.
      - low
      - VCM within 1 mV by 1.75 us. VCM noise term 0.23 pA/rtHz, total near
-       0.64 pA/rtHz. FAST_CYCLES later went from 8 to 5 (FASTCHG falls 0.75
-       to 0.875 us after PWRUP), since VCM settles to 1 mV within 0.6 us at
-       every corner and the earlier release shortens the wake-up.
+       0.64 pA/rtHz. FAST_CYCLES is now 4 (FASTCHG falls 0.63 to 0.75 us
+       after PWRUP), since the fast divider feeds VCM alone.
      - tb_wake prints vcm_settle_us. tb_noise.
    * - READY at 4.625 to 4.75 us caps the reading, so a 2 us settle alone does
        not give a 2 us reading.
      - low
      - The 2 us stretch is claimed only with a READY_CYCLES that brings READY
-       within 2 us at every corner.
-     - tb_wake (t_ready_us).
+       within 2 us at every corner. READY_CYCLES is now 13.
+     - Rows ready_2us, ready_2us_lit and ready_count (tb_wake t_ready_us,
+       both clock phases).
    * - PWRUP_N looked like an active-low net.
      - none
      - Kept. The name says what high means, as the naming rule of the Analog
@@ -96,30 +99,140 @@ project. A run that does not exist yet says so and stands in the pending list.
        a check of one instant at READY can pass an output that leaves the band
        later.
      - medium
-     - The benches place a CLK edge 5 ns after PWRUP (earliest READY), and
-       err_ready_mv is the largest error from READY to the end of the run.
-     - tb_wake (err_ready_mv), and the both-orders test of the measurement.
+     - tb_wake takes the CLK phase as a parameter (t_edge = 5 ns, earliest
+       READY, and -1 ns, latest), and err_ready_mv is the largest error from
+       READY to the end of the run.
+     - Rows read_2us and read_settled_lit at both phases, and the
+       both-orders test of the measurement.
    * - An ADC that closes its empty 2 pF sampling capacitor at READY pulls VOUT
        down by about 0.25 V, and the loop must settle again after READY.
      - medium
      - The ADC switch must close no later than PWRUP rises and opens to sample
        only after READY. The benches drive it in that sequence.
      - tb_wake, tb_idd.
-   * - VIN precharge. While FASTCHG is high, VIN is pinned to the fast divider
-       while the OTA sees VCM, so the OTA drives VOUT against a pinned input.
-       With 8 uA of light the divider's tap sags by about 20 mV and VCM with
-       it, which leaves VOUT off by Rf/Ron times the difference at the release.
+   * - VIN precharge. While the precharge is on, VIN is pinned while the OTA
+       sees VCM, so the OTA drives VOUT against a pinned input, and a tap
+       shared with VCM drags VCM along.
      - medium
-     - The pin is one unit NMOS (about 3.5 kOhm) on the fast divider's own tap,
-       so VIN and VCM sag together. The loop removes the rest after FASTCHG
-       falls, and VCM recovers with the string's time constant. Worst wake-up
-       with light on before PWRUP fell from 3.8 us to 2.2 us at ss_hot
-       (extracted core).
+     - VIN has a divider of its own (PRE_MID) and a switch of two units, and
+       is released by PRECHG, three counts before FASTCHG releases VCM. The
+       pin is weak enough that the waking loop already drives most of the
+       photocurrent into Rf.
      - tb_wake with light on before PWRUP (rows wake_lit and
        read_settled_lit), at every corner.
    * - The precharge switch at VIN adds leakage and noise at the most sensitive
        node.
      - low
      - The switch is off while awake and settled, so it adds only its junction
-       (a few pA at ff_hot) and about 1 fF.
+       (a few pA at ff_hot) and a few fF.
      - tb_noise and tb_pd at every corner.
+
+Review of the first landing and of the 2 us wake-up
+---------------------------------------------------
+
+The landed front end was simulated again outside CI, and the plan for a
+reading at 2 us was read by hand. The cases and their fixes follow, numbered as
+in that review. Findings 18, 19, 22, 23 and 27 concern the matching of the
+core, the drawing of JPT_FB and JPT_VCM and the supply rejection, and are
+taken up with the drawing of those blocks. They stay open in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - VOUT settled by 1.2 to 1.94 us, READY came at 4.63 to 4.75 us, so the
+       channel burnt 87 uA for 2.7 us at every pulse.
+     - high
+     - READY_CYCLES = 13: READY rises 1.755 to 1.875 us after PWRUP, with the
+       reading settled.
+     - Rows ready_2us, ready_2us_lit, read_2us, read_settled_lit (tb_wake,
+       1, 4 and 8 uA steps and 4 and 8 uA on before PWRUP, both clock phases,
+       every corner, extracted core).
+   * - 12
+     - The VIN precharge shared FAST_MID with VCM, VCM was off by up to
+       10.8 mV at the hand-over and VOUT started 0.03 to 0.6 V from its final
+       value.
+     - high
+     - PRECHG (1 count) releases VIN from a divider of its own while VCM stays
+       on the fast divider until FASTCHG (4 counts). A replica diode holds
+       IBP_1U at its final voltage during PRECHG, so the OTA is awake at the
+       hand-over. FAST_CYCLES was chosen on tb_wake at every corner, see
+       doc/vcm_fb.md.
+     - tb_wake (vcm_settle_us, t_settle_us) and the rows above.
+   * - 13
+     - The benches ran only the earliest CLK phase.
+     - medium
+     - tb_wake parameter t_edge (5 ns after PWRUP and 1 ns before it). Every
+       project wake row runs at both.
+     - Rows above, ready_count.
+   * - 14
+     - FAST_CYCLES of 5 or 6 passed every row.
+     - medium
+     - tb_seq instantiates the shipped counts. Rows on the fall of PRECHG and
+       FASTCHG and on READY, each a window around its count at both phases.
+     - Rows prechg_count (0.25 to 0.378 us), fastchg_count (0.6 to 0.8 us),
+       ready_count (1.7 to 1.9 us); tb_seq.
+   * - 15, 28
+     - A stopped CLK left FASTCHG high, 205 uA at tt.
+     - medium
+     - A res_high_po and MIM timeout (390 kOhm, 8 pF) ends PRECHG and FASTCHG
+       1.3 to 2.3 us after PWRUP without the clock, and PWRUP low clears it.
+       READY stays low.
+     - tb_stopclk with CLK held low and high: rows stopclk_idd (at most
+       160 uA), stopclk_ready and stopclk_timeout (at least 0.8 us), every
+       corner.
+   * - 16
+     - The fast divider's string, OUT_SRC and BP_SRC floated asleep, and the
+       divider's foot opened before its head.
+     - low
+     - Each divider is tied to AVSS through its head while off and opens
+       switch, head and foot one gate apart. OUT_SRC and BP_SRC have PMOS
+       clamps to AVDD in the core.
+     - tb_pd prints the voltages of VIN, VOUT, VCM, FAST_TOP, FAST_MID,
+       FAST_BOTTOM, PRE_MID, REPLICA, TIMER, OUT_SRC and BP_SRC; row idd_off.
+   * - 17
+     - tb_pd and tb_idd simulated the Yosys netlist, not the routed one.
+     - low
+     - make seq runs the flow and writes build/seq/jpt_seq_cells.sp from its
+       routed database. tb_seq_reset runs the RTL and the routed gate-level
+       netlist. flow/run.sh fails when any step or metric fails.
+     - tb_pd, tb_idd, tb_seq_reset (row seq_reset).
+   * - 20
+     - The model's wake-up was calibrated on the run it was compared with.
+     - medium
+     - doc/model.md names the run behind every parameter, and tb_model
+       compares the model with transistor cases it took nothing from.
+     - tb_model (settle_err_pct, row model_settle, and the held-out figures).
+   * - 21
+     - The per-pulse SNR was that of the DC reading.
+     - low
+     - model/pulses.py reports the SNR of the cardiac component beside it.
+     - doc/datasheet.md, pulsed operation.
+   * - 24
+     - Stale and wrong statements in this file, doc/layout.md, the datasheet
+       and the core's comments, lowercase nets in the d_cosim view.
+     - low
+     - Mended. The layout note's counts were measured again in the GDS.
+     - Text.
+   * - 25
+     - A smaller Cf slows the recovery.
+     - high
+     - Cf kept at 15 units. A larger Cf (18 and 21 units) was tried on the
+       new hand-over and made the wake-up slower (overdamped).
+     - doc/failures.md.
+   * - 26
+     - 14 counts meet 2 us by the logic delay alone.
+     - high
+     - 13 counts.
+     - Row ready_count.
+   * - 29
+     - CI time would pass 30 minutes with long wake runs.
+     - medium
+     - tb_wake runs 4 us (READY by 1.875 us), tb_idd 4 us.
+     - Time of .ci/run.

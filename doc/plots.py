@@ -48,13 +48,13 @@ def plot_wake(out):
         top.plot(time, data["vout"], label=f"{corner} ({figures['t_settle_us']:.2f} us)")
         bottom.plot(time, (data["vout"] - final) * 1e3, label=corner)
     top.set_ylabel("VOUT (V)")
-    top.set_title("Wake-up from PWRUP at 0.2 us with a 4 uA step (extracted core, tb_wake)")
+    top.set_title("Wake-up from PWRUP at 0.2 us, 4 uA step, first CLK edge 5 ns after (extracted core, tb_wake)", fontsize=9)
     top.legend(fontsize=8)
     bottom.axhspan(-4, 4, color="0.85")
     bottom.set_ylim(-20, 20)
     bottom.set_ylabel("VOUT - final (mV)")
     bottom.set_xlabel("time (us)")
-    bottom.set_xlim(0, 6)
+    bottom.set_xlim(0, 3)
     save(figure, "wake.png", out)
 
 

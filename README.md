@@ -2,19 +2,19 @@
 
 jaspulsetia is the photodiode transimpedance front end of the optical heart-rate channel of a wearable sensor chip on SKY130. It converts the photocurrent of an outside photodiode into VOUT = VCM + Iph * Rf with Rf near 100 kOhm, and drives the 2 pF sampling capacitor of an ADC. The channel sleeps between LED pulses, so its main figure is wake-up: from PWRUP to a reading settled within 4 mV in at most 5 us at every corner.
 
-The circuit is hand-written SPICE on the kit's devices. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer holds the fast-charge switch of the common-mode reference for a counted number of clocks and then raises READY. It acts in the ngspice run through d_cosim and Verilator. While FASTCHG is high, VIN is also taken from its power-down clamp to the fast divider, so the loop does not have to charge the photodiode through Rf. The bias and OTA core is drawn by a gdstk script and signed off with DRC, LVS and extraction, and every row below simulates its extracted netlist.
+The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose regular strings are typed out by design/jpt_vcm_netlist.py. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer counts clocks from the synchronised release of PWRUP and ends three windows: PRECHG after 1 count, FASTCHG after 4 and the wait for READY after 13, so READY rises 1.755 to 1.875 us after PWRUP. It acts in the ngspice run through d_cosim and Verilator. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds the bias reference at its final voltage, so the OTA is awake when the loop takes over. During FASTCHG the fast divider holds VCM. A res_high_po and MIM timeout ends both windows if the clock stops. The bias and OTA core is drawn by a gdstk script and signed off with DRC, LVS and extraction, and every row below simulates its extracted netlist.
 
 ```
   IBP_1U   PWRUP                                                      CLK
      |       |                                                         |
   +--v-------v--+  VBP VBPC   +-------------+                 +--------v--+
   |  JPT_BIAS   |------------>|   JPT_OTA   |                 |  jpt_seq  |---> READY
-  +------+------+             |             |                 +-----+-----+
-         | PWRUP_N            |  + VCM      |  VOUT                 |
-  +------v------+    VCM      |             +------+---> ADC        | FASTCHG
-  |   JPT_VCM   +------------>|  - VIN      |      |   switch       |
-  | string and  |             +------^------+      |   and 2 pF     |
-  | fast charge |<-------------------|-------------|----------------+
+  +---^--+------+             |             |                 +-----+-----+
+      |  | PWRUP_N            |  + VCM      |  VOUT                 |
+  +---+--v------+    VCM      |             +------+---> ADC        | FASTCHG
+  |   JPT_VCM   +------------>|  - VIN      |      |   switch       | PRECHG
+  | string, fast|             +------^------+      |   and 2 pF     |
+  | and VIN div.|<-------------------|-------------|----------------+
   +-------------+               VIN  +--[ JPT_FB ]-+
                                      |   Rf || Cf
                   photodiode: Iph || 15 pF || 100 MOhm to AVSS
@@ -63,7 +63,7 @@ The wake_2us stretch is met on the settling time at every corner, but READY stay
 | VIN | input | photodiode cathode, held at VCM by the loop and at AVSS while powered down |
 | VOUT | output | VCM + Iph * Rf, held at AVSS while powered down |
 | VCM | output | AVDD/4 reference, at most 1 pF of outside load |
-| READY | output | high once VOUT is settled, cleared at once by PWRUP low |
+| READY | output | high once VOUT is settled, cleared at once by PWRUP low; stays low if CLK stops, while the timeout ends the fast charge and the current falls to the awake figure |
 
 The ADC's sampling switch must close no later than PWRUP rises and may open to sample only after READY. Closing an empty 2 pF capacitor onto VOUT after READY would disturb the reading by far more than 4 mV.
 
@@ -76,18 +76,18 @@ make sim      # the whole circuit at typical: wake-up, READY and the reading
 make check    # the tests and the sign-off of every configuration in signoff/
 ```
 
-`make` builds the sequencer's d_cosim library and kit-cell netlist, the GDS of the drawn core and the sizing tables under build/. `make tables` writes only the tables, `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand, `make crossings` runs the benches at the crossings of the ranges outside CI and rewrites crossings/results.md, and `make plots` remakes the datasheet's plots. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+Both install the Python packages of requirements.txt first (`make deps`). `make` builds the sequencer's d_cosim library, runs the kit's OpenROAD flow on it and writes the kit-cell netlist of the routed result, and builds the GDS of the drawn core and the sizing tables under build/. `make tables` writes only the tables, `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand, `make crossings` runs the benches at the crossings of the ranges outside CI and rewrites crossings/results.md, and `make plots` remakes the datasheet's plots. CI runs `.ci/run`, which checks the tools of the machine image and calls `make check`.
 
 ## Tools
 
-The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, the sky130A PDK under PDK_ROOT, Python 3 with numpy, pytest, gdstk and matplotlib, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/jaspulsetia.toml, which includes the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, the sky130A PDK under PDK_ROOT, Python 3 with the packages of requirements.txt (numpy, pytest, gdstk, matplotlib), and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/jaspulsetia.toml, which includes the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 ## Documents
 
 - doc/datasheet.md: figures at each corner, wake-up, transimpedance, noise, pulsed operation.
-- doc/design_review.rst: the failing cases found in the plan and where each is covered.
+- doc/design_review.rst: the failing cases found in the plan and in the review of the first landing, and where each is covered.
 - doc/sizing.md: the unit devices and operating points, from the gm/ID and delay tables.
-- doc/vcm_fb.md: the common-mode reference and the feedback network.
+- doc/vcm_fb.md: the common-mode reference, the precharge and hand-over, and the feedback network.
 - doc/sequencer.md: the wake-up sequencer, its views and its benches.
 - doc/model.md: the Python model and its agreement with the transistors.
 - doc/layout.md: the drawn core.

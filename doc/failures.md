@@ -16,11 +16,16 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **C_VCM under 10 pF at low passives.** 55 MIM units gave 9.8 pF there, so C_VCM is 60 units (10.7 pF).
 
 - **Wake-up spent on the photodiode.** After PWRUP the loop had to charge the 15 pF photodiode from its power-down clamp at AVSS to VCM through Rf, with VOUT on the rail, which took about 0.8 us and put the worst wake-up at 2.6 us (ss_hot, extracted core) and 3.8 us with 8 uA of light on before PWRUP. A unit NMOS switch now takes VIN to the fast divider's tap while FASTCHG is high, and the worst wake-up is 2.2 us in both cases.
+- **Reading ready at 2 us, first attempt: reset switch across Rf.** PRECHG took VIN to the fast divider and shorted VOUT to VIN through a unit NMOS, so the loop started as a follower with VIN at VCM and Cf empty. VOUT then had the whole Iph Rf (0.93 V at 8 uA) to cover, and with the first CLK edge 1 ns before PWRUP (release 0.375 us) the 8 uA cases missed the 4 mV band at READY by up to 0.9 mV at ss_cold and ff_hot (tb_wake, schematic). Without the short the pinned loop already steers most of the photocurrent into Rf, so the switch was removed.
+- **Second attempt: VIN and VCM on one tap, OTA waking late.** With VIN on FAST_MID, charging the 15 pF photodiode held VCM 20 to 45 mV short at the hand-over, and the charge that VIN then drew through Rf overshot VOUT by up to 0.2 V (ff_hot, 1 uA). On the extracted core the OTA woke 0.45 us after PWRUP at ss_cold, after the hand-over at both clock phases, and the 8 uA cases read 7.7 mV off at READY (tb_wake, extracted core). VIN now has a divider of its own (four string copies, on during PRECHG only), and a replica diode of 38 units at the reference's 0.25 uA a unit holds IBP_1U at its final voltage during PRECHG, which brings the OTA up within about 0.2 us. A replica at three times the density (12 units) overdrove the bias while it was held and was worse at ff_hot.
+- **VCM dip as the fast charge ended.** The first gating turned the divider's head off and its tie on one gate before the VCM switch opened, so FAST_MID fell while still connected and VCM stepped by -7.5 mV (tt, schematic). The VCM switch now opens first, then the head with its tie, then the foot.
+- **Timeout too short at low passives.** With 25 MIM units the timeout ended the fast charge 0.86 us after PWRUP at ss_hot_lowrc, 0.1 us after the latest counted fall. It now has 40 units and ends it 1.33 us after PWRUP there (tb_stopclk, schematic).
+- **Larger Cf for a faster recovery.** Cf of 18 and 21 units made the loop overdamped, and the worst wake-up grew from 1.58 to 2.2 and 2.6 us (tb_wake grid, schematic). Cf stays at 15 units.
 
 ## Sequencer (jpt_seq)
 
 - **Powered-down current over budget.** The kit clock gate contains two clock inverters that switch on every CLK edge whatever its enable, which cost 0.174 uA at ff_hot with CLK running. A kit or2b_1 ahead of the gate holds its clock input high while PWRUP is low, and the sequencer now draws 0.0046 uA there. The hold level is high so that PWRUP never makes a rising clock edge.
-- **Unsuitable cells from synthesis.** Yosys chose lpflow isolation buffers, which the stock flow refuses. The synthesis script excludes lpflow and probe cells.
+- **Unsuitable cells from synthesis.** Yosys chose lpflow isolation buffers, which the stock flow refuses. The netlist that the benches simulate now comes from the flow's own synthesis, whose platform excludes those cells.
 - **Port order from write_cdl.** The cell netlist came out with its ports sorted by name. The script rewrites the subcircuit line to the port order of the d_cosim view.
 - **Silent library build failure.** vlnggen exits 0 when the build fails. The make rule removes the old library first and checks that a new one exists.
 - **Flops not cleared in the Verilator bench.** The asynchronous clear acts on an edge in simulation, and PWRUP started low with random flop values. The bench starts PWRUP high and drops it at 1 ns.

@@ -1,45 +1,51 @@
 # Common-mode reference and feedback network
 
-JPT_VCM and JPT_FB hold most of the passives of the front end. Both are built from the project's res_high_po unit (w = 1.41 um, l = 41.5 um, 9.84 kOhm at tt) and cap_mim_m3_1 unit (10 um x 10 um, about 0.2 pF), with unit transistors as switches. Both blocks stay schematic.
+JPT_VCM and JPT_FB hold most of the passives of the front end. Both are built from the project's res_high_po unit (w = 1.41 um, l = 41.5 um, 9.84 kOhm at tt) and cap_mim_m3_1 unit (10 um x 10 um, about 0.2 pF), with unit transistors as switches. Both blocks are still schematics.
 
 ## JPT_VCM
 
-VCM is the tap of a 12-unit res_high_po string, nine units above and three below, so it sits at AVDD/4. The string is switched at both ends and decoupled by C_VCM, 60 MIM units from VCM to AVSS.
+VCM is the tap of a 12-unit res_high_po string, nine units above and three below, so it sits at AVDD/4. The string is switched at both ends and decoupled by C_VCM, 60 MIM units from VCM to AVSS. Around it the block holds everything that brings the front end from power-down to a working loop within the precharge window. Its netlist is typed out by design/jpt_vcm_netlist.py, because most of it is regular resistor strings.
 
 - The top switch (PMOS, gate PWRUP_N) has three units and the bottom switch (NMOS, gate PWRUP) has two. Their on-resistance (3.0 and 1.05 kOhm at tt) keeps the 9 to 3 ratio of the sections, and VCM lands at 0.450 V at tt.
 - The Thevenin resistance at VCM is 22.9 kOhm at tt. With C_VCM (12.4 pF at tt, 10.7 pF with low passives) and the 1 pF outside load, the slow time constant is 0.31 us.
-- A fast divider of eight string copies in parallel (eight units per resistor position, 24 and 16 switch units) is powered only while FASTCHG is high. A one-unit NMOS switch connects its tap FAST_MID to VCM.
-- FASTCHG_N for the fast divider's PMOS switch is made by a unit inverter on AVDD.
-- While PWRUP is low, both string switches are off and a unit NMOS (gate PWRUP_N) holds VCM at AVSS, so every wake-up starts from 0 V.
-- A second one-unit NMOS switch (gate FASTCHG) takes VIN from its power-down clamp at AVSS to FAST_MID for the fast-charge window. Without it the loop charged the 15 pF photodiode from AVSS to VCM through Rf, with VOUT on the rail, and that took most of the wake-up.
+- The fast divider is eight copies of the string with their switches (eight units per resistor position, 24 and 16 switch units), powered while FASTCHG is high. A CMOS pair of two units each connects its tap FAST_MID to VCM.
+- The VIN divider is four copies of the string, powered while PRECHG is high. A two-unit NMOS connects its tap PRE_MID to VIN.
+- While PRECHG is high, a replica of the core's reference diode (38 NMOS units fed by 12 res_high_po units from PRE_TOP, about 10 uA at tt) drives IBP_1U through a two-unit switch. The replica runs at the reference's 0.25 uA a unit, so IBP_1U reaches its final voltage at once and does not move when the switch opens.
+- Each divider is switched by a NAND of its enable and LIVE followed by three inverters. As the enable falls, the output switch opens first, then the head together with a one-unit tie of the head to AVSS, then the foot. The idle dividers therefore rest at AVSS, and C_VCM and VIN never see a divider being shut.
+- LIVE is the inverse of a res_high_po and MIM timer (40 units, 390 kOhm, and 40 units, 8 pF) that charges from PWRUP. If CLK stops with PWRUP high, the timer ends both enables 1.3 to 2.3 us after PWRUP, which is later than the counted fall of FASTCHG (at most 0.75 us) at every corner. PWRUP low discharges it.
+- While PWRUP is low, both string switches are off, a unit NMOS (gate PWRUP_N) holds VCM at AVSS and the timer is discharged, so every wake-up starts from one state.
 
-Because the fast divider is an exact scaled copy of the string, switches included, FAST_MID and the final VCM agree at every corner. When FASTCHG falls the only disturbance is the charge injected by the fast-charge switch, which pulls VCM down by about 0.5 mV and decays with the slow time constant.
+### Hand-over
 
-| Port | Direction | Description |
+PWRUP raises PRECHG and FASTCHG at once. During PRECHG (one count after the release, 0.255 to 0.375 us after PWRUP) the VIN divider takes the photodiode from its power-down clamp towards VCM and the bias kick wakes the OTA. The VIN switch is weak enough that the waking loop already drives most of the photocurrent into Rf, so VOUT is on its way to its final value when PRECHG falls. From then on VIN has no path but Rf, and the loop settles VOUT while VCM is still held by the fast divider. FASTCHG falls three counts later (0.63 to 0.75 us), when VCM has settled, and only the channel charge of the CMOS switch is left on C_VCM.
+
+FAST_CYCLES was chosen on the whole circuit. With three counts the fast divider costs 0.027 nJ less a reading at tt, but VCM has less time and the worst error at READY was about the same (tb_wake grid on the extracted core at ss_cold, ss_hot and ff_hot), so we kept four for margin. Two counts would open the VCM switch at 0.38 us, before VCM settles at the slow corners.
+
+| Event | Edge | Time after PWRUP |
 |---|---|---|
-| AVDD, AVSS | supply | string, inverter and switch bodies |
-| PWRUP | input | high enables the string |
-| PWRUP_N | input | complement of PWRUP from JPT_BIAS, high holds VCM at AVSS |
-| FASTCHG | input | high connects C_VCM to the fast divider, from the sequencer |
-| VCM | output | AVDD/4 to the OTA's non-inverting gate, at most 1 pF of outside load |
-| VIN | inout | photodiode node, taken to FAST_MID while FASTCHG is high |
+| PRECHG falls | 3 | 0.255 to 0.375 us |
+| FASTCHG falls | 6 | 0.63 to 0.75 us |
+| READY rises | 15 | 1.755 to 1.875 us |
+| Timeout, CLK stopped only | none | 1.3 to 2.3 us |
 
 ### Noise
 
-The string's thermal noise reaches VCM almost unfiltered at 10 kHz, because the C_VCM pole lies near 520 kHz at tt. Filtering it at 10 kHz would take several hundred pF, and a lower string resistance would exceed the 15 uA current budget. VCM noise is therefore close to the thermal noise of the Thevenin resistance, with a small flicker part from the switches.
-
-| Corner | VCM noise at 10 kHz (nV/rtHz) |
-|---|---|
-| tt | 19.5 |
-| ss_hot | 23.2 |
-| ss_hot_lowrc | 20.3 |
-| ff_hot | 23.1 |
-
-At ss_hot_lowrc this is 0.3 nV/rtHz above the 20 nV/rtHz line of the architecture's noise budget. Referred to the input it adds 0.23 pA/rtHz, which leaves the budget total unchanged at two digits.
+The string's thermal noise reaches VCM almost unfiltered at 10 kHz, because the C_VCM pole lies near 520 kHz at tt. Filtering it at 10 kHz would take several hundred pF, and a lower string resistance would exceed the 15 uA current budget. The dividers, the kick and the timer are off or idle while the front end is awake and settled, so they add only junctions and leakage at VCM, VIN and IBP_1U. The VCM noise is part of the input-referred noise of tb_noise at every corner. It was not run again on its own after the block changed.
 
 ### Power-down
 
-With PWRUP and FASTCHG low, every path from AVDD to AVSS has at least one off unit in series. The block draws 0.07 nA at ff_hot (the testbench's PWRUP_N inverter included), and VCM stays at AVSS.
+With PWRUP, PRECHG and FASTCHG low, every path from AVDD to AVSS in the block has at least one off unit in series, and every node is held at a rail. tb_pd prints the voltages of the block's dividers, REPLICA and TIMER at the end of its run, next to the powered-down AVDD current of the whole IP.
+
+| Port | Direction | Description |
+|---|---|---|
+| AVDD, AVSS | supply | string, dividers, timer, gates and switch bodies |
+| PWRUP | input | high enables the string and the timer |
+| PWRUP_N | input | complement of PWRUP from JPT_BIAS, high holds VCM at AVSS and discharges the timer |
+| FASTCHG | input | high connects C_VCM to the fast divider, from the sequencer |
+| PRECHG | input | high connects VIN to the VIN divider and IBP_1U to the replica, from the sequencer |
+| IBP_1U | inout | the core's reference gate, held by the replica during PRECHG |
+| VCM | output | AVDD/4 to the OTA's non-inverting gate, at most 1 pF of outside load |
+| VIN | inout | photodiode node, taken to PRE_MID during PRECHG |
 
 ## JPT_FB
 
@@ -59,26 +65,7 @@ No wire estimate is placed at VIN. The photodiode's 15 pF dominates that node, a
 
 ## Results
 
-Every figure below comes from the schematic, simulated in standalone decks of the block with the PDK's continuous models. The tt figures are from the wake-up bench at 1.8 V and 27 C. The other rows rerun the same bench at each corner and crossing. None of them includes the OTA, whose input loads VCM only capacitively.
-
-### VCM wake-up
-
-PWRUP rises at 0.1 us with a 2 ns edge, FASTCHG is high from 0.1 us to 1.3 us, and VCM carries 1 pF. PWRUP_N comes from an inverter of unit devices. Settling is the last time VCM leaves a 1 mV band around its final value, searched back from the end of the 4 us run. AVDD current is averaged over the last 0.5 us (awake) and from 0.6 us to 1.25 us (fast charge).
-
-| Corner | VCM (V) | Within 1 mV after PWRUP (us) | Step at FASTCHG fall (mV) | Error 1.75 us after PWRUP (mV) | AVDD awake (uA) | AVDD in fast charge (uA) |
-|---|---|---|---|---|---|---|
-| tt | 0.4504 | 0.40 | -0.53 | -0.09 | 14.7 | 133 |
-| ss_cold | 0.4242 | 0.49 | -0.40 | -0.10 | 12.5 | 112 |
-| ss_hot | 0.4266 | 0.58 | -0.43 | -0.11 | 11.9 | 107 |
-| ss_hot_lowrc | 0.4270 | 0.39 | -0.55 | -0.06 | 15.6 | 141 |
-| ff_hot | 0.4771 | 0.51 | -0.55 | -0.14 | 13.2 | 119 |
-| ss, low passives, 0 C, 1.7 V | 0.4238 | 0.33 | -0.52 | -0.05 | 16.5 | 148 |
-| ff, high passives, 85 C, 1.7 V | 0.4263 | 0.54 | -0.46 | -0.12 | 11.8 | 106 |
-| ff, low passives, 0 C, 1.9 V | 0.4752 | 0.29 | -0.68 | -0.06 | 18.4 | 165 |
-| ff, low passives, 85 C, 1.9 V | 0.4777 | 0.34 | -0.71 | -0.07 | 17.5 | 157 |
-| ff, typical passives, 0 C, 1.9 V | 0.4752 | 0.36 | -0.60 | -0.10 | 15.7 | 142 |
-
-The sequencer now ends the fast charge five clocks after its release, 0.75 to 0.875 us after PWRUP, which is later than the 1 mV settling of VCM at every corner of the table. At ss_hot we also moved the FASTCHG fall to both ends of the earlier window of eight clocks (1.125 and 1.25 us after PWRUP). The error 1.75 us after PWRUP was -0.09 and -0.12 mV. The AVDD current peaks at 449 uA at tt and 699 uA at ff_hot when PWRUP rises, and stays above 200 uA for less than 5 ns.
+The Rf and Cf spread below comes from standalone decks of JPT_FB (schematic) at each corner and crossing, run when the block was first built. JPT_FB has not changed since. The wake-up figures of JPT_VCM within the whole circuit are in doc/datasheet.md.
 
 ### Rf and Cf spread
 
