@@ -3,7 +3,7 @@
 
 * FAST-CHARGE TIMEOUT
 * A stopped CLK would leave FASTCHG and PRECHG high, and the dividers would
-* then draw about 190 uA for good. This RC ends both 1.3 to 2.3 us after PWRUP
+* then draw about 190 uA for good. This RC ends both 1.2 to 2.3 us after PWRUP
 * without the clock, later than the counted window at every corner, and PWRUP
 * low discharges it.
 XMTP TIMER_TOP PWRUP_N AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1

@@ -62,7 +62,7 @@ def netlist():
     lines += comment("""
 FAST-CHARGE TIMEOUT
 A stopped CLK would leave FASTCHG and PRECHG high, and the dividers would
-then draw about 190 uA for good. This RC ends both 1.3 to 2.3 us after PWRUP
+then draw about 190 uA for good. This RC ends both 1.2 to 2.3 us after PWRUP
 without the clock, later than the counted window at every corner, and PWRUP
 low discharges it.""")
     lines.append(pmos("XMTP", "TIMER_TOP", "PWRUP_N", "AVDD"))

@@ -182,7 +182,7 @@ taken up with the drawing of those blocks. They stay open in the pending list.
      - A stopped CLK left FASTCHG high, 205 uA at tt.
      - medium
      - A res_high_po and MIM timeout (390 kOhm, 8 pF) ends PRECHG and FASTCHG
-       1.3 to 2.3 us after PWRUP without the clock, and PWRUP low clears it.
+       1.2 to 2.3 us after PWRUP without the clock, and PWRUP low clears it.
        READY stays low.
      - tb_stopclk with CLK held low and high: rows stopclk_idd (at most
        160 uA), stopclk_ready and stopclk_timeout (at least 0.8 us), every

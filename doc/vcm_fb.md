@@ -12,7 +12,7 @@ VCM is the tap of a 12-unit res_high_po string, nine units above and three below
 - The VIN divider is four copies of the string, powered while PRECHG is high. A two-unit NMOS connects its tap PRE_MID to VIN.
 - While PRECHG is high, a replica of the core's reference diode (38 NMOS units fed by 12 res_high_po units from PRE_TOP, about 10 uA at tt) drives IBP_1U through a two-unit switch. The replica runs at the reference's 0.25 uA a unit, so IBP_1U reaches its final voltage at once and does not move when the switch opens.
 - Each divider is switched by a NAND of its enable and LIVE followed by three inverters. As the enable falls, the output switch opens first, then the head together with a one-unit tie of the head to AVSS, then the foot. The idle dividers therefore rest at AVSS, and C_VCM and VIN never see a divider being shut.
-- LIVE is the inverse of a res_high_po and MIM timer (40 units, 390 kOhm, and 40 units, 8 pF) that charges from PWRUP. If CLK stops with PWRUP high, the timer ends both enables 1.3 to 2.3 us after PWRUP, which is later than the counted fall of FASTCHG (at most 0.75 us) at every corner. PWRUP low discharges it.
+- LIVE is the inverse of a res_high_po and MIM timer (40 units, 390 kOhm, and 40 units, 8 pF) that charges from PWRUP. If CLK stops with PWRUP high, the timer ends both enables 1.2 to 2.3 us after PWRUP, which is later than the counted fall of FASTCHG (at most 0.75 us) at every corner. PWRUP low discharges it.
 - While PWRUP is low, both string switches are off, a unit NMOS (gate PWRUP_N) holds VCM at AVSS and the timer is discharged, so every wake-up starts from one state.
 
 ### Hand-over
@@ -26,7 +26,7 @@ FAST_CYCLES was chosen on the whole circuit. With three counts the fast divider 
 | PRECHG falls | 3 | 0.255 to 0.375 us |
 | FASTCHG falls | 6 | 0.63 to 0.75 us |
 | READY rises | 15 | 1.755 to 1.875 us |
-| Timeout, CLK stopped only | none | 1.3 to 2.3 us |
+| Timeout, CLK stopped only | none | 1.2 to 2.3 us |
 
 ### Noise
 
