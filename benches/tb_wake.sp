@@ -15,7 +15,7 @@ VBENCH VBENCH 0 {vdd}
 * PWRUP AND CLK
 * t_edge places the first CLK rising edge after PWRUP. 5 ns gives the earliest
 * READY. -1 ns puts an edge just before PWRUP, so the first edge that counts
-* comes a whole period later and every event of the sequence is 124 ns late.
+* comes 124 ns after PWRUP and every event of the sequence is 119 ns later.
 VPWRUP PWRUP_SRC 0 pwl(0 0 {t_wake} 0 {t_wake+2n} {vdd})
 RPWRUP PWRUP_SRC PWRUP 1k
 VCLK CLK_SRC 0 pulse(0 {vdd} {t_wake+t_edge-125n} 2n 2n 60.5n 125n)

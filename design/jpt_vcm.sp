@@ -145,17 +145,20 @@ XMPN PRE_BOTTOM PRE_FOOT_ON AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.
 XMPTIE PRE_TOP PRE_HEAD_OFF AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * VIN PRECHARGE
-* Two units take VIN from its power-down level to PRE_MID within the window and
-* still let the awake OTA steer most of the photocurrent into Rf, so VOUT is on
-* its way to its final value when PRECHG falls. Four units pin VIN so hard that
-* VOUT starts further away.
+* Two units take VIN most of the way from its power-down level to PRE_MID in the
+* window (0.33 of 0.42 V at ss_cold when PRECHG falls 0.256 us after PWRUP) and
+* leave VIN soft enough that an OTA already awake steers most of the photocurrent
+* into Rf. Four units pinned VIN harder and left VOUT further from its final
+* value at the release.
 XMPRE VIN PRE_ON PRE_MID AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 
 * BIAS KICK
-* IBP_1U alone needs about 0.15 us to charge its mirror gates from AVSS, and
-* the OTA woke after the hand-over at ss_cold. While PRECHG is high a replica
-* of the reference diode, 38 units at the same 0.25 uA a unit, holds IBP_1U at
-* its final voltage, so opening the kick switch leaves the bias where it is.
+* IBP_1U alone needs about 0.15 us to charge its mirror gates from AVSS. While
+* PRECHG is high a replica of the reference diode, 38 units at the same 0.25 uA
+* a unit, holds IBP_1U at its final voltage, so opening the kick switch leaves
+* the bias where it is. The OTA then comes up 0.24 (ff_hot) to 0.38 us (ss_cold)
+* after PWRUP, against 0.45 us at ss_cold without the kick, so at the slow
+* corners it still wakes just after the earliest release.
 XRR1 PRE_TOP REPLICA_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRR2 REPLICA_1 REPLICA_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRR3 REPLICA_2 REPLICA_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1

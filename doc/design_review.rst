@@ -161,8 +161,9 @@ taken up with the drawing of those blocks. They stay open in the pending list.
      - high
      - PRECHG (1 count) releases VIN from a divider of its own while VCM stays
        on the fast divider until FASTCHG (4 counts). A replica diode holds
-       IBP_1U at its final voltage during PRECHG, so the OTA is awake at the
-       hand-over. FAST_CYCLES was chosen on tb_wake at every corner, see
+       IBP_1U at its final voltage during PRECHG, so the OTA comes up 0.24
+       (ff_hot) to 0.38 us (ss_cold) after PWRUP, just after the earliest
+       release at the slow corners. FAST_CYCLES was chosen on tb_wake at every corner, see
        doc/vcm_fb.md.
      - tb_wake (vcm_settle_us, t_settle_us) and the rows above.
    * - 13

@@ -18,6 +18,7 @@ KELVIN = 273.15
 # SEQUENCER
 CLOCK_PERIOD = 125e-9
 FIRST_EDGE = 5e-9          # first CLK rising edge after PWRUP in the testbench
+T_STOP = 4e-6              # end of the testbench run
 
 
 def rtl_parameter(name, path=os.path.join(ROOT, "rtl", "jpt_seq.sv")):
@@ -29,6 +30,7 @@ def rtl_parameter(name, path=os.path.join(ROOT, "rtl", "jpt_seq.sv")):
     return int(found[0])
 
 
+PRE_CYCLES = rtl_parameter("PRE_CYCLES")
 FAST_CYCLES = rtl_parameter("FAST_CYCLES")
 READY_CYCLES = rtl_parameter("READY_CYCLES")
 
@@ -51,21 +53,25 @@ class Params:
     slew_down: float       # V/s
     vout_high: float       # V
     t_recover: float       # s, from a saturated output back into the linear range
-    t_bias: float          # s, PWRUP to a working OTA
-    t_start: float         # s, PWRUP to an OTA that follows its input
-    v_start: float         # V, output at which the start-up leaves a balanced OTA
+    t_bias: float          # s, PWRUP to the rise of the waking output stage
+    slew_wake: float       # V/s, of that rise
+    t_land: float          # s, PWRUP to the top of that rise
+    t_start: float         # s, PWRUP to a first stage that follows its input
+    v_start: float         # V, output of the balanced OTA at the top of the rise
+    v_relax: float         # V, later change of that output as its bias settles
+    tau_relax: float       # s, of that change
     v_hold: float          # V, ADC sampling capacitor before PWRUP
     q_wake: float          # C, given to each input by the pair as the bias comes up
     t_charge: float        # s, PWRUP to the start of that charge
     charge_span: float     # s, over which it arrives at an even rate
-    q_release_vin: float   # C, put on VIN by the precharge switch as FASTCHG falls
+    q_release_vin: float   # C, put on VIN by the precharge switch as PRECHG falls
     q_release_vcm: float   # C, put on VCM by the fast-charge switch as FASTCHG falls
     vcm: float             # V, the string alone
-    v_fast: float          # V, fast divider at FAST_MID, unloaded
-    r_fast: float          # ohm, fast divider at FAST_MID
-    r_switch: float        # ohm, FAST_MID to VCM
-    r_precharge: float     # ohm, FAST_MID to VIN
     r_string: float        # ohm, string at VCM
+    v_fast: float          # V, FAST_MID unloaded
+    r_fast: float          # ohm, fast divider and its switch, seen from VCM
+    v_pre: float           # V, PRE_MID unloaded
+    r_precharge: float     # ohm, VIN divider and its switch, seen from VIN
     c_vcm: float           # F, VCM node with its loads
     en_white: float        # V/rtHz, OTA input
     f_flicker: float       # Hz, OTA flicker corner
@@ -76,6 +82,7 @@ class Params:
     c_hold: float = 2e-12  # ADC sampling capacitor
     clock_period: float = CLOCK_PERIOD
     first_edge: float = FIRST_EDGE
+    pre_cycles: int = PRE_CYCLES
     fast_cycles: int = FAST_CYCLES
     ready_cycles: int = READY_CYCLES
 
@@ -101,19 +108,25 @@ class Params:
         return params
 
     def check(self):
-        positive = ["rf", "cf", "cin", "a0", "gbw", "f2", "slew_up", "slew_down", "r_fast", "r_switch",
-                    "r_precharge", "r_string", "c_vcm", "en_white", "rsh", "c_hold", "clock_period"]
+        positive = ["rf", "cf", "cin", "a0", "gbw", "f2", "slew_up", "slew_down", "r_fast", "r_precharge",
+                    "r_string", "c_vcm", "en_white", "rsh", "c_hold", "clock_period", "tau_relax", "slew_wake"]
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
-        for name in ["t_bias", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "vcm", "v_fast",
-                     "f_flicker", "en_vcm", "first_edge"]:
+        for name in ["t_bias", "t_land", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "vcm", "v_fast",
+                     "v_pre", "f_flicker", "en_vcm"]:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative")
         if not self.vout_low < self.vcm < self.vout_high:
             raise ModelError(f"VCM {self.vcm} V lies outside the output range {self.vout_low} to {self.vout_high} V")
-        if not 0 < self.fast_cycles < self.ready_cycles:
-            raise ModelError("the fast-charge count must be positive and below the READY count")
+        if not self.t_bias <= min(self.t_land, self.t_start):
+            raise ModelError("the output stage must wake before it lands and before the first stage follows")
+        if not 1 <= self.pre_cycles <= self.fast_cycles <= self.ready_cycles:
+            raise ModelError("the sequencer needs 1 <= pre_cycles <= fast_cycles <= ready_cycles")
+
+    @property
+    def t_prechg(self):
+        return sequencer_time(self.pre_cycles, self.first_edge, self.clock_period)
 
     @property
     def t_fastchg(self):
@@ -127,9 +140,12 @@ class Params:
 def sequencer_time(cycles, first_edge=FIRST_EDGE, clock_period=CLOCK_PERIOD):
     """Time from PWRUP to the edge that ends a count of the sequencer.
 
-    The synchroniser takes the first two edges, and the count ends on the edge after its last cycle.
+    An edge at or before PWRUP does not count, so the first edge that does comes first_edge
+    modulo the period after PWRUP. The synchroniser takes the first two edges, and the count
+    ends on the edge after its last cycle.
     """
-    return first_edge + (cycles + 1) * clock_period
+    first = first_edge % clock_period or clock_period
+    return first + (cycles + 1) * clock_period
 
 
 def load(path):
@@ -222,14 +238,6 @@ def step_time(params):
     return min(1e-9, tau2 / 20, 1 / (20 * 2 * np.pi * params.gbw), params.r_precharge * c_floating / 20)
 
 
-def divider(params):
-    """FAST_MID with its switches closed, as a + b VCM + c VIN, returned as (a, b, c)."""
-    conductance = 1 / params.r_fast + 1 / params.r_switch + 1 / params.r_precharge
-    return (params.v_fast / params.r_fast / conductance,
-            1 / params.r_switch / conductance,
-            1 / params.r_precharge / conductance)
-
-
 def arrived(params, since):
     """Share of the gate charge that has arrived a time since after PWRUP."""
     if since < params.t_charge:
@@ -239,16 +247,17 @@ def arrived(params, since):
     return (since - params.t_charge) / params.charge_span
 
 
-def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, light=0.0, every=1):
+def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, light=0.0, every=1):
     """VOUT, VIN and VCM from PWRUP at t_wake, with the photocurrent stepping by i_step light later.
 
     i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN, VOUT
     and VCM are held at AVSS until PWRUP. The ADC switch then shares the charge of the
-    sampling capacitor with VOUT, and VOUT floats on it until the bias is up. While FASTCHG
-    is high, FAST_MID feeds VCM and VIN through their switches. As the bias comes up, the
-    input pair puts q_wake on each input. Once the bias is up the first stage is an integrator
-    limited by the slew rate, which winds past the rails by as much as t_recover takes to
-    undo, followed by the effective second pole.
+    sampling capacitor with VOUT, and VOUT floats on it until the bias is up. While PRECHG is
+    high PRE_MID feeds VIN, and while FASTCHG is high FAST_MID feeds VCM beside the string.
+    As the bias comes up, the input pair puts q_wake on each input, and from t_bias the output
+    stage lifts VOUT at slew_wake to v_start, from which it relaxes by v_relax. From
+    t_start on the first stage is an integrator limited by the slew rate, which winds past the
+    rails by as much as t_recover takes to undo. The effective second pole follows it.
     """
     i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
     i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
@@ -256,8 +265,10 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     count = int(math.ceil(t_stop / dt)) + 1
     time = np.arange(count) * dt
     t_alive = t_wake + params.t_bias
+    t_landed = t_wake + params.t_land
     t_following = t_wake + params.t_start
-    t_released = t_wake + params.t_fastchg
+    t_precharged = t_wake + params.t_prechg
+    t_charged = t_wake + params.t_fastchg
 
     tau1 = params.a0 / (2 * np.pi * params.gbw)
     decay1 = -math.expm1(-dt / tau1)
@@ -266,7 +277,6 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     lowest = params.vout_low - params.slew_up * params.t_recover
     highest = params.vout_high + params.slew_down * params.t_recover
     c_node = params.cin + params.cf
-    mid_fixed, mid_vcm, mid_vin = divider(params)
 
     # floating output: capacitance matrix of VOUT and VIN, inverted
     c_series = params.cf * params.cin / c_node
@@ -274,7 +284,8 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
     inverse = np.array([[c_node, params.cf], [params.cf, params.c_hold + params.cf]]) / determinant
 
     vin = np.zeros_like(i_step)
-    first = np.zeros_like(i_step)
+    integrated = np.full_like(i_step, params.v_start)
+    lifted = np.zeros_like(i_step)
     vout = np.zeros_like(i_step)
     vcm = np.zeros_like(i_step)
     kept = np.arange(0, count, every)
@@ -293,50 +304,49 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9, lig
         current = i_dark + i_step * min(max((now - t_wake - light) / edge, 0.0), 1.0)
         through_rf = (vout - vin) / params.rf
         gate = params.q_wake * (arrived(params, now - t_wake + dt) - arrived(params, now - t_wake))
-        releasing = now - dt < t_released <= now
-        into_vin = gate + params.q_release_vin * releasing
-        into_vcm = gate + params.q_release_vcm * releasing
+        into_vin = gate + params.q_release_vin * (now - dt < t_precharged <= now)
+        into_vcm = gate + params.q_release_vcm * (now - dt < t_charged <= now)
 
-        # DIVIDERS
+        # REFERENCE
         # VCM takes the exact exponential of each step, so that a stiff divider stays stable.
-        if now < t_released:
-            mid = mid_fixed + mid_vcm * vcm + mid_vin * vin
-            precharge = (mid - vin) / params.r_precharge
-            conductance = 1 / params.r_string + (1 - mid_vcm) / params.r_switch
-            level = (params.vcm / params.r_string + (mid_fixed + mid_vin * vin) / params.r_switch) / conductance
-        else:
-            precharge = 0.0
-            conductance = 1 / params.r_string
-            level = params.vcm
+        conductance = 1 / params.r_string
+        level = params.vcm
+        if now < t_charged:
+            conductance += 1 / params.r_fast
+            level = (params.vcm / params.r_string + params.v_fast / params.r_fast) / conductance
         vcm = level + (vcm + into_vcm / params.c_vcm - level) * np.exp(-dt * conductance / params.c_vcm)
+
+        # VIN PRECHARGE
+        precharge = (params.v_pre - vin) / params.r_precharge if now < t_precharged else 0.0
 
         # CHARGE SHARING AT PWRUP
         if not shared:
             vout = vout + params.v_hold * params.c_hold / (params.c_hold + c_series)
             vin = vout * params.cf / c_node + inverse[1, 1] * into_vin
             vout = vout + inverse[0, 1] * into_vin
-            first = vout.copy()
             shared = True
             continue
 
         # FLOATING OUTPUT
         if now < t_alive:
+            lifted = vout.copy()
             into_out = -through_rf
             into_in = through_rf - current - vin / params.rsh + precharge
             vout = vout + inverse[0, 0] * into_out * dt + inverse[0, 1] * (into_in * dt + into_vin)
             vin = vin + inverse[1, 0] * into_out * dt + inverse[1, 1] * (into_in * dt + into_vin)
-            first = vout.copy()
             continue
 
         # OTA
         # Until its first stage takes over, the waking OTA sets its own output and does not
-        # follow the input. The balanced wake-up shows where it lands.
-        if now < t_following:
-            first = np.full_like(vout, params.v_start)
-        else:
+        # follow the input. The balanced wake-up shows how it rises, where it lands and how it
+        # relaxes while the bias settles.
+        if now >= t_following:
             target = vcm + params.a0 * (vcm - vin)
-            change = np.clip((target - first) * decay1, -fall, rise)
-            first = np.clip(first + change, lowest, highest)
+            change = np.clip((target - integrated) * decay1, -fall, rise)
+            integrated = np.clip(integrated + change, lowest, highest)
+        first = np.minimum(integrated, lifted + params.slew_wake * (now - t_alive))
+        if now >= t_landed:
+            first = first - params.v_relax * math.expm1(-(now - t_landed) / params.tau_relax)
         change_out = (np.clip(first, params.vout_low, params.vout_high) - vout) * decay2
         vout = vout + change_out
 
@@ -352,19 +362,19 @@ def settle(time, vout, t_pwrup, band=4e-3, final_window=1e-6):
     return measure.settle_time(time, vout, final, band) - t_pwrup, final
 
 
-def t_settle(params, i_step=4e-6, i_dark=0.0, t_wake=0.2e-6, t_stop=12e-6, edge=2e-9):
+def t_settle(params, i_step=4e-6, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9):
     time, wave, _, _ = wake(params, i_step, i_dark, t_wake, t_stop, edge)
     return settle(time, wave[:, 0], t_wake + edge / 2)[0]
 
 
 # SUMMARY
 
-def figures(params):
+def figures(params, t_stop=T_STOP):
     return {
         "zt_1k_model_kohm": abs(transimpedance(params, 1e3)) / 1e3,
         "bw_model_khz": bandwidth(params) / 1e3,
         "in_10k_model_pa": float(input_noise(params, 1e4)) * 1e12,
-        "t_settle_model_us": t_settle(params) * 1e6,
+        "t_settle_model_us": t_settle(params, t_stop=t_stop) * 1e6,
     }
 
 

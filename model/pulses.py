@@ -9,6 +9,7 @@ import jpt_model
 
 T_WAKE = 0.2e-6
 EDGE = 2e-9
+CARDIAC_BAND = (0.5, 3.0)   # Hz
 
 
 def photocurrents(count, period, i_led, modulation, heart_rate):
@@ -61,9 +62,57 @@ def play(params, currents, period, width, lead=0.0, i_dark=0.0, seed=1):
     }
 
 
-def summary(played):
+def cardiac(readings, period, band=CARDIAC_BAND):
+    """Heart rate, amplitude and SNR of the cardiac component of a sequence of readings.
+
+    A sine of every rate in the band, on a grid of a tenth of the record's frequency
+    resolution, is fitted by least squares with an offset, and the rate whose fit takes the
+    most power is kept. The cardiac power is half the square of that amplitude. The noise is
+    what the fit leaves: snr_db compares with its whole mean square, one reading at a time,
+    and snr_band_db with the part of its periodogram inside the band.
+    """
+    try:
+        readings = np.asarray(readings, dtype=float)
+    except (TypeError, ValueError):
+        raise jpt_model.ModelError("the readings are not numbers") from None
+    if readings.ndim != 1 or not np.all(np.isfinite(readings)):
+        raise jpt_model.ModelError("the readings must be one row of finite numbers")
+    if not period > 0 or not 0 < band[0] < band[1] < 0.5 / period:
+        raise jpt_model.ModelError(f"the band {band[0]:g} to {band[1]:g} Hz must lie below half the pulse rate")
+    length = len(readings) * period
+    if length < 2 / band[0]:
+        raise jpt_model.ModelError(f"{length:g} s of readings hold fewer than two cycles at {band[0]:g} Hz")
+
+    moments = np.arange(len(readings)) * period
+    best = None
+    for rate in np.arange(band[0], band[1], 0.1 / length):
+        basis = np.column_stack([np.ones_like(moments), np.cos(2 * math.pi * rate * moments),
+                                 np.sin(2 * math.pi * rate * moments)])
+        weights, *_ = np.linalg.lstsq(basis, readings, rcond=None)
+        residual = readings - basis @ weights
+        power = float(np.sum((basis[:, 1:] @ weights[1:]) ** 2)) / len(readings)
+        if best is None or power > best[1]:
+            best = (rate, power, float(np.hypot(weights[1], weights[2])), residual)
+    rate, _, amplitude, residual = best
+
+    # noise inside the band, from the one-sided periodogram of the residual
+    spectrum = np.abs(np.fft.rfft(residual)) ** 2 / len(residual) ** 2
+    spectrum[1:] *= 2
+    frequency = np.fft.rfftfreq(len(residual), period)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    signal = amplitude ** 2 / 2
+    noise = float(np.mean(residual ** 2))
+    in_band = float(np.sum(spectrum[inside]))
+    if noise <= 0 or in_band <= 0:
+        raise jpt_model.ModelError("the readings leave no noise beside the cardiac fit")
+    return {"rate_hz": rate, "amplitude": amplitude, "snr_db": 10 * math.log10(signal / noise),
+            "snr_band_db": 10 * math.log10(signal / in_band)}
+
+
+def summary(played, period):
     low_index, low = worst(played["snr_db"], key=lambda values: -values)
     error_index, error = worst(played["settle_error"])
+    heart = cardiac(played["reading"], period)
     return {
         "pulses": len(played["snr_db"]),
         "noise_rms_uv": played["noise_rms"] * 1e6,
@@ -74,6 +123,10 @@ def summary(played):
         "settle_error_worst_mv": error * 1e3,
         "settle_error_worst_pulse": error_index,
         "awake_duty_pct": 100 * played["duty"],
+        "cardiac_rate_hz": heart["rate_hz"],
+        "cardiac_amplitude_uv": heart["amplitude"] * 1e6,
+        "cardiac_snr_db": heart["snr_db"],
+        "cardiac_snr_band_db": heart["snr_band_db"],
     }
 
 
@@ -96,7 +149,7 @@ def main(argv=None):
         params = jpt_model.load(args.params)
         currents = photocurrents(args.pulses, args.period, args.current, args.modulation, args.heart_rate)
         played = play(params, currents, args.period, args.width, args.lead, args.ambient, args.seed)
-        figures = summary(played)
+        figures = summary(played, args.period)
     except jpt_model.ModelError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1

@@ -18,8 +18,15 @@ import measure  # noqa: E402
 
 PHOTODIODE = 15e-12
 T_WAKE = 0.2e-6
-T_PWRUP = T_WAKE + 1e-9   # middle of the 2 ns PWRUP edge
+T_PWRUP = T_WAKE + 1e-9     # middle of the 2 ns PWRUP edge
 OVERDRIVE = 0.2
+LOAD_CURRENT = 2e-6
+WINDOW = (0.5e-6, 0.7e-6)   # after PWRUP, inside the timeout at every corner
+LONG_FAST_CHARGE = 1e-6     # PWRUP to the FASTCHG fall of the balanced cores
+UNBALANCE = 40e-3           # VCM - VIN of the core that shows where following starts
+PEAK_DROP = 1e-3            # fall that ends the rise of the balanced output
+LATE_EDGE = -1e-9           # first CLK edge of the late phase of tb_wake
+WAKE_BENCH = "benches/tb_wake.sp"
 DECK_MINUTES = 8
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
@@ -167,110 +174,155 @@ print cf_farad c_hold_farad
 .endc"""
 
 
-def vcm_deck(t_fastchg):
-    fall = T_WAKE + 2e-9 + t_fastchg
+def window_sources(t_prechg, t_fastchg):
+    """PWRUP, the bias gate and the PRECHG and FASTCHG sources, with the sequencer's edges."""
+    rise = T_WAKE + 2e-9
+
+    def window(name, length):
+        fall = rise + length
+        return (f"V{name} {name}_SRC 0 pwl(0 0 {T_WAKE} 0 {rise} {{vdd}} {fall} {{vdd}} {fall + 2e-9} 0)\n"
+                f"R{name} {name}_SRC {name} 1k")
+
+    return f"""VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {rise} {{vdd}})
+RPWRUP PWRUP_SRC PWRUP 1k
+VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {rise} 0)
+{window("PRECHG", t_prechg)}
+{window("FASTCHG", t_fastchg)}
+{window("FASTCHG_LONG", LONG_FAST_CHARGE)}"""
+
+
+def vcm_deck(t_prechg, t_fastchg):
     return f"""{inline("benches/lib/parts.sp")}
 
-* SUPPLIES
+* SUPPLIES AND CONTROLS
 VAVDD AVDD 0 {{vdd}}
 VBENCH VBENCH 0 {{vdd}}
+{window_sources(t_prechg, t_fastchg)}
 
-* WAKE-UP WITH FAST CHARGE
-* The core wakes on the same VCM with VIN held low. The precharge switch of each JPT_VCM
-* works into its own photodiode, so that VCM carries the load it has in the circuit.
-VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
-RPWRUP PWRUP_SRC PWRUP 1k
-VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {T_WAKE + 2e-9} 0)
-VFAST FASTCHG_SRC 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}} {fall} {{vdd}} {fall + 2e-9} 0)
-RFAST FASTCHG_SRC FASTCHG 1k
+* REFERENCE ALONE
+* The precharge works into a photodiode of its own, so that VIN_PRE and VCM show the
+* charge of each switch as its window ends.
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XCORE AVDD 0 IBP_1U PWRUP PWRUP_N VIN_LOW VCM VOUT JPT_CORE
-VVIN_LOW VIN_LOW 0 0
-XFB VIN_LOW VOUT 0 JPT_FB
-XADC VOUT 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM AVDD 0 PWRUP PWRUP_N FASTCHG VCM VIN_PRE JPT_VCM
+XMINV PWRUP_N PWRUP AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
+XMINVN PWRUP_N PWRUP 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
+XVCM AVDD 0 PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN_PRE JPT_VCM
 XPD VIN_PRE 0 BENCH_PD
 CW_VCM VCM 0 30f
 CW_PWRUP_N PWRUP_N 0 20f
 CLOAD VCM 0 1p
 
-* INPUT CHARGE
-* VIN follows VCM, as it does in the closed loop, so the follower's current is the charge
-* that the waking input pair gives VIN.
-XIBP_CHARGE VBENCH 0 IBP_CHARGE GATE_OFF BENCH_IBP
-XCORE_CHARGE AVDD 0 IBP_CHARGE PWRUP PWRUP_N_CHARGE VIN_CHARGE VCM_CHARGE VOUT_CHARGE JPT_CORE
-EVIN_CHARGE VIN_CHARGE 0 VCM_CHARGE 0 1
-XFB_CHARGE REF_CHARGE VOUT_CHARGE 0 JPT_FB
-VREF_CHARGE REF_CHARGE 0 {{vdd/4}}
-XADC_CHARGE VOUT_CHARGE 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM_CHARGE AVDD 0 PWRUP PWRUP_N_CHARGE FASTCHG VCM_CHARGE VIN_PRE_CHARGE JPT_VCM
-XPD_CHARGE VIN_PRE_CHARGE 0 BENCH_PD
-CW_VCM_CHARGE VCM_CHARGE 0 30f
-CW_PWRUP_N_CHARGE PWRUP_N_CHARGE 0 20f
-CLOAD_CHARGE VCM_CHARGE 0 1p
+* BALANCED WAKE-UP
+* Both inputs are on VCM, and the feedback network goes to the precharged photodiode, so the
+* output starts from where it floats in the circuit. The follower's current is the charge
+* that the waking input pair gives VIN. FASTCHG ends late here, so that the output can settle
+* before VCM steps.
+XIBP_BALANCED VBENCH 0 IBP_BALANCED GATE_OFF BENCH_IBP
+XCORE_BALANCED AVDD 0 IBP_BALANCED PWRUP PWRUP_N_BALANCED VIN_BALANCED VCM_BALANCED VOUT_BALANCED JPT_CORE
+EVIN_BALANCED VIN_BALANCED 0 VCM_BALANCED 0 1
+XFB_BALANCED VIN_PRE_BALANCED VOUT_BALANCED 0 JPT_FB
+XADC_BALANCED VOUT_BALANCED 0 VBENCH VBENCH 0 BENCH_ADC
+XVCM_BALANCED AVDD 0 PWRUP PWRUP_N_BALANCED FASTCHG_LONG PRECHG IBP_BALANCED VCM_BALANCED VIN_PRE_BALANCED JPT_VCM
+XPD_BALANCED VIN_PRE_BALANCED 0 BENCH_PD
+CW_VCM_BALANCED VCM_BALANCED 0 30f
+CW_PWRUP_N_BALANCED PWRUP_N_BALANCED 0 20f
+CLOAD_BALANCED VCM_BALANCED 0 1p
+
+* WAKE-UP WITH THE INPUT BELOW VCM
+* Where this output leaves the balanced one, the first stage has taken over.
+XIBP_LOWER VBENCH 0 IBP_LOWER GATE_OFF BENCH_IBP
+XCORE_LOWER AVDD 0 IBP_LOWER PWRUP PWRUP_N_LOWER VIN_LOWER VCM_LOWER VOUT_LOWER JPT_CORE
+EVIN_LOWER VIN_LOWER SHIFT VCM_LOWER 0 1
+VSHIFT SHIFT 0 {-UNBALANCE}
+XFB_LOWER VIN_PRE_LOWER VOUT_LOWER 0 JPT_FB
+XADC_LOWER VOUT_LOWER 0 VBENCH VBENCH 0 BENCH_ADC
+XVCM_LOWER AVDD 0 PWRUP PWRUP_N_LOWER FASTCHG_LONG PRECHG IBP_LOWER VCM_LOWER VIN_PRE_LOWER JPT_VCM
+XPD_LOWER VIN_PRE_LOWER 0 BENCH_PD
+CW_VCM_LOWER VCM_LOWER 0 30f
+CW_PWRUP_N_LOWER PWRUP_N_LOWER 0 20f
+CLOAD_LOWER VCM_LOWER 0 1p
 
 .control
 {CONTROL}
-save v(VCM) v(VIN_PRE) v(VOUT) v(VCM_CHARGE) v(VOUT_CHARGE) i(EVIN_CHARGE)
+save v(VCM) v(VIN_PRE) v(XVCM.PRE_ON) v(XVCM.FAST_ON) v(VOUT_BALANCED) v(VOUT_LOWER) v(VCM_BALANCED) i(EVIN_BALANCED)
 tran 1n 4u 0 2n
 let vcm = v(VCM)
 let vin_pre = v(VIN_PRE)
-let vout = v(VOUT)
-let vcm_charge = v(VCM_CHARGE)
-let vout_charge = v(VOUT_CHARGE)
-let vin_current = i(EVIN_CHARGE)
-wrdata vcm.txt vcm vin_pre vout vcm_charge vout_charge vin_current
+let pre_on = v(XVCM.PRE_ON)
+let fast_on = v(XVCM.FAST_ON)
+let vout_balanced = v(VOUT_BALANCED)
+let vout_lower = v(VOUT_LOWER)
+let vcm_balanced = v(VCM_BALANCED)
+let vin_current = i(EVIN_BALANCED)
+wrdata vcm.txt vcm vin_pre pre_on fast_on vout_balanced vout_lower vcm_balanced vin_current
 .endc"""
 
 
 def divider_deck():
-    return f"""* SUPPLIES AND CONTROLS
+    end = T_WAKE + WINDOW[1] + 0.1e-6
+    return f"""{inline("benches/lib/parts.sp")}
+
+* SUPPLIES AND CONTROLS
 * VIN_HELD stands for VIN where the loop holds it.
 VAVDD AVDD 0 {{vdd}}
 VQUIET AVDD_QUIET 0 dc {{vdd}} ac 1
+VBENCH VBENCH 0 {{vdd}}
 VPWRUP_ON PWRUP_ON 0 {{vdd}}
-VFAST_ON FASTCHG_ON 0 {{vdd}}
-VFAST_OFF FASTCHG_OFF 0 0
+VOFF OFF 0 0
 VVIN_HELD VIN_HELD 0 {{vdd/4}}
-
-* AWAKE, FOR NOISE
-XMINV PWRUP_N_QUIET PWRUP_ON AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN PWRUP_N_QUIET PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XVCM_QUIET AVDD_QUIET 0 PWRUP_ON PWRUP_N_QUIET FASTCHG_OFF VCM_QUIET VIN_HELD JPT_VCM
-CLOAD_QUIET VCM_QUIET 0 1p
-
-* AWAKE, FOR THE DIVIDER NETWORK
-* A unit AC current goes into VIN with FASTCHG high, into VCM with FASTCHG high, and
-* into VCM with FASTCHG low. The precharge input has no DC path but its switch, so it
-* sits at the unloaded FAST_MID.
+VPWRUP PWRUP 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
+XMINV PWRUP_N PWRUP AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
+XMINVN PWRUP_N PWRUP 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
 XMINV_ON PWRUP_N_ON PWRUP_ON AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
 XMINVN_ON PWRUP_N_ON PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XVCM_PRE AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_ON VCM_PRE VIN_PRE_AC JPT_VCM
-IPRE 0 VIN_PRE_AC dc 0 ac 1
-XVCM_FAST AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_ON VCM_FAST VIN_FAST JPT_VCM
-IFAST 0 VCM_FAST dc 0 ac 1
-CPD_FAST VIN_FAST 0 15p
-XVCM_STRING AVDD 0 PWRUP_ON PWRUP_N_ON FASTCHG_OFF VCM_STRING VIN_HELD JPT_VCM
+
+* AWAKE, FOR NOISE
+XMINV_QUIET PWRUP_N_QUIET PWRUP_ON AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
+XMINVN_QUIET PWRUP_N_QUIET PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
+XIBP_QUIET VBENCH 0 IBP_QUIET OFF BENCH_IBP
+XVCM_QUIET AVDD_QUIET 0 PWRUP_ON PWRUP_N_QUIET OFF OFF IBP_QUIET VCM_QUIET VIN_HELD JPT_VCM
+CLOAD_QUIET VCM_QUIET 0 1p
+
+* AWAKE, FOR THE STRING
+XIBP_STRING VBENCH 0 IBP_STRING OFF BENCH_IBP
+XVCM_STRING AVDD 0 PWRUP_ON PWRUP_N_ON OFF OFF IBP_STRING VCM_STRING VIN_HELD JPT_VCM
 ISTRING 0 VCM_STRING dc 0 ac 1
 CW_VCM_STRING VCM_STRING 0 30f
 CLOAD_STRING VCM_STRING 0 1p
 
+* WINDOWS
+* Both dividers switch off at the timeout in a steady state, so they are measured in a
+* transient, with PRECHG and FASTCHG high from PWRUP on. One copy is open and the other
+* gives up {LOAD_CURRENT * 1e6:g} uA at VCM and at VIN from PWRUP on.
+XIBP_OPEN VBENCH 0 IBP_OPEN OFF BENCH_IBP
+XVCM_OPEN AVDD 0 PWRUP PWRUP_N PWRUP PWRUP IBP_OPEN VCM_OPEN VIN_OPEN JPT_VCM
+RLEAK_OPEN VIN_OPEN 0 1G
+XIBP_LOAD VBENCH 0 IBP_LOAD OFF BENCH_IBP
+XVCM_LOAD AVDD 0 PWRUP PWRUP_N PWRUP PWRUP IBP_LOAD VCM_LOAD VIN_LOAD JPT_VCM
+RLEAK_LOAD VIN_LOAD 0 1G
+ILOAD_VCM VCM_LOAD 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {LOAD_CURRENT})
+ILOAD_VIN VIN_LOAD 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {LOAD_CURRENT})
+CW_VCM_OPEN VCM_OPEN 0 30f
+CW_VCM_LOAD VCM_LOAD 0 30f
+
 .control
 {CONTROL}
 op
-let mid_v = v(VIN_PRE_AC)
 let vcm_v = v(VCM_STRING)
-print mid_v vcm_v
+print vcm_v
 ac dec 1 10 100k
-let z_pre = v(VIN_PRE_AC)
-let z_pre_vcm = v(VCM_PRE)
-let z_fast = v(VCM_FAST)
 let z_string = v(VCM_STRING)
-wrdata network.txt z_pre z_pre_vcm z_fast z_string
+wrdata string.txt z_string
 noise v(VCM_QUIET) VQUIET dec 10 1k 100k
 setplot noise1
 let vcm_noise = onoise_spectrum
 wrdata vcm_noise.txt vcm_noise
+save v(VCM_OPEN) v(VIN_OPEN) v(VCM_LOAD) v(VIN_LOAD)
+tran 1n {end:.4g} 0 2n
+let vcm_open = v(VCM_OPEN)
+let vin_open = v(VIN_OPEN)
+let vcm_load = v(VCM_LOAD)
+let vin_load = v(VIN_LOAD)
+wrdata window.txt vcm_open vin_open vcm_load vin_load
 .endc"""
 
 
@@ -355,9 +407,10 @@ wrdata step.txt vout vin
 .endc"""
 
 
-def wake_deck():
-    """tb_wake as the testbench writes it, with its includes written out."""
-    lines = repository_text("benches/tb_wake.sp").splitlines()[1:]
+def bench_deck(path, name, values=None):
+    """A testbench as its deck writes it, with its includes written out, some .param lines
+    set and each file it writes prefixed with name, so that several can share a folder."""
+    lines = repository_text(path).splitlines()[1:]
     body = []
     for line in lines:
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
@@ -366,8 +419,31 @@ def wake_deck():
         elif line.strip().lower() != ".end":
             body.append(line)
     text = "\n".join(body)
+    for parameter, value in (values or {}).items():
+        text, found = re.subn(rf"(?im)^\.param\s+{parameter}\s*=\s*\S+\s*$", f".param {parameter}={value}", text)
+        if found != 1:
+            raise BenchError(f"{path} sets .param {parameter} {found} times, not once")
+    text = re.sub(r"(?im)^(\s*wrdata\s+)(\S+)", lambda match: f"{match[1]}{name}_{match[2]}", text)
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
-    return kit_cell("sky130_fd_sc_hd__buf_2") + "\n" + text
+    if "sky130_fd_sc_hd__buf_2" in text:
+        text = kit_cell("sky130_fd_sc_hd__buf_2") + "\n" + text
+    return text
+
+
+def run_length(path):
+    """Stop time of the transient of a testbench, in seconds."""
+    found = re.findall(r"(?im)^\s*tran\s+\S+\s+(\S+)", repository_text(path))
+    if len(found) != 1:
+        raise BenchError(f"{path} has {len(found)} transient lines, not one")
+    return spice_number(found[0])
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip())
+    if not match:
+        raise BenchError(f"{text} is not a SPICE number")
+    return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
 
 
 # EXTRACTION
@@ -458,68 +534,80 @@ def step_response(columns, vout_high):
     return {"slew_up": slew_up, "slew_down": slew_down, "t_recover": recover}
 
 
-def bias_delay(columns, slew_up):
-    """The delay that puts the model's slew through mid-swing where the waking core is."""
-    time, vout = columns["time"], columns["vout"]
-    high = plateau(time, vout, 3.5e-6, 4e-6)
-    start = crossing(time, vout, 0.3 * high, T_PWRUP + 20e-9, rising=True)
-    before = float(np.min(vout[(time >= T_PWRUP + 20e-9) & (time <= start)]))
-    t_mid = crossing(time, vout, 0.5 * high, T_PWRUP + 20e-9, rising=True)
-    t_bias = t_mid - T_PWRUP - (0.5 * high - before) / slew_up
-    if t_bias < 0:
-        raise BenchError(f"the wake-up reaches mid-swing {-t_bias * 1e9:.0f} ns ahead of the slew line")
-    return t_bias
+def start_up(columns, lag, depart=3e-3):
+    """The wake-up of the output stage and the hand-over to the first stage, from the balanced
+    core and the core with its input below VCM.
 
-
-def start_up(columns, band=10e-3):
-    """End of the start-up of an OTA that wakes with its inputs tied, and where its output lands.
-
-    After the start-up the output only drifts with the offset. The drift is fitted from 0.9 to
-    1.1 us after PWRUP, before FASTCHG falls, and the start-up ends where the output last
-    leaves a band around that line.
+    The balanced output rises from where its slope first reaches a fifth of its steepest to its
+    first peak, v_start, the highest point before it first falls by PEAK_DROP. slew_wake and t_bias are the slope and the start of a line through the
+    20 % and 80 % points of that rise. After the peak the output relaxes onto a line fitted from
+    150 ns later to the FASTCHG fall, and tau_relax gives the exponential the same area as that
+    relaxation. The first stage follows its input from where the two outputs part by depart.
+    Every time is moved back by lag, the delay of the second pole from the model's first stage
+    to VOUT.
     """
-    time, vout = columns["time"], columns["vout_charge"]
-    keep = (time >= T_PWRUP + 0.9e-6) & (time <= T_PWRUP + 1.1e-6)
+    time, balanced, lower = columns["time"], columns["vout_balanced"], columns["vout_lower"]
+    since = time - T_PWRUP
+    end = T_PWRUP + LONG_FAST_CHARGE - 10e-9
+    parted = np.nonzero((since > 50e-9) & (np.abs(lower - balanced) > depart))[0]
+    if len(parted) == 0:
+        raise BenchError("the unbalanced core never leaves the balanced one")
+
+    # output-stage rise
+    slope = np.gradient(balanced, time)
+    awake = (since > 50e-9) & (time < end)
+    if np.count_nonzero(awake) < 10 or np.max(slope[awake]) <= 0:
+        raise BenchError("the balanced output never rises")
+    first = np.nonzero(awake & (slope > 0.2 * np.max(slope[awake])))[0][0]
+    highest = np.maximum.accumulate(np.where(time >= time[first], balanced, -np.inf))
+    falling = np.nonzero((time > time[first]) & (balanced < highest - PEAK_DROP))[0]
+    if len(falling) == 0:
+        raise BenchError("the balanced output never stops rising")
+    peak = int(np.argmax(balanced[:falling[0]]))
+    floor, v_start = float(balanced[first]), float(balanced[peak])
+    t20, t80 = (crossing(time, balanced, floor + share * (v_start - floor), time[first], rising=True)
+                for share in (0.2, 0.8))
+    slew_wake = 0.6 * (v_start - floor) / (t80 - t20)
+    t_bias = t20 - 0.2 * (v_start - floor) / slew_wake
+
+    # relaxation
+    keep = (time >= time[peak] + 150e-9) & (time <= end)
     if np.count_nonzero(keep) < 10:
-        raise BenchError("too few samples to fit the drift after the balanced start-up")
-    slope, offset = np.polyfit(time[keep], vout[keep], 1)
-    line = offset + slope * time
-    outside = np.nonzero((np.abs(vout - line) > band) & (time < T_PWRUP + 0.9e-6))[0]
-    if len(outside) == 0:
-        raise BenchError("the balanced output never leaves its drift line")
-    last = outside[-1]
-    return {"t_start": time[last] - T_PWRUP, "v_start": float(line[last])}
+        raise BenchError("too few samples to fit the balanced output before the FASTCHG fall")
+    line = np.polyfit(time[keep], balanced[keep], 1)
+    v_relax = float(np.polyval(line, time[peak])) - v_start
+    after = (time >= time[peak]) & (time <= end)
+    area = np.trapezoid(balanced[after] - np.polyval(line, time[after]), time[after])
+    tau_relax = max(-area / v_relax, 1e-9) if abs(v_relax) > 1e-4 else 1e-9
+    return {"t_bias": t_bias - T_PWRUP - lag, "slew_wake": slew_wake, "t_land": since[peak] - lag,
+            "t_start": since[parted[0]] - lag, "v_start": v_start, "v_relax": v_relax, "tau_relax": tau_relax}
 
 
-def divider_network(columns, mid, vcm, c_ota):
-    """Thevenin parts of the fast divider, the two switches and the string, from unit AC currents.
+def divider_network(string, window, vcm, c_ota):
+    """The string, and both dividers with their switches as Thevenin sources, from the awake
+    .op and .ac and from the two copies in the window.
 
-    At the lowest frequency the capacitors are open, so with r_fast a, r_switch b, r_precharge p
-    and r_string s the string alone gives s, VCM with FASTCHG high gives (a + b) || s, and the
-    current into the precharge input gives p + a || (b + s) at VIN and a s / (a + b + s) at VCM.
+    The loaded copy gives up LOAD_CURRENT at each port. With FASTCHG high VCM sees r_fast in
+    parallel with the string, and VIN sees r_precharge alone.
     """
-    frequency = np.real(columns["frequency"])
-    string = float(np.real(columns["z_string"][0]))
-    fast = float(np.real(columns["z_fast"][0]))
-    into_vin = float(np.real(columns["z_pre"][0]))
-    to_vcm = float(np.real(columns["z_pre_vcm"][0]))
-    if not 0 < fast < string:
-        raise BenchError(f"VCM sees {fast:.4g} ohm with FASTCHG high and {string:.4g} ohm without")
-    both = fast * string / (string - fast)
-    r_fast = to_vcm * (both + string) / string
-    r_switch = both - r_fast
-    r_precharge = into_vin - r_fast * (r_switch + string) / (both + string)
-    if min(r_fast, r_switch, r_precharge) <= 0:
-        raise BenchError(f"the divider network gives r_fast {r_fast:.4g}, r_switch {r_switch:.4g} "
-                         f"and r_precharge {r_precharge:.4g} ohm")
-    v_fast = (mid * (both + string) - vcm * r_fast) / (r_switch + string)
+    frequency = np.real(string["frequency"])
+    r_string = float(np.real(string["z_string"][0]))
+    time = window["time"]
+    start, stop = T_PWRUP + WINDOW[0], T_PWRUP + WINDOW[1]
+    level = {name: plateau(time, window[name], start, stop) for name in ["vcm_open", "vin_open", "vcm_load", "vin_load"]}
+    both = (level["vcm_open"] - level["vcm_load"]) / LOAD_CURRENT
+    r_precharge = (level["vin_open"] - level["vin_load"]) / LOAD_CURRENT
+    if not 0 < both < r_string or r_precharge <= 0:
+        raise BenchError(f"VCM sees {both:.4g} ohm with FASTCHG high and {r_string:.4g} ohm without, "
+                         f"and VIN sees {r_precharge:.4g} ohm with PRECHG high")
+    r_fast = both * r_string / (r_string - both)
+    v_fast = (level["vcm_open"] / both - vcm / r_string) * r_fast
 
     # VCM capacitance, with the VCM half of the input pair taken as equal to the VIN half
-    top = frequency[-1]
-    admittance = 1 / columns["z_string"][-1]
-    c_vcm = float(np.imag(admittance)) / (2 * math.pi * top) + c_ota
-    return {"v_fast": v_fast, "r_fast": r_fast, "r_switch": r_switch, "r_precharge": r_precharge,
-            "r_string": string, "c_vcm": c_vcm}
+    admittance = 1 / string["z_string"][-1]
+    c_vcm = float(np.imag(admittance)) / (2 * math.pi * frequency[-1]) + c_ota
+    return {"vcm": vcm, "r_string": r_string, "v_fast": v_fast, "r_fast": r_fast, "v_pre": level["vin_open"],
+            "r_precharge": r_precharge, "c_vcm": c_vcm}
 
 
 def wake_charge(columns, c_ota):
@@ -540,77 +628,102 @@ def wake_charge(columns, c_ota):
         raise BenchError("the waking input pair gives VIN no charge")
     t10, t90 = (crossing(time, given, given[dip] + share * rise, time[dip], rising=True) for share in (0.1, 0.9))
     span = (t90 - t10) / 0.8
-    return {"q_wake": settled + c_ota * plateau(time, columns["vcm_charge"], 3.5e-6, 4e-6),
+    return {"q_wake": settled + c_ota * plateau(time, columns["vcm_balanced"], 3.5e-6, 4e-6),
             "t_charge": max(t10 - 0.1 * span - T_PWRUP, 0.0), "charge_span": span}
 
 
-def release_charge(columns, fall, c_vcm):
-    """Charge that the two switches put on VIN and VCM as FASTCHG falls, from the step of each node.
+def release_charge(columns, c_vcm):
+    """Charge that the precharge switch puts on VIN as PRECHG falls and the fast-charge switch
+    on VCM as FASTCHG falls.
 
-    VIN_PRE carries only its photodiode and VCM recovers with the string, far slower than the
-    edge, so the largest change in the first 20 ns is the step.
+    Each switch opens where its gate passes half the supply. The node before it is taken on
+    the line of its last 20 ns, because VIN_PRE is still charging, and after it as the mean
+    of 3 to 10 ns later. VIN_PRE then only holds, and VCM recovers far slower than that.
     """
     time = columns["time"]
     steps = {}
-    for name in ["vin_pre", "vcm"]:
-        wave = columns[name]
-        before = (time > fall - 40e-9) & (time < fall - 2e-9)
-        after = (time > fall) & (time < fall + 20e-9)
-        if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 5:
-            raise BenchError(f"too few samples of {name} around the FASTCHG fall")
-        change = wave[after] - np.mean(wave[before])
-        steps[name] = float(change[np.argmax(np.abs(change))])
+    for name, gate in [("vin_pre", "pre_on"), ("vcm", "fast_on")]:
+        level = 0.5 * np.max(columns[gate])
+        t_open = crossing(time, columns[gate], level, T_PWRUP + 50e-9, rising=False)
+        before = (time > t_open - 20e-9) & (time < t_open - 1e-9)
+        after = (time > t_open + 3e-9) & (time < t_open + 10e-9)
+        if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 3:
+            raise BenchError(f"too few samples of {name} around the opening of its switch")
+        line = np.polyfit(time[before], columns[name][before], 1)
+        steps[name] = float(np.mean(columns[name][after]) - np.polyval(line, t_open))
     return {"q_release_vin": steps["vin_pre"] * PHOTODIODE, "q_release_vcm": steps["vcm"] * c_vcm}
 
 
 # COMPARISON
 
 def extract(folder, pool):
+    t_prechg = jpt_model.sequencer_time(jpt_model.PRE_CYCLES)
     t_fastchg = jpt_model.sequencer_time(jpt_model.FAST_CYCLES)
+    decks = [("vcm", vcm_deck(t_prechg, t_fastchg)),
+             ("wake", bench_deck(WAKE_BENCH, "wake")),
+             ("wake_lit", bench_deck(WAKE_BENCH, "wake_lit", {"i_dark": "8u", "i_step": "0"})),
+             ("wake_late", bench_deck(WAKE_BENCH, "wake_late", {"t_edge": "-1n"})),
+             ("step", step_deck()), ("core", core_deck()), ("noise", bench_deck("benches/tb_noise.sp", "noise")),
+             ("ac", bench_deck("benches/tb_ac.sp", "ac")), ("passive", passive_deck()), ("divider", divider_deck())]
 
     # longest first, two at a time
-    decks = [("vcm", vcm_deck(t_fastchg)), ("wake", wake_deck()), ("step", step_deck()), ("core", core_deck()),
-             ("passive", passive_deck()), ("divider", divider_deck())]
     jobs = {name: pool.submit(run, folder, name, body) for name, body in decks}
     logs = {name: job.result() for name, job in jobs.items()}
 
     passive = parse_values(logs["passive"], ["rf_ohm", "cf_farad", "v_hold_v", "c_hold_farad"])
     core = parse_values(logs["core"], ["vout_high_v"])
-    levels = parse_values(logs["divider"], ["mid_v", "vcm_v"])
+    levels = parse_values(logs["divider"], ["vcm_v"])
     vcm_noise = spot_noise(table(folder, "vcm_noise.txt", ["frequency", "vcm_noise"]), "vcm_noise", 1e4)
     loop = open_loop(table(folder, "open.txt", ["frequency", "gain", "drive"]), passive["cf_farad"])
     noise = ota_noise(table(folder, "ota_noise.txt", ["frequency", "en"]))
     step = step_response(table(folder, "step.txt", ["time", "vout", "vin"]), core["vout_high_v"])
-    network = divider_network(table(folder, "network.txt", ["frequency", "z_pre", "z_pre_vcm", "z_fast", "z_string"]),
-                              levels["mid_v"], levels["vcm_v"], loop["c_ota"])
-    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vin_pre", "vout", "vcm_charge", "vout_charge",
-                                            "vin_current"])
+    network = divider_network(table(folder, "string.txt", ["frequency", "z_string"]),
+                              table(folder, "window.txt", ["time", "vcm_open", "vin_open", "vcm_load", "vin_load"]),
+                              levels["vcm_v"], loop["c_ota"])
+    vcm_columns = table(folder, "vcm.txt", ["time", "vcm", "vin_pre", "pre_on", "fast_on", "vout_balanced",
+                                            "vout_lower", "vcm_balanced", "vin_current"])
 
     params = jpt_model.Params(
         rf=passive["rf_ohm"], cf=passive["cf_farad"], cin=PHOTODIODE + loop["c_ota"],
         a0=loop["a0"], gbw=loop["gbw"], f2=loop["f2"],
         slew_up=step["slew_up"], slew_down=step["slew_down"], t_recover=step["t_recover"],
-        vout_high=core["vout_high_v"], t_bias=bias_delay(vcm_columns, step["slew_up"]),
-        v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],
-        **start_up(vcm_columns), **wake_charge(vcm_columns, loop["c_ota"]), vcm=levels["vcm_v"], **network,
-        **release_charge(vcm_columns, T_WAKE + 2e-9 + t_fastchg, network["c_vcm"]),
+        vout_high=core["vout_high_v"], v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],
+        **start_up(vcm_columns, 1 / (2 * math.pi * loop["f2"])), **wake_charge(vcm_columns, loop["c_ota"]),
+        **network, **release_charge(vcm_columns, network["c_vcm"] - loop["c_ota"]),
         en_white=noise["en_white"], f_flicker=noise["f_flicker"], en_vcm=vcm_noise,
         temp=float(setting("SIGNOFF_TEMP")))
     try:
         params.check()
     except jpt_model.ModelError as error:
         raise BenchError(f"extracted parameters: {error}") from None
-    transistor = measure.wake(table(folder, "wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "iph"]))
+
+    names = measure.BENCHES["wake"][1]
+    transistor = {
+        "ac": parse_values(logs["ac"], ["zt_1k_kohm", "bw_khz"]),
+        "noise": parse_values(logs["noise"], ["in_10k_pa"]),
+        **{name: measure.wake(table(folder, f"{name}_wake.txt", names)) for name in ["wake", "wake_lit", "wake_late"]},
+    }
     return params, transistor, loop
+
+
+def error_pct(model, transistor):
+    return 100 * abs(model - transistor) / abs(transistor)
 
 
 def main():
     try:
         folder = os.path.abspath(setting("SIGNOFF_DIR"))
+        stop = run_length(WAKE_BENCH)
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             params, transistor, loop = extract(folder, pool)
         jpt_model.save(params, os.path.join(folder, "model_params.json"))
-        model = jpt_model.figures(params)
+        model = jpt_model.figures(params, stop)
+        late = dataclasses.replace(params, first_edge=LATE_EDGE)
+        t_model = {
+            "wake": model["t_settle_model_us"],
+            "wake_lit": jpt_model.t_settle(params, i_step=0.0, i_dark=8e-6, t_stop=stop) * 1e6,
+            "wake_late": jpt_model.t_settle(late, t_stop=stop) * 1e6,
+        }
     except (BenchError, measure.MeasureError, jpt_model.ModelError, OSError) as error:
         print(f"tb_model: {error}", file=sys.stderr)
         return 1
@@ -619,15 +732,26 @@ def main():
         print(f"{name}: {value:.6g}", file=sys.stderr)
     print(f"loop crossover: {loop['crossover'] / 1e6:.3g} MHz", file=sys.stderr)
 
-    t_model = model["t_settle_model_us"]
-    t_transistor = transistor["t_settle_us"]
+    # The first figure is the locked row. The rest compare runs that gave the model nothing.
     figures = {
-        "settle_err_pct": 100 * abs(t_model - t_transistor) / t_transistor,
-        "t_settle_model_us": t_model,
-        "t_settle_tran_us": t_transistor,
+        "settle_err_pct": error_pct(t_model["wake"], transistor["wake"]["t_settle_us"]),
+        "t_settle_model_us": t_model["wake"],
+        "t_settle_tran_us": transistor["wake"]["t_settle_us"],
+        "settle_lit_err_pct": error_pct(t_model["wake_lit"], transistor["wake_lit"]["t_settle_us"]),
+        "t_settle_lit_model_us": t_model["wake_lit"],
+        "t_settle_lit_tran_us": transistor["wake_lit"]["t_settle_us"],
+        "settle_late_err_pct": error_pct(t_model["wake_late"], transistor["wake_late"]["t_settle_us"]),
+        "t_settle_late_model_us": t_model["wake_late"],
+        "t_settle_late_tran_us": transistor["wake_late"]["t_settle_us"],
+        "zt_err_pct": error_pct(model["zt_1k_model_kohm"], transistor["ac"]["zt_1k_kohm"]),
         "zt_1k_model_kohm": model["zt_1k_model_kohm"],
+        "zt_1k_tran_kohm": transistor["ac"]["zt_1k_kohm"],
+        "bw_err_pct": error_pct(model["bw_model_khz"], transistor["ac"]["bw_khz"]),
         "bw_model_khz": model["bw_model_khz"],
+        "bw_tran_khz": transistor["ac"]["bw_khz"],
+        "noise_err_pct": error_pct(model["in_10k_model_pa"], transistor["noise"]["in_10k_pa"]),
         "in_10k_model_pa": model["in_10k_model_pa"],
+        "in_10k_tran_pa": transistor["noise"]["in_10k_pa"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

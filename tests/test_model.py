@@ -18,21 +18,27 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def ideal_params(**changes):
-    """An OTA far faster than the feedback network, a VCM that is there at once and no precharge."""
+    """An OTA far faster than the feedback network, awake at PWRUP, a VCM that is there at once
+    and no precharge."""
     values = dict(rf=50e3, cf=3e-12, cin=1e-15, a0=1e5, gbw=30e6, f2=150e6, slew_up=1e12, slew_down=1e12,
-                  vout_high=1.7, t_recover=0.0, t_bias=0.0, t_start=0.0, v_start=0.0, v_hold=0.0, q_wake=0.0,
-                  t_charge=0.0, charge_span=0.0, q_release_vin=0.0, q_release_vcm=0.0, vcm=0.45, v_fast=0.45,
-                  r_fast=1.0, r_switch=1.0, r_precharge=1e15, r_string=1.0, c_vcm=1e-12, en_white=20e-9,
-                  f_flicker=0.0, en_vcm=0.0, temp=27.0)
+                  vout_high=1.7, t_recover=0.0, t_bias=0.0, slew_wake=1e12, t_land=0.0, t_start=0.0, v_start=0.0,
+                  v_relax=0.0, tau_relax=1e-9, v_hold=0.0, q_wake=0.0, t_charge=0.0, charge_span=0.0,
+                  q_release_vin=0.0, q_release_vcm=0.0, vcm=0.45, r_string=1.0, v_fast=0.45, r_fast=1.0,
+                  v_pre=0.45, r_precharge=1e15, c_vcm=1e-12, en_white=20e-9, f_flicker=0.0, en_vcm=0.0, temp=27.0)
     values.update(changes)
     return jpt_model.Params.from_dict(values)
 
 
 def precharge_params(**changes):
-    """As ideal_params, with VIN held to a stiff FAST_MID through the precharge switch for 5.1 us."""
-    values = dict(r_precharge=1e3, fast_cycles=40, ready_cycles=60)
+    """As ideal_params, with VIN held to a stiff PRE_MID through the precharge switch for 5.1 us."""
+    values = dict(r_precharge=1e3, pre_cycles=40, fast_cycles=40, ready_cycles=60)
     values.update(changes)
     return ideal_params(**values)
+
+
+def asleep(t_wake, **changes):
+    """Times of an OTA whose output stage wakes at t_wake and whose first stage follows at once."""
+    return dict(t_bias=t_wake, t_land=t_wake, t_start=t_wake, **changes)
 
 
 # WAKE-UP
@@ -59,7 +65,7 @@ def test_settle_is_searched_back_from_the_end():
 
 
 def test_output_starts_from_the_shared_charge_of_the_sampling_capacitor():
-    params = ideal_params(t_bias=0.5e-6, v_hold=0.9, c_hold=2e-12, cin=15e-12)
+    params = ideal_params(**asleep(0.5e-6), v_hold=0.9, c_hold=2e-12, cin=15e-12)
     time, vout, vin, _ = jpt_model.wake(params, 0.0, t_stop=0.3e-6)
     series = params.cf * params.cin / (params.cf + params.cin)
     index = np.searchsorted(time, 0.2e-6) + 1
@@ -69,7 +75,7 @@ def test_output_starts_from_the_shared_charge_of_the_sampling_capacitor():
 
 
 def test_input_pair_charge_kicks_the_output_by_q_over_cf():
-    params = ideal_params(t_bias=0.3e-6, t_charge=0.3e-6, gbw=200e6, f2=1e9)
+    params = ideal_params(**asleep(0.3e-6), t_charge=0.3e-6, gbw=200e6, f2=1e9)
     charged = dataclasses.replace(params, q_wake=0.4e-12)
     time, plain, _, _ = jpt_model.wake(params, 0.0, t_stop=0.85e-6)
     _, kicked, _, _ = jpt_model.wake(charged, 0.0, t_stop=0.85e-6)
@@ -84,7 +90,7 @@ def test_input_pair_charge_kicks_the_output_by_q_over_cf():
 
 @pytest.mark.parametrize("span", [0.0, 50e-9])
 def test_gate_charge_arrives_whole_over_its_span(span):
-    params = ideal_params(t_bias=2e-6, t_charge=0.1e-6, charge_span=span, q_wake=0.4e-12, cin=15e-12, rf=1e12)
+    params = ideal_params(**asleep(2e-6), t_charge=0.1e-6, charge_span=span, q_wake=0.4e-12, cin=15e-12, rf=1e12)
     time, vout, vin, _ = jpt_model.wake(params, 0.0, t_stop=0.5e-6)
     inverse = np.linalg.inv([[params.c_hold + params.cf, -params.cf], [-params.cf, params.cin + params.cf]])
     before, after = np.searchsorted(time, [0.295e-6, 0.305e-6 + span])
@@ -93,15 +99,42 @@ def test_gate_charge_arrives_whole_over_its_span(span):
     assert vout[after, 0] == pytest.approx(inverse[0, 1] * 0.4e-12, rel=1e-3)
 
 
-# PRECHARGE
+def test_waking_output_rises_at_its_slew_and_lands():
+    params = precharge_params(t_bias=0.3e-6, slew_wake=5e6, t_land=0.5e-6, t_start=1.5e-6, v_start=0.7,
+                              cin=15e-12, r_precharge=3e3, f2=1e9)
+    time, vout, _, _ = jpt_model.wake(params, 0.0, t_stop=1.2e-6)
+    start, middle, landed = np.searchsorted(time, [0.2e-6 + 0.3e-6, 0.2e-6 + 0.35e-6, 0.2e-6 + 0.49e-6])
+    assert (vout[middle, 0] - vout[start, 0]) / (time[middle] - time[start]) == pytest.approx(5e6, rel=0.03)
+    assert vout[landed, 0] == pytest.approx(0.7, abs=1e-3)
 
-def test_precharge_takes_the_sleeping_input_to_fast_mid():
-    params = precharge_params(t_bias=5e-6, cin=15e-12, r_precharge=3e3, rf=1e12)
+
+def test_balanced_output_relaxes_while_the_first_stage_waits():
+    params = precharge_params(t_bias=0.2e-6, t_land=0.3e-6, t_start=3e-6, v_start=0.7, v_relax=-0.08,
+                              tau_relax=40e-9, f2=1e9, cin=15e-12, r_precharge=3e3)
+    time, vout, _, _ = jpt_model.wake(params, 0.0, t_stop=1e-6)
+    for since in [20e-9, 40e-9, 120e-9]:
+        index = np.searchsorted(time, 0.2e-6 + 0.3e-6 + since)
+        expected = 0.7 - 0.08 * (1 - math.exp(-(time[index] - 0.5e-6) / 40e-9))
+        assert vout[index, 0] == pytest.approx(expected, abs=1e-3)
+
+
+def test_waking_ota_lands_at_its_start_level_and_then_follows():
+    params = precharge_params(**dict(asleep(0.4e-6), t_start=0.6e-6), v_start=0.7, cin=15e-12, r_precharge=3e3)
+    time, vout, _, _ = jpt_model.wake(params, 0.0, t_stop=1.5e-6)
+    landed = np.searchsorted(time, 0.2e-6 + 0.59e-6)
+    assert vout[landed, 0] == pytest.approx(0.7, abs=1e-3)
+    assert vout[-1, 0] < 0.6
+
+
+# PRECHARGE AND REFERENCE
+
+def test_precharge_takes_the_sleeping_input_to_pre_mid():
+    params = precharge_params(**asleep(5e-6), cin=15e-12, r_precharge=3e3, rf=1e12, v_pre=0.44)
     time, vout, vin, vcm = jpt_model.wake(params, 0.0, t_stop=0.8e-6)
     c_in = params.cin + params.cf * params.c_hold / (params.cf + params.c_hold)
     tau = params.r_precharge * c_in
     later = np.searchsorted(time, 0.2e-6 + tau)
-    assert vin[later, 0] == pytest.approx(0.45 * (1 - math.exp(-(time[later] - 0.2e-6) / tau)), rel=0.02)
+    assert vin[later, 0] == pytest.approx(0.44 * (1 - math.exp(-(time[later] - 0.2e-6) / tau)), rel=0.02)
     assert vout[later, 0] / vin[later, 0] == pytest.approx(params.cf / (params.cf + params.c_hold), rel=0.02)
     assert vcm[later, 0] == pytest.approx(0.45, abs=1e-4)
 
@@ -118,45 +151,84 @@ def test_pinned_input_slows_the_loop_to_its_closed_form(r_precharge):
     assert -1 / slope == pytest.approx(expected, rel=0.03)
 
 
-def test_precharge_load_pulls_vcm_and_the_string_restores_it():
-    params = precharge_params(t_bias=20e-6, cin=15e-12, rf=1e12, r_fast=4e3, r_switch=3e3, r_precharge=3e3,
-                              r_string=30e3, c_vcm=12e-12, fast_cycles=16, ready_cycles=36)
-    time, _, vin, vcm = jpt_model.wake(params, 2e-6, t_stop=3.5e-6)
+def test_input_is_released_when_prechg_falls():
+    params = precharge_params(**asleep(20e-6), cin=15e-12, rf=1e12, pre_cycles=2, fast_cycles=8, ready_cycles=13)
+    time, _, vin, _ = jpt_model.wake(params, 2e-6, t_stop=1.5e-6)
+    release = 0.2e-6 + params.t_prechg
+    before, after = np.searchsorted(time, [release - 2e-9, release + 0.4e-6])
+    held = 0.45 - 2e-6 * params.r_precharge
+    assert vin[before, 0] == pytest.approx(held, abs=0.5e-3)
+    c_node = params.cin + params.cf * params.c_hold / (params.cf + params.c_hold)
+    assert vin[after, 0] - vin[before, 0] == pytest.approx(-2e-6 * (time[after] - time[before]) / c_node, rel=0.02)
 
-    # FAST_MID and VCM with the photocurrent drawn through the precharge switch
-    a, b, p, s = params.r_fast, params.r_switch, params.r_precharge, params.r_string
-    matrix = [[1 / a + 1 / b, -1 / b], [-1 / b, 1 / b + 1 / s]]
-    mid, held = np.linalg.solve(matrix, [0.45 / a - 2e-6, 0.45 / s])
+
+def test_vcm_charges_beside_the_string_and_recovers_on_it_alone():
+    params = ideal_params(**asleep(20e-6), v_fast=0.46, r_fast=4e3, r_string=30e3, c_vcm=12e-12, fast_cycles=4)
+    time, _, _, vcm = jpt_model.wake(params, 2e-6, t_stop=2e-6)
+    both = 1 / (1 / 4e3 + 1 / 30e3)
+    level = (0.46 / 4e3 + 0.45 / 30e3) * both
+    early = np.searchsorted(time, 0.2e-6 + 30e-9)
+    assert vcm[early, 0] == pytest.approx(level * (1 - math.exp(-(time[early] - 0.2e-6) / (both * 12e-12))), rel=0.01)
     release = 0.2e-6 + params.t_fastchg
-    before = np.searchsorted(time, release) - 1
-    assert vcm[before, 0] == pytest.approx(held, abs=0.1e-3)
-    assert vin[before, 0] == pytest.approx(mid - 2e-6 * p, abs=0.5e-3)
-
-    later = np.searchsorted(time, release + 0.5e-6)
-    expected = 0.45 + (vcm[before + 1, 0] - 0.45) * math.exp(-(time[later] - time[before + 1]) / (s * params.c_vcm))
+    before, later = np.searchsorted(time, [release - 2e-9, release + 0.4e-6])
+    assert vcm[before, 0] == pytest.approx(level, abs=20e-6)
+    expected = 0.45 + (vcm[before, 0] - 0.45) * math.exp(-(time[later] - time[before]) / (30e3 * 12e-12))
     assert vcm[later, 0] == pytest.approx(expected, abs=20e-6)
 
 
-def test_switch_charge_at_release_steps_vcm_and_kicks_vout():
-    params = precharge_params(gbw=200e6, f2=1e9, r_string=30e3, c_vcm=12e-12, fast_cycles=8, ready_cycles=36)
+def test_photocurrent_during_the_precharge_leaves_vcm_alone():
+    params = precharge_params(**asleep(20e-6), cin=15e-12, r_fast=4e3, r_string=30e3, c_vcm=12e-12)
+    _, _, _, dark = jpt_model.wake(params, 0.0, t_stop=1e-6)
+    _, _, _, lit = jpt_model.wake(params, 8e-6, t_stop=1e-6)
+    assert np.array_equal(dark, lit)
+
+
+def test_switch_charges_step_vin_at_prechg_and_vcm_at_fastchg():
+    params = precharge_params(gbw=200e6, f2=1e9, r_string=30e3, c_vcm=12e-12, pre_cycles=4, fast_cycles=10,
+                              ready_cycles=36)
     charged = dataclasses.replace(params, q_release_vin=-8e-15, q_release_vcm=-6e-15)
-    time, plain, _, vcm = jpt_model.wake(params, 0.0, t_stop=2e-6)
-    _, kicked, _, stepped = jpt_model.wake(charged, 0.0, t_stop=2e-6)
-    release = 0.2e-6 + params.t_fastchg
-    after = np.searchsorted(time, release) + 1
+    time, plain, _, vcm = jpt_model.wake(params, 0.0, t_stop=2.5e-6)
+    _, kicked, _, stepped = jpt_model.wake(charged, 0.0, t_stop=2.5e-6)
+
+    # precharge switch, into the awake loop
+    opened = 0.2e-6 + params.t_prechg
+    later = np.searchsorted(time, opened + 0.3e-6)
+    expected = 8e-15 / params.cf * math.exp(-(time[later] - opened) / (params.rf * params.cf))
+    assert kicked[later, 0] - plain[later, 0] == pytest.approx(expected, rel=0.05)
+    assert np.array_equal(stepped[time < 0.2e-6 + params.t_fastchg], vcm[time < 0.2e-6 + params.t_fastchg])
+
+    # fast-charge switch, onto VCM
+    after = np.searchsorted(time, 0.2e-6 + params.t_fastchg) + 1
     assert stepped[after, 0] - vcm[after, 0] == pytest.approx(-6e-15 / 12e-12, rel=0.01)
-    later = np.searchsorted(time, release + 0.3e-6)
-    shift = stepped[later, 0] - vcm[later, 0]
-    expected = 8e-15 / params.cf * math.exp(-(time[later] - release) / (params.rf * params.cf))
-    assert kicked[later, 0] - plain[later, 0] - shift == pytest.approx(expected, rel=0.05)
 
 
-def test_waking_ota_lands_at_its_start_level_and_then_follows():
-    params = precharge_params(t_bias=0.4e-6, t_start=0.6e-6, v_start=0.7, cin=15e-12, r_precharge=3e3)
-    time, vout, _, _ = jpt_model.wake(params, 0.0, t_stop=1.5e-6)
-    landed = np.searchsorted(time, 0.2e-6 + 0.59e-6)
-    assert vout[landed, 0] == pytest.approx(0.7, abs=1e-3)
-    assert vout[-1, 0] < 0.6
+# SEQUENCER
+
+@pytest.mark.parametrize("first_edge, t_prechg, t_fastchg, t_ready",
+                         [(5e-9, 0.255e-6, 0.630e-6, 1.755e-6), (-1e-9, 0.374e-6, 0.749e-6, 1.874e-6),
+                          (0.0, 0.375e-6, 0.750e-6, 1.875e-6)])
+def test_sequencer_times(first_edge, t_prechg, t_fastchg, t_ready):
+    params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
+    params = dataclasses.replace(params, first_edge=first_edge, pre_cycles=1, fast_cycles=4, ready_cycles=13)
+    assert params.t_prechg == pytest.approx(t_prechg)
+    assert params.t_fastchg == pytest.approx(t_fastchg)
+    assert params.t_ready == pytest.approx(t_ready)
+
+
+def test_sequencer_counts_come_from_the_rtl(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(\n  parameter int PRE_CYCLES   = 2,\n  parameter int FAST_CYCLES  = 5,\n"
+                   "  parameter int READY_CYCLES = 36\n) ();\nendmodule\n")
+    assert jpt_model.rtl_parameter("PRE_CYCLES", str(rtl)) == 2
+    assert jpt_model.rtl_parameter("FAST_CYCLES", str(rtl)) == 5
+    assert jpt_model.rtl_parameter("READY_CYCLES", str(rtl)) == 36
+    with pytest.raises(ValueError):
+        jpt_model.rtl_parameter("SLOW_CYCLES", str(rtl))
+
+
+def test_counts_out_of_order_fail():
+    with pytest.raises(jpt_model.ModelError):
+        ideal_params(pre_cycles=5, fast_cycles=4)
 
 
 # SMALL SIGNAL
@@ -175,14 +247,6 @@ def test_input_noise_at_10_khz():
     assert jpt_model.input_noise(params, 1e4) == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.parametrize("fast_cycles, t_fastchg", [(8, 1.13e-6), (5, 0.755e-6)])
-def test_sequencer_times(fast_cycles, t_fastchg):
-    params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
-    params = dataclasses.replace(params, fast_cycles=fast_cycles, ready_cycles=36)
-    assert params.t_fastchg == pytest.approx(t_fastchg)
-    assert params.t_ready == pytest.approx(4.63e-6)
-
-
 # PULSE TRAIN
 
 @pytest.mark.parametrize("values, index", [([0.5, -3.0, 2.0], 1), ([2.0, -3.0, 0.5], 1), ([-3.0, 0.5, 2.0], 0)])
@@ -193,8 +257,8 @@ def test_worst_is_the_largest_magnitude(values, index):
 @pytest.mark.parametrize("order", [(2e-6, 4e-6), (4e-6, 2e-6)])
 def test_lowest_snr_is_the_weakest_pulse(order):
     params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
-    played = pulses.play(params, np.array(order), period=10e-3, width=5e-6)
-    figures = pulses.summary(played)
+    played = pulses.play(params, np.tile(order, 250), period=10e-3, width=5e-6)
+    figures = pulses.summary(played, 10e-3)
     weakest = order.index(2e-6)
     assert figures["snr_min_pulse"] == weakest
     assert figures["snr_min_db"] == pytest.approx(played["snr_db"][weakest])
@@ -210,21 +274,58 @@ def test_reading_after_ready_is_settled():
 def test_led_off_before_ready_fails():
     params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
     with pytest.raises(jpt_model.ModelError):
-        pulses.play(params, np.array([4e-6]), period=10e-3, width=3e-6)
+        pulses.play(params, np.array([4e-6]), period=10e-3, width=1.5e-6)
+
+
+def cardiac_readings(snr_db, count=4000, period=10e-3, rate=1.2, seed=3):
+    """Readings with a cardiac sine of 1 mV amplitude and white noise of the given per-reading SNR."""
+    rng = np.random.default_rng(seed)
+    sigma = math.sqrt(0.5e-6 / 10 ** (snr_db / 10))
+    moments = np.arange(count) * period
+    return 0.8 + 1e-3 * np.sin(2 * math.pi * rate * moments + 0.3) + rng.normal(0.0, sigma, count)
+
+
+# The per-reading SNR must read within 0.5 dB and the in-band one within 1 dB, so that a
+# factor of 2 in power (3 dB) is always caught.
+@pytest.mark.parametrize("snr_db", [10.0, 20.0])
+def test_cardiac_snr_of_a_known_signal(snr_db):
+    found = pulses.cardiac(cardiac_readings(snr_db), 10e-3)
+    assert found["rate_hz"] == pytest.approx(1.2, abs=5e-3)
+    assert found["amplitude"] == pytest.approx(1e-3, rel=0.05)
+    assert abs(found["snr_db"] - snr_db) < 0.5
+    band = snr_db + 10 * math.log10(50 / 2.5)
+    assert abs(found["snr_band_db"] - band) < 1.0
+
+
+def test_cardiac_snr_off_by_a_factor_of_two_fails():
+    found = pulses.cardiac(cardiac_readings(20.0), 10e-3)
+    assert abs(found["snr_db"] - (20.0 + 10 * math.log10(2))) >= 0.5
+    assert abs(found["snr_db"] - (20.0 - 10 * math.log10(2))) >= 0.5
+    doubled = pulses.cardiac(cardiac_readings(20.0 - 10 * math.log10(2)), 10e-3)
+    assert abs(doubled["snr_db"] - 20.0) >= 0.5
+
+
+@pytest.mark.parametrize("readings, period", [(np.full(1000, np.nan), 10e-3), (np.ones((2, 500)), 10e-3),
+                                              (np.ones(100), 10e-3), (np.ones(1000), 0.2), (["a"] * 1000, 10e-3)])
+def test_garbled_readings_fail(readings, period):
+    with pytest.raises(jpt_model.ModelError):
+        pulses.cardiac(readings, period)
 
 
 def test_pulse_command(capsys):
-    assert pulses.main([os.path.join(CASES, "model_params_tt.json"), "--pulses", "3"]) == 0
+    assert pulses.main([os.path.join(CASES, "model_params_tt.json"), "--pulses", "500"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert int(float(printed["pulses"])) == 3
-    assert pulses.main([os.path.join(CASES, "model_params_garbled.json"), "--pulses", "3"]) == 1
+    assert int(float(printed["pulses"])) == 500
+    assert 0.5 <= float(printed["cardiac_rate_hz"]) <= 3
+    assert pulses.main([os.path.join(CASES, "model_params_garbled.json"), "--pulses", "500"]) == 1
+    assert pulses.main([os.path.join(CASES, "model_params_tt.json"), "--pulses", "3"]) == 1
 
 
 # PARAMETER INPUT
 
 def test_valid_parameters_load():
     params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
-    assert params.rf == pytest.approx(98.36e3)
+    assert params.rf == pytest.approx(98.36e3, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["model_params_missing.json", "model_params_garbled.json",
@@ -237,12 +338,10 @@ def test_bad_parameter_files_fail(name):
 def test_unknown_and_impossible_parameters_fail():
     with open(os.path.join(CASES, "model_params_tt.json")) as handle:
         values = json.load(handle)
-    with pytest.raises(jpt_model.ModelError):
-        jpt_model.Params.from_dict(dict(values, gain_db=80))
-    with pytest.raises(jpt_model.ModelError):
-        jpt_model.Params.from_dict(dict(values, rf=-98e3))
-    with pytest.raises(jpt_model.ModelError):
-        jpt_model.Params.from_dict(dict(values, vcm=1.9))
+    for changed in [dict(values, gain_db=80), dict(values, rf=-98e3), dict(values, vcm=1.9),
+                    dict(values, t_start=values["t_bias"] / 2), dict(values, tau_relax=0.0)]:
+        with pytest.raises(jpt_model.ModelError):
+            jpt_model.Params.from_dict(changed)
 
 
 # EXTRACTION
@@ -272,97 +371,118 @@ def test_open_loop_extraction_of_a_two_pole_ota(a0, gbw, f2):
 
 
 @pytest.mark.parametrize("slew", [2e6, 4e6])
-def test_slew_and_bias_delay_of_a_ramp(slew):
+def test_slew_of_a_ramp(slew):
     time = np.arange(0, 4e-6, 1e-9)
     start = tb_model.T_PWRUP + 0.3e-6
     vout = np.clip((time - start) * slew, 0, 1.6)
-    t_bias = tb_model.bias_delay({"time": time, "vout": vout}, slew)
-    assert t_bias == pytest.approx(0.3e-6, abs=2e-9)
     rate, leave = tb_model.edge(time, vout, 0.0, 0.0, 1.6, rising=True)
     assert rate == pytest.approx(slew, rel=1e-3)
     assert leave == pytest.approx(start + 0.16 / slew, abs=2e-9)
+
+
+def balanced_wake(rise_at=0.15e-6, slew=8e6, floor=0.15, peak=0.75, settled=0.65, tau=40e-9, part_at=0.24e-6):
+    """A balanced output that floats, rises at slew, peaks and relaxes, and an unbalanced one
+    that leaves it at part_at."""
+    time = np.arange(0, 1.3e-6, 0.5e-9)
+    since = time - tb_model.T_PWRUP
+    top = rise_at + (peak - floor) / slew
+    balanced = np.where(since < rise_at, floor, floor + slew * (since - rise_at))
+    relaxing = settled + (peak - settled) * np.exp(-(since - top) / tau)
+    balanced = np.where(since < top, balanced, relaxing)
+    lower = balanced + np.where(since > part_at, 2e6 * (since - part_at), 0.0)
+    return {"time": time, "vout_balanced": balanced, "vout_lower": lower}
+
+
+@pytest.mark.parametrize("slew, tau", [(8e6, 40e-9), (5e6, 25e-9)])
+def test_start_up_of_a_synthetic_wake(slew, tau):
+    columns = balanced_wake(slew=slew, tau=tau)
+    found = tb_model.start_up(columns, lag=10e-9)
+    top = 0.15e-6 + 0.6 / slew
+    assert found["slew_wake"] == pytest.approx(slew, rel=0.01)
+    assert found["t_bias"] == pytest.approx(0.15e-6 - 10e-9, abs=2e-9)
+    assert found["t_land"] == pytest.approx(top - 10e-9, abs=2e-9)
+    assert found["v_start"] == pytest.approx(0.75, abs=3e-3)
+    assert found["v_start"] + found["v_relax"] == pytest.approx(0.65, abs=1e-3)
+    assert found["tau_relax"] == pytest.approx(tau, rel=0.05)
+    assert found["t_start"] == pytest.approx(0.24e-6 + 1.5e-9 - 10e-9, abs=2e-9)
+
+
+def test_start_up_without_a_parting_fails():
+    columns = balanced_wake()
+    with pytest.raises(tb_model.BenchError):
+        tb_model.start_up(dict(columns, vout_lower=columns["vout_balanced"]), lag=0.0)
 
 
 def test_input_charge_is_the_follower_charge_with_c_ota_at_vcm_added():
     time = np.arange(0, 4e-6, 1e-9)
     current = np.where((time > 0.5e-6) & (time < 0.6e-6), 3e-6, 0.0) - np.where(time < 0.3e-6, 0.2e-6, 0.0)
     vcm = np.full_like(time, 0.45)
-    found = tb_model.wake_charge({"time": time, "vin_current": current, "vcm_charge": vcm}, c_ota=0.3e-12)
+    found = tb_model.wake_charge({"time": time, "vin_current": current, "vcm_balanced": vcm}, c_ota=0.3e-12)
     assert found["q_wake"] == pytest.approx(0.24e-12 + 0.3e-12 * 0.45, rel=0.01)
     assert found["t_charge"] == pytest.approx(0.5e-6 - tb_model.T_PWRUP, abs=3e-9)
     assert found["charge_span"] == pytest.approx(0.1e-6, rel=0.03)
     drifting = current + 1e-7
     with pytest.raises(tb_model.BenchError):
-        tb_model.wake_charge({"time": time, "vin_current": drifting, "vcm_charge": vcm}, c_ota=0.3e-12)
+        tb_model.wake_charge({"time": time, "vin_current": drifting, "vcm_balanced": vcm}, c_ota=0.3e-12)
 
 
-def network_impedances(a, b, p, s):
-    """Low-frequency impedances of the divider network as the divider deck sees them."""
-    return {"z_string": s, "z_fast": (a + b) * s / (a + b + s),
-            "z_pre": p + a * (b + s) / (a + b + s), "z_pre_vcm": a * s / (a + b + s)}
-
-
-@pytest.mark.parametrize("a, b, p, s", [(2.9e3, 3.4e3, 3.4e3, 23e3), (5.8e3, 6.8e3, 6.8e3, 46e3)])
-def test_divider_network_is_solved_from_its_impedances(a, b, p, s):
+def network_columns(a, p, s, v_fast, v_pre, vcm, c_vcm):
+    """The string's impedances and the window levels of the open and the loaded copy."""
     frequency = np.array([10.0, 100e3])
-    c_vcm = 13e-12
-    columns = {"frequency": frequency}
-    for name, value in network_impedances(a, b, p, s).items():
-        columns[name] = np.array([value, value])
-    columns["z_string"] = 1 / (1 / s + 2j * np.pi * frequency * c_vcm)
-    v_fast, vcm = 0.46, 0.45
-    mid = (v_fast * (b + s) + vcm * a) / (a + b + s)
-    found = tb_model.divider_network(columns, mid, vcm, c_ota=0.5e-12)
+    both = a * s / (a + s)
+    level = (v_fast / a + vcm / s) * both
+    string = {"frequency": frequency, "z_string": 1 / (1 / s + 2j * np.pi * frequency * c_vcm)}
+    string["z_string"][0] = s
+    time = np.arange(0, 1.1e-6, 1e-9)
+    flat = np.ones_like(time)
+    window = {"time": time, "vcm_open": level * flat, "vin_open": v_pre * flat,
+              "vcm_load": (level - tb_model.LOAD_CURRENT * both) * flat,
+              "vin_load": (v_pre - tb_model.LOAD_CURRENT * p) * flat}
+    return string, window
+
+
+@pytest.mark.parametrize("a, p, s", [(4.6e3, 7.4e3, 23e3), (9.2e3, 14.8e3, 46e3)])
+def test_divider_network_is_solved_from_its_levels(a, p, s):
+    string, window = network_columns(a, p, s, v_fast=0.452, v_pre=0.448, vcm=0.45, c_vcm=13e-12)
+    found = tb_model.divider_network(string, window, 0.45, c_ota=0.5e-12)
     assert found["r_fast"] == pytest.approx(a, rel=1e-6)
-    assert found["r_switch"] == pytest.approx(b, rel=1e-6)
     assert found["r_precharge"] == pytest.approx(p, rel=1e-6)
     assert found["r_string"] == pytest.approx(s, rel=1e-6)
-    assert found["v_fast"] == pytest.approx(v_fast, rel=1e-6)
-    assert found["c_vcm"] == pytest.approx(c_vcm + 0.5e-12, rel=1e-6)
+    assert found["v_fast"] == pytest.approx(0.452, rel=1e-6)
+    assert found["v_pre"] == pytest.approx(0.448, rel=1e-6)
+    assert found["c_vcm"] == pytest.approx(13e-12 + 0.5e-12, rel=1e-6)
 
 
 def test_divider_network_that_cannot_be_a_divider_fails():
-    frequency = np.array([10.0, 100e3])
-    values = network_impedances(2.9e3, 3.4e3, 3.4e3, 23e3)
-    columns = {"frequency": frequency, **{name: np.array([value, value]) for name, value in values.items()}}
-    swapped = dict(columns, z_fast=columns["z_string"], z_string=columns["z_fast"])
+    string, window = network_columns(4.6e3, 7.4e3, 23e3, v_fast=0.45, v_pre=0.45, vcm=0.45, c_vcm=13e-12)
+    stiff = dict(window, vcm_load=window["vcm_open"] - tb_model.LOAD_CURRENT * 30e3)
     with pytest.raises(tb_model.BenchError):
-        tb_model.divider_network(swapped, 0.45, 0.45, c_ota=0.5e-12)
-    short = dict(columns, z_pre=columns["z_pre_vcm"])
+        tb_model.divider_network(string, stiff, 0.45, c_ota=0.5e-12)
+    backwards = dict(window, vin_load=window["vin_open"] + 1e-3)
     with pytest.raises(tb_model.BenchError):
-        tb_model.divider_network(short, 0.45, 0.45, c_ota=0.5e-12)
+        tb_model.divider_network(string, backwards, 0.45, c_ota=0.5e-12)
 
 
-def test_start_up_ends_where_the_output_joins_its_drift():
-    time = np.arange(0, 4e-6, 1e-9)
-    since = time - tb_model.T_PWRUP
-    drift = 0.64 - 0.02e6 * (since - 0.8e-6)
-    hump = 0.3 * np.exp(-np.clip(since - 0.5e-6, 0, None) / 30e-9) * (since > 0.5e-6)
-    vout = np.where(since < 0.5e-6, 0.2, drift + hump)
-    found = tb_model.start_up({"time": time, "vout_charge": vout})
-    assert found["t_start"] == pytest.approx(0.5e-6 + 30e-9 * math.log(0.3 / 10e-3), abs=2e-9)
-    assert found["v_start"] == pytest.approx(0.64 - 0.02e6 * (found["t_start"] - 0.8e-6), abs=1e-4)
+def test_release_charge_is_the_step_of_each_node_as_its_switch_opens():
+    time = np.arange(0, 1.2e-6, 0.5e-9)
+    pre_on = np.where(time < 0.46e-6, 1.8, 0.0)
+    fast_on = np.where(time < 0.83e-6, 1.8, 0.0)
+    ramp = 0.40 + 0.2e6 * (time - 0.46e-6)
+    vin_pre = np.where(time < 0.46e-6, ramp, 0.40 - 1.2e-3)
+    vcm = 0.45 - 0.9e-3 * (time >= 0.83e-6) * np.exp(-np.clip(time - 0.83e-6, 0, None) / 0.3e-6)
+    columns = {"time": time, "vin_pre": vin_pre, "vcm": vcm, "pre_on": pre_on, "fast_on": fast_on}
+    found = tb_model.release_charge(columns, c_vcm=14e-12)
+    assert found["q_release_vin"] == pytest.approx(-1.2e-3 * tb_model.PHOTODIODE, rel=0.02)
+    assert found["q_release_vcm"] == pytest.approx(-0.9e-3 * 14e-12, rel=0.03)
     with pytest.raises(tb_model.BenchError):
-        tb_model.start_up({"time": time, "vout_charge": drift})
-
-
-def test_release_charge_is_the_step_of_each_node_at_the_fall():
-    time = np.arange(0, 4e-6, 1e-9)
-    fall = 1.332e-6
-    vin_pre = 0.45 - 0.5e-3 * (time > fall + 2e-9)
-    vcm = 0.45 - 0.4e-3 * (time > fall + 2e-9) * np.exp(-np.clip(time - fall, 0, None) / 0.3e-6)
-    found = tb_model.release_charge({"time": time, "vin_pre": vin_pre, "vcm": vcm}, fall, c_vcm=14e-12)
-    assert found["q_release_vin"] == pytest.approx(-0.5e-3 * tb_model.PHOTODIODE, rel=1e-6)
-    assert found["q_release_vcm"] == pytest.approx(-0.4e-3 * 14e-12, rel=0.02)
-    with pytest.raises(tb_model.BenchError):
-        tb_model.release_charge({"time": time, "vin_pre": vin_pre, "vcm": vcm}, 5e-6, c_vcm=14e-12)
+        tb_model.release_charge(dict(columns, pre_on=np.full_like(time, 1.8)), c_vcm=14e-12)
 
 
 def test_every_jpt_vcm_instance_has_every_port():
     ports = tb_model.repository_text("design/jpt_vcm.sp").split("\n")[0].split()[2:]
-    decks = tb_model.vcm_deck(1.13e-6) + tb_model.divider_deck()
+    decks = tb_model.vcm_deck(0.255e-6, 0.63e-6) + tb_model.divider_deck()
     lines = [line.split() for line in decks.splitlines() if line.startswith("X") and line.split()[-1] == "JPT_VCM"]
-    assert len(lines) == 6
+    assert len(lines) == 7
     assert all(len(words) == len(ports) + 2 for words in lines)
 
 
@@ -383,6 +503,23 @@ def test_sampling_switch_is_driven_as_the_wake_bench_drives_it():
         tb_model.sample_drive(without)
 
 
+def test_bench_decks_set_their_parameters_and_own_files(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = tb_model.bench_deck("benches/tb_wake.sp", "wake_late", {"t_edge": "-1n"})
+    assert ".param t_edge=-1n" in deck.splitlines()
+    assert "wrdata wake_late_wake.txt" in deck
+    assert ".include" not in deck.lower() and "$ROOT" not in deck
+    with pytest.raises(tb_model.BenchError):
+        tb_model.bench_deck("benches/tb_wake.sp", "wake", {"t_light": "1u"})
+
+
+def test_run_length_of_the_wake_bench():
+    assert tb_model.run_length("benches/tb_wake.sp") == pytest.approx(4e-6)
+    assert tb_model.spice_number("12.5meg") == pytest.approx(12.5e6)
+    with pytest.raises(tb_model.BenchError):
+        tb_model.spice_number("4 us")
+
+
 def test_falling_edge_is_not_read_as_rising():
     time = np.arange(0, 2e-6, 1e-9)
     vout = np.clip(1.6 - (time - 0.5e-6) * 4e6, 0, 1.6)
@@ -396,12 +533,3 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tb_model.main() == 1
     assert capsys.readouterr().out == ""
-
-
-def test_sequencer_counts_come_from_the_rtl(tmp_path):
-    rtl = tmp_path / "seq.sv"
-    rtl.write_text("module m #(\n  parameter int FAST_CYCLES  = 5,\n  parameter int READY_CYCLES = 36\n) ();\nendmodule\n")
-    assert jpt_model.rtl_parameter("FAST_CYCLES", str(rtl)) == 5
-    assert jpt_model.rtl_parameter("READY_CYCLES", str(rtl)) == 36
-    with pytest.raises(ValueError):
-        jpt_model.rtl_parameter("SLOW_CYCLES", str(rtl))

@@ -1,6 +1,6 @@
 # Behavioural model of the front end
 
-The model in model/jpt_model.py describes the awake front end by its small-signal equations and the wake-up by a short time-domain integration. It uses numpy only. Every parameter comes from block runs that tb_model makes at the corner being judged, and the model's settling time is compared there with the whole circuit on transistors.
+The model in model/jpt_model.py describes the awake front end by its small-signal equations and the wake-up by a short time-domain integration. It uses numpy only. Every parameter comes from block runs that tb_model makes at the corner being judged. The model's settling time is compared there with the whole circuit on transistors, and tb_model also runs a few transistor cases that the model takes nothing from.
 
 ## Small signal
 
@@ -19,30 +19,29 @@ VCM noise is taken at 10 kHz and treated as white. That is close to the truth be
 The wake-up runs on a fixed step of 1 ns or less and follows the steps of the real circuit:
 
 - VIN, VOUT and VCM are held at AVSS until PWRUP. At PWRUP the sampling capacitor, which sits at v_hold, shares its charge with VOUT. In tb_wake the ADC switch is closed from the start, so nothing is shared.
-- While FASTCHG is high, FAST_MID is a source v_fast behind r_fast. It feeds VCM through the fast-charge switch (r_switch) and VIN through the precharge switch (r_precharge). The string (vcm behind r_string) charges c_vcm all the time. VOUT floats on Cf and C_hold until the bias is up (t_bias).
-- The input pair puts q_wake on each input as its tail comes up. The charge arrives at an even rate over charge_span from t_charge on, and the precharge switch drains most of it from VIN again.
-- From t_bias to t_start the waking OTA does not follow its input. Its output goes to v_start, the level at which a balanced start-up leaves it.
-- After t_start the first stage integrates A0 (VCM - VIN) towards its target with time constant A0 / (2 pi GBW), at no more than slew_up or slew_down. It may wind past the rails by as much as t_recover takes to undo. VOUT follows through the second pole and is clipped to the output range.
+- VCM charges from the string (vcm behind r_string) all the time, and while FASTCHG is high also from FAST_MID (v_fast behind r_fast, which holds the fast divider and the CMOS switch). VCM takes the exact exponential of each step, so that the stiff divider does not make the integration unstable.
+- While PRECHG is high, VIN is fed from PRE_MID (v_pre behind r_precharge, the VIN divider and XMPRE). The two dividers are separate, so the precharge current no longer pulls VCM.
+- The input pair puts q_wake on each input as its tail comes up. The charge arrives at an even rate over charge_span from t_charge on.
+- VOUT floats on Cf and C_hold until t_bias. The output stage then lifts it at slew_wake until it reaches v_start, at t_land, and from there the output relaxes by v_relax with tau_relax while the bias settles. This part of the wake-up does not depend on the input.
+- From t_start the first stage integrates A0 (VCM - VIN) towards its target with time constant A0 / (2 pi GBW), at no more than slew_up or slew_down, and adds to the output above. It may wind past the rails by as much as t_recover takes to undo. VOUT follows through the second pole and is clipped to the output range.
 - VIN integrates the current through Rf, the photocurrent, the precharge current and the Cf coupling of every VOUT step.
-- When FASTCHG falls (FAST_CYCLES clocks after the release, 0.755 us after PWRUP in tb_wake), the two switches put their channel charge on VIN and VCM (q_release_vin, q_release_vcm). VIN is released to the loop and VCM recovers on the string alone.
+- When PRECHG falls, XMPRE puts q_release_vin on VIN and VIN is left to the loop. When FASTCHG falls, the fast-charge switch puts q_release_vcm on VCM, which then recovers on the string alone.
 
-VCM takes the exact exponential of each step, so that a stiff divider does not make the integration unstable.
+The sequencer times are not measured. Edges of CLK come first_edge plus whole periods after PWRUP, and an edge at or before PWRUP does not count, so the first counted edge is first_edge modulo the period. PRECHG, FASTCHG and READY then change on the edge after PRE_CYCLES, FAST_CYCLES and READY_CYCLES counts, read from the parameter defaults of rtl/jpt_seq.sv, because the synchroniser takes two edges first. With the shipped 1, 4 and 13 counts and the 125 ns clock, that is 0.255, 0.630 and 1.755 us for first_edge = 5 ns (the default of tb_wake) and 0.374, 0.749 and 1.874 us for first_edge = -1 ns (its late phase).
 
-While VIN is pinned, the loop is slow. The OTA sees r_precharge times the current that Rf and Cf do not supply, so VOUT approaches its final value with
+While VIN is pinned by the precharge, the loop is slow. The OTA sees r_precharge times the current that Rf and Cf do not supply, so VOUT approaches its final value with
 
     tau = Rf / (2 pi GBW r_precharge) + 1 / (2 pi GBW) + Rf Cf
 
-which is 0.89 us at tt. The same current loads FAST_MID, so VCM sits 1 to 2 mV low at the end of the precharge in tb_wake. The fast-charge switch takes another 0.4 to 0.6 mV from VCM as it opens. VCM then returns with r_string c_vcm (0.25 to 0.42 us). The current that charges the photodiode along with it flows through Rf, so VOUT overshoots its final value by several times the VCM step (4 mV at ss_hot_lowrc). Without the switch charge the model's overshoot stays inside the 4 mV band there, and its t_settle is 18 % early.
+On the extracted core the output stage lands between 0.24 us (ff_hot) and 0.38 us (ss_cold) after PWRUP, so PRECHG has fallen, or is about to, when the first stage takes over. The VIN precharge is not complete by then either, because r_precharge times the 18.5 pF at VIN is 0.14 to 0.17 us. What is left of the settling is the transimpedance response to the charge that VIN still needs, and it decays with Rf Cf. In tb_wake VOUT is still 70 mV (tt) to 125 mV (ss_cold) below its final value when FASTCHG falls, and only at ss_hot_lowrc and ff_hot does it pass the final value, by 8 and 4 mV. t_settle is therefore mostly where a slow exponential crosses the band edge, so a few mV in the state at the release move it by tens of ns.
 
-The start-up is the largest single effect. On transistors the output stage comes up before the first stage takes control, and VOUT rises by about 0.5 V and falls back within 0.2 us, whatever the input does. A core that wakes with VIN tied to VCM shows the same hump, and at t_start tb_wake is within 20 mV of where that core lands. A model that follows its input from t_bias on is 0.2 V low at the end of the hump, and its agreement with tb_wake at tt (3 %) comes from errors that cancel.
-
-t_settle is taken with the testbench's own functions from benches/measure.py. It is the last exit of VOUT from a 4 mV band around the mean of the last 1 us, searched back from the end of a 12 us run and measured from the middle of the PWRUP edge.
+t_settle is taken with the testbench's own functions from benches/measure.py. It is the last exit of VOUT from a 4 mV band around the mean of the last 1 us, searched back from the end of the run (4 us, read from the tran line of tb_wake) and measured from the middle of the PWRUP edge.
 
 ## Parameters
 
-tb_model writes six decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so the core is the extracted JPT_CORE wherever it has a layout.
+tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so the core is the extracted JPT_CORE and JPT_VCM and JPT_FB are schematics. Five decks are block runs, and every parameter comes from them:
 
-| Parameter | Meaning | Source |
+| Parameter | Meaning | Block run |
 |---|---|---|
 | rf, cf | feedback network | passive deck, .op at 0.5 V across JPT_FB and .ac at 100 kHz |
 | v_hold, c_hold | ADC sampling capacitor before PWRUP, and its value | passive deck, bench ADC load with SAMPLE and SAMPLE_N driven by the sources of tb_wake and VOUT at AVSS (.op), and closed (.ac) |
@@ -51,58 +50,74 @@ tb_model writes six decks into its run folder and runs them two at a time, the l
 | en_white, f_flicker | OTA input noise | core deck, .noise of the open loop, fitted from 100 Hz to 100 kHz |
 | vout_high | output high limit | core deck, .op with the input 0.2 V below VCM |
 | slew_up, slew_down, t_recover | slew between 30 and 70 % of the swing, delay to leave the rail | step deck, input stepped by 0.4 V around VCM |
-| t_bias | PWRUP to a working OTA | VCM deck, JPT_CORE waking on JPT_VCM with VIN at AVSS |
-| t_start, v_start | end of the start-up and the output level it leaves | VCM deck, JPT_CORE waking with VIN following VCM |
-| q_wake, t_charge, charge_span | charge that the waking input pair gives each input, and when it arrives | VCM deck, charge through the follower plus c_ota VCM |
-| q_release_vin, q_release_vcm | channel charge of the precharge and fast-charge switches as FASTCHG falls | VCM deck, step of the precharged photodiode (times 15 pF) and of VCM (times c_vcm) |
-| vcm, v_fast | string and fast divider, unloaded | divider deck, .op of awake JPT_VCM |
-| r_fast, r_switch, r_precharge, r_string | divider network | divider deck, .ac at 10 Hz with a unit current into VIN or VCM |
-| c_vcm | VCM node | divider deck, .ac at 100 kHz with FASTCHG low, plus c_ota |
-| en_vcm | VCM noise at 10 kHz | divider deck, .noise of an awake JPT_VCM |
+| vcm, r_string | string alone | divider deck, .op and .ac at 10 Hz of an awake JPT_VCM with FASTCHG and PRECHG low |
+| c_vcm | VCM node | divider deck, .ac at 100 kHz, plus c_ota |
+| en_vcm | VCM noise at 10 kHz | divider deck, .noise of the same JPT_VCM |
+| v_fast, r_fast, v_pre, r_precharge | the two dividers with their switches | divider deck, transient of two JPT_VCM with FASTCHG and PRECHG high from PWRUP, one open and one giving up 2 uA at VCM and at VIN, averaged from 0.5 to 0.7 us after PWRUP |
+| q_release_vin, q_release_vcm | switch charge as PRECHG and FASTCHG fall | VCM deck, JPT_VCM alone on the sequencer's windows, step of VIN_PRE (times 15 pF) and of VCM (times c_vcm less c_ota) |
+| t_bias, slew_wake, t_land, v_start | output-stage rise | VCM deck, balanced core |
+| v_relax, tau_relax | relaxation after the rise | VCM deck, balanced core |
+| t_start | first stage takes over | VCM deck, core with VIN 40 mV below VCM, against the balanced core |
+| q_wake, t_charge, charge_span | charge that the waking input pair gives each input | VCM deck, balanced core, follower current plus c_ota VCM |
 
-GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). t_bias places the start of the model's slew so that it passes mid-swing when the waking core does.
+The dividers are measured in a transient because the RC timeout of JPT_VCM ends both windows in any steady state, so an .op sees them off. The window ends well before the earliest timeout (1.3 us). The solution uses the string alone for r_string, VCM with FASTCHG high for r_fast in parallel with it, and VIN for r_precharge, which VIN sees alone.
 
-The network is solved from four impedances. With a = r_fast, b = r_switch, p = r_precharge and s = r_string, the string alone gives s, VCM with FASTCHG high gives (a + b) || s, and a current into the precharge input gives p + a || (b + s) at VIN and a s / (a + b + s) at VCM. The two switches are the same device at the same bias, and the solution gives them the same resistance to 1 ppm. c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
+The balanced core wakes on its own JPT_VCM with the bias kick and the sequencer's PRECHG window. Both its inputs are on VCM, and its feedback network goes to a photodiode precharged by that JPT_VCM, so its output starts from where VOUT floats in the circuit. Its FASTCHG is held to 1 us so that the output can settle before VCM steps. The rise runs from where its slope first reaches a fifth of its steepest to its first peak (v_start), and slew_wake and t_bias are the slope and the start of a line through its 20 % and 80 % points. The relaxation is fitted to a line from 150 ns after the peak to the FASTCHG fall, and tau_relax gives the exponential the same area. t_start is where the second core, with its input 40 mV below VCM, parts from the balanced one by 3 mV. Before that the two outputs agree to a fraction of a mV, which is why the model lets the output stage wake without the input. All four times are moved back by 1 / (2 pi f2), because they are seen at VOUT and the model's first stage leads VOUT by its second pole. The charge timing is that of an even current with the same 10 % and 90 % points as the rise of the follower's charge.
 
-t_start is where the balanced output last leaves a 10 mV band around its later drift, which is fitted from 0.9 to 1.1 us after PWRUP. The drift comes from the offset. Moving the band between 4 and 20 mV changes t_settle at tt by 0.1 %. The charge timing is that of an even current with the same 10 % and 90 % points as the follower's charge.
+GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
-The FASTCHG fall (0.755 us) and READY (4.63 us) come from the sequencer counts, read from the parameters of rtl/jpt_seq.sv, and the testbench clock. They are not measured. The parameters are written to model_params.json in the run folder. The sixth deck is tb_wake itself, built from benches/tb_wake.sp with its includes written out, $ROOT replaced and the kit buffer cell added. Its t_settle is measured by measure.wake.
-
-The transient of the step deck must not share a circuit with the cores of the core deck. With the extracted core at tt, the transient takes about 1 minute alone, 1.7 minutes beside the high-limit core and 4.5 minutes beside the open loop with its 1 F drive capacitor and 1 GH inductor. With all three cores it did not finish within 10 minutes, and the earlier combined deck, which also ran .op, .ac and .noise first, did not finish within the bench's 20 minutes at tt and ss_hot. Every deck has a time limit of 8 minutes, so that a stuck run fails with its name instead of holding the bench. The transient decks save only the vectors they write.
+The parameters are written to model_params.json in the run folder. The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. Every deck has a time limit of 8 minutes, so that a stuck run fails with its name instead of holding the bench. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
 
 ## Comparison
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER --out RUN`, one corner at a time, with FAST_CYCLES = 5. The transistor side is the whole circuit with the extracted JPT_CORE, JPT_VCM and JPT_FB as schematics, and the sequencer in d_cosim. The model side uses that corner's parameters, which come from the same cells. The whole bench takes 100 to 160 s a corner on one machine, with two ngspice runs at a time.
+The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
 
-| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | q_wake (pC) | zt_1k, model (kOhm) | bw, model (kHz) | in_10k, model (pA/rtHz) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.438 | 1.455 | 1.17 | 0.532 | 98.34 | 708 | 0.548 |
-| ss_cold | 1.913 | 1.927 | 0.69 | 0.561 | 109.7 | 529 | 0.487 |
-| ss_hot | 1.756 | 1.720 | 2.05 | 0.491 | 114.7 | 516 | 0.545 |
-| ss_hot_lowrc | 1.603 | 1.600 | 0.20 | 0.469 | 85.94 | 976 | 0.670 |
-| ff_hot | 1.806 | 1.794 | 0.68 | 0.506 | 116.5 | 499 | 0.532 |
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 2`, one corner at a time, on the extracted JPT_CORE with JPT_VCM and JPT_FB as schematics and the sequencer in d_cosim.
 
-From the end of the start-up on, the model's VOUT, VIN and VCM follow tb_wake within a few mV at tt. Before that, VIN rises up to 20 mV behind the transistor VIN. The model takes the switch resistance at its final bias, while the transistor switch is stronger as long as VIN is low. The OTA is not yet awake then.
+| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
+|---|---|---|---|
+| tt | 1.030 | 1.038 | 0.80 |
+| ss_cold | 1.477 | 1.467 | 0.69 |
+| ss_hot | 1.225 | 1.170 | 4.45 |
+| ss_hot_lowrc | 1.129 | 1.095 | 3.03 |
+| ff_hot | 0.835 | 0.887 | 6.16 |
 
-Note that t_settle is not a smooth function of the parameters. The figure jumps when an overshoot or undershoot grazes the 4 mV band, so a small change in the core can move settle_err_pct by a few percent.
+The held-out figures come from the same runs:
+
+| Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
+|---|---|---|---|---|---|
+| tt | 0.01 | 2.10 | below 0.001 | 0.93 | 1.07 |
+| ss_cold | 4.70 | 0.34 | below 0.001 | 0.78 | 0.90 |
+| ss_hot | 6.41 | 1.62 | below 0.001 | 0.78 | 0.90 |
+| ss_hot_lowrc | 1.07 | 0.87 | below 0.001 | 0.81 | 1.58 |
+| ff_hot | 9.99 | 0.10 | below 0.001 | 0.73 | 0.74 |
+
+At every corner the model's bandwidth is 0.7 to 0.9 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
+
+Note that t_settle is not a smooth function of the parameters. It jumps when an overshoot grazes the 4 mV band, and elsewhere it is set by a slow exponential crossing the band edge. On the schematic core, during development, leaving the relaxation out moved settle_err_pct at tt by about 20 points, so a change in the core can move the figure by several percent. The late case uses the start-up of the balanced core with PRECHG at its default fall, although the bias kick lasts 119 ns longer there.
 
 ## Pulse trains
 
 model/pulses.py plays a train of LED pulses through the model at the parameters of one corner. The channel wakes lead ahead of each pulse (0 by default, as in tb_wake), every pulse carries its own photocurrent with a cardiac modulation on it, and VOUT is read at READY. All pulses are integrated at once.
 
-    python3 model/pulses.py build/signoff/jaspulsetia.sim.tb_model/spec/tb_model/tt/model_params.json --pulses 1000
+    python3 model/pulses.py RUN/spec/tb_model/CORNER/model_params.json --pulses 3000
 
-The noise is an estimate from .noise, because ngspice devices make no noise in a transient. The input-referred density above is shaped by |Zt| and integrated from the pulse rate to 100 times the bandwidth, and the kT/C of the sampling capacitor is added. A seeded Gaussian draw of that size is added to each reading. The per-pulse SNR is the LED part of the reading over that noise.
+RUN is the --out folder of a tb_model run. The noise is an estimate from .noise, because ngspice devices make no noise in a transient. The input-referred density above is shaped by |Zt| and integrated from the pulse rate to 100 times the bandwidth, and the kT/C of the sampling capacitor is added. A seeded Gaussian draw of that size is added to each reading, so the readings carry white noise from pulse to pulse. The per-pulse SNR is the LED part of the reading over that noise.
 
-With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 1000 pulses:
+The cardiac SNR is measured from the played readings. A sine with an offset is fitted by least squares at every rate from 0.5 to 3 Hz, on a grid of a tenth of the record's frequency resolution, and the rate whose fit takes the most power is kept. The cardiac power is half the square of its amplitude. cardiac_snr_db compares it with the mean square of what the fit leaves, one reading at a time. cardiac_snr_band_db compares it with the part of the residual's periodogram from 0.5 to 3 Hz, which is what a filter over the heart-rate band would pass. The command refuses a pulse that ends before READY and a record shorter than two cycles at 0.5 Hz.
 
-| Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) |
-|---|---|---|---|---|
-| tt | 252 | 63.8 | 63.9 | below 0.001 |
-| ss_hot_lowrc | 305 | 60.9 | 61.0 | below 0.001 |
+With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the runs above:
 
-The command refuses a pulse that ends before READY.
+| Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 252 | 63.8 | 63.9 | 0.71 | 3939 | 20.9 | 34.0 |
+| ss_hot | 246 | 65.3 | 65.4 | 0.65 | 4600 | 22.5 | 35.6 |
+| ss_hot_lowrc | 305 | 60.9 | 61.0 | 0.02 | 3436 | 18.1 | 31.2 |
+
+With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2.5 Hz) = 13 dB. 3000 pulses put 75 periodogram bins in the band, which leaves the band figure about 0.5 dB of scatter from the draw.
 
 ## Tests
 
-tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the pull of the photocurrent on VCM and its recovery on the string, the landing of a waking OTA at v_start, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic charge pulse, a divider network at two scales, an impossible network and a synthetic start-up. It also checks that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+
+The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
