@@ -99,23 +99,25 @@ XRS12 LOWER_2 STRING_BOTTOM AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mul
 XMSN STRING_BOTTOM PWRUP AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2  $ 1.05 kOhm on, tt
 
 * FAST DIVIDER
-* Eight copies of the string with its switches, so FAST_MID equals the final VCM
-* and opening the VCM switch leaves only its charge injection on C_VCM. The idle
-* divider is tied to AVSS through its head, so no tap floats between wake-ups.
-XMFP FAST_TOP FAST_HEAD_OFF AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=24 mult=24
-XRFAST1 FAST_TOP FAST_UPPER_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST2 FAST_UPPER_1 FAST_UPPER_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST3 FAST_UPPER_2 FAST_UPPER_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST4 FAST_UPPER_3 FAST_UPPER_4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST5 FAST_UPPER_4 FAST_UPPER_5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST6 FAST_UPPER_5 FAST_UPPER_6 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST7 FAST_UPPER_6 FAST_UPPER_7 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST8 FAST_UPPER_7 FAST_UPPER_8 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST9 FAST_UPPER_8 FAST_MID AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST10 FAST_MID FAST_LOWER_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST11 FAST_LOWER_1 FAST_LOWER_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XRFAST12 FAST_LOWER_2 FAST_BOTTOM AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=8 mult=8
-XMFN FAST_BOTTOM FAST_FOOT_ON AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=16 mult=16
+* Five copies of the string with its switches, so FAST_MID equals the final VCM
+* and opening the VCM switch leaves only its charge injection on C_VCM. Eight
+* copies settled VCM sooner but cost 0.07 nJ a reading, four left VCM short at
+* ff_hot. The idle divider is tied to AVSS through its head, so no tap floats
+* between wake-ups.
+XMFP FAST_TOP FAST_HEAD_OFF AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=15 mult=15
+XRFAST1 FAST_TOP FAST_UPPER_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST2 FAST_UPPER_1 FAST_UPPER_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST3 FAST_UPPER_2 FAST_UPPER_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST4 FAST_UPPER_3 FAST_UPPER_4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST5 FAST_UPPER_4 FAST_UPPER_5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST6 FAST_UPPER_5 FAST_UPPER_6 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST7 FAST_UPPER_6 FAST_UPPER_7 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST8 FAST_UPPER_7 FAST_UPPER_8 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST9 FAST_UPPER_8 FAST_MID AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST10 FAST_MID FAST_LOWER_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST11 FAST_LOWER_1 FAST_LOWER_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XRFAST12 FAST_LOWER_2 FAST_BOTTOM AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=5 mult=5
+XMFN FAST_BOTTOM FAST_FOOT_ON AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=10 mult=10
 XMFTIE FAST_TOP FAST_HEAD_OFF AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * FAST-CHARGE SWITCH

@@ -90,12 +90,14 @@ sections, which puts VCM at 0.450 V at tt.""")
 
     lines += comment("""
 FAST DIVIDER
-Eight copies of the string with its switches, so FAST_MID equals the final VCM
-and opening the VCM switch leaves only its charge injection on C_VCM. The idle
-divider is tied to AVSS through its head, so no tap floats between wake-ups.""")
-    lines.append(pmos("XMFP", "FAST_TOP", "FAST_HEAD_OFF", "AVDD", 24))
-    lines += chain("XRFAST", string_nodes("FAST_TOP", "FAST_MID", "FAST_BOTTOM", "FAST_UPPER", "FAST_LOWER"), 8)
-    lines.append(nmos("XMFN", "FAST_BOTTOM", "FAST_FOOT_ON", "AVSS", 16))
+Five copies of the string with its switches, so FAST_MID equals the final VCM
+and opening the VCM switch leaves only its charge injection on C_VCM. Eight
+copies settled VCM sooner but cost 0.07 nJ a reading, four left VCM short at
+ff_hot. The idle divider is tied to AVSS through its head, so no tap floats
+between wake-ups.""")
+    lines.append(pmos("XMFP", "FAST_TOP", "FAST_HEAD_OFF", "AVDD", 15))
+    lines += chain("XRFAST", string_nodes("FAST_TOP", "FAST_MID", "FAST_BOTTOM", "FAST_UPPER", "FAST_LOWER"), 5)
+    lines.append(nmos("XMFN", "FAST_BOTTOM", "FAST_FOOT_ON", "AVSS", 10))
     lines.append(nmos("XMFTIE", "FAST_TOP", "FAST_HEAD_OFF", "AVSS"))
 
     lines += comment("""
