@@ -37,6 +37,6 @@ wait
 } > "$out"
 cat "$out"
 
-# stretch rows (wake_2us, offset, energy_read) are printed and gate nothing
+# stretch rows (wake_2us, offset) and energy_read, a target at tt, are printed and gate nothing
 grep -vE "^- row (wake_2us|offset|energy_read)," "$out" | grep -qE '^- row .*(missed|not measured)' && exit 1
 exit 0

@@ -153,7 +153,9 @@ taken up with the drawing of those blocks. They stay open in the pending list.
        reading settled.
      - Rows ready_2us, ready_2us_lit, read_2us, read_settled_lit (tb_wake,
        1, 4 and 8 uA steps and 4 and 8 uA on before PWRUP, both clock phases,
-       every corner, extracted core).
+       every corner, extracted core). Row energy_read (tb_wake energy_nj):
+       0.387 nJ at tt with the early clock phase and 0.438 nJ with the late
+       one, so the 0.4 nJ target stays in signoff/pending.
    * - 12
      - The VIN precharge shared FAST_MID with VCM, VCM was off by up to
        10.8 mV at the hand-over and VOUT started 0.03 to 0.6 V from its final

@@ -24,33 +24,43 @@ The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose re
 
 ## Results
 
-The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF PASS. The drawn core JPT_CORE is simulated as extracted by Magic (capacitance only) and JPT_VCM, JPT_FB and the sequencer's cells as schematics, which is why signoff marks the rows "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. The core also passes its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.4 MHz at ss_hot against 5 MHz).
+The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF OPEN: every row is met except the energy of a reading at the late clock phase, which stands in signoff/pending. The drawn core JPT_CORE is simulated as extracted by Magic (capacitance only) and JPT_VCM, JPT_FB and the sequencer's cells as schematics, which is why signoff marks the rows "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. The core also passes its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.4 MHz at ss_hot against 5 MHz).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 1 kHz, extracted core | at least 80, at most 120 | 116.51 | kOhm | ff_hot | 85.942 | 116.51 | met on the schematic |
-| -3 dB bandwidth with the 15 pF photodiode, extracted core | at least 200 | 502.75 | kHz | ff_hot | 502.75 | 983.79 | met on the schematic |
-| Loop phase margin, extracted core | at least 50 | 57.638 | deg | ss_hot_lowrc | 57.638 | 70.053 | met on the schematic |
+| -3 dB bandwidth with the 15 pF photodiode, extracted core | at least 200 | 502.76 | kHz | ff_hot | 502.76 | 983.79 | met on the schematic |
+| Loop phase margin, extracted core | at least 50 | 57.637 | deg | ss_hot_lowrc | 57.637 | 70.052 | met on the schematic |
 | Input-referred current noise at 10 kHz, from .noise | at most 0.8 | 0.65925 | pA/rtHz | ss_hot_lowrc | 0.48308 | 0.65925 | met on the schematic |
-| PWRUP to VOUT within 4 mV of final, 4 uA step, extracted core | at most 5 | 1.9134 | us | ss_cold | 1.4384 | 1.9134 | met on the schematic |
-| Active AVDD current | at most 160 | 87.129 | uA | tt | 87.129 | 87.129 | met on the schematic |
-| Powered-down AVDD current, IBP_1U gated | at most 0.5 | 0.0051369 | uA | ff_hot | 0.0012346 | 0.0051369 | met on the schematic |
-| Stretch: PWRUP to VOUT within 4 mV of final | at most 2 | 1.9134 | us | ss_cold | 1.4384 | 1.9134 | met on the schematic (stretch) |
-| Stretch: untrimmed output offset at zero input, 3 sigma of mismatch | at least -10, at most 10 | 2.2856 | mV | tt, 3sigma of 30 samples | -1.5657 | 2.2856 | met on the schematic (stretch) |
-| Whole circuit with the sequencer: VOUT - VCM at READY over the 4 uA input | at least 95, at most 105 | 98.353 | kOhm | tt | 98.353 | 98.353 | met on the schematic |
-| PWRUP to READY | at most 5 | 4.6309 | us | ss_cold | 4.6309 | 4.6309 | met on the schematic |
-| VOUT at READY within 4 mV of final | at most 4 | 0.0048343 | mV | ff_hot | 5.4395e-06 | 0.0048343 | met on the schematic |
+| PWRUP to VOUT within 4 mV of final, 4 uA step, extracted core | at most 5 | 1.5067 | us | ss_cold | 1.0434 | 1.5067 | met on the schematic |
+| Active AVDD current | at most 160 | 88.843 | uA | tt | 88.843 | 88.843 | met on the schematic |
+| Powered-down AVDD current, IBP_1U gated | at most 0.5 | 0.0079693 | uA | ff_hot | 0.0013862 | 0.0079693 | met on the schematic |
+| Stretch: PWRUP to VOUT within 4 mV of final | at most 2 | 1.5067 | us | ss_cold | 1.0434 | 1.5067 | met on the schematic (stretch) |
+| Stretch: untrimmed output offset at zero input, 3 sigma of mismatch | at least -10, at most 10 | 2.0032 | mV | tt, 3sigma of 30 samples | -1.9145 | 2.0032 | met on the schematic (stretch) |
+| Whole circuit with the sequencer: VOUT - VCM at READY over the 4 uA input | at least 95, at most 105 | 98.506 | kOhm | tt | 98.506 | 98.506 | met on the schematic |
+| PWRUP to READY | at most 5 | 1.7559 | us | ss_cold | 1.7555 | 1.7559 | met on the schematic |
+| VOUT at READY within 4 mV of final | at most 4 | 1.5066 | mV | ff_hot | 0.028102 | 1.5066 | met on the schematic |
 | Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.00033835 | % | ss_hot_lowrc | 0.00015426 | 0.00033835 | met on the schematic |
-| Model settling time against the transistors at the same corner | at most 10 | 2.0492 | % | ss_hot | 0.19676 | 2.0492 | met on the schematic |
+| Model settling time against the transistors at the same corner | at most 10 | 5.7507 | % | ss_hot_lowrc | 0.70825 | 5.7507 | met on the schematic |
 | Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.32 | ns | tt | 121.32 | 121.32 | met |
-| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.208 | ns | tt | 0.208 | 0.208 | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.96 | ns | tt | 121.96 | 121.96 | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.204 | ns | tt | 0.204 | 0.204 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| PWRUP to VOUT within 4 mV of final, light on before PWRUP | at most 5 | 1.9407 | us | tt i_dark=8u i_step=0 | 1.4377 | 1.9407 | met on the schematic |
-| VOUT from READY on within 4 mV of final, light on before PWRUP | at most 4 | 0.012023 | mV | ff_hot i_dark=8u i_step=0 | 5.3334e-06 | 0.012023 | met on the schematic |
+| PWRUP to VOUT within 4 mV of final, light on before PWRUP | at most 5 | 1.7003 | us | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.96181 | 1.7003 | met on the schematic |
+| VOUT from READY on within 4 mV of final, light on before PWRUP | at most 4 | 1.7571 | mV | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.026621 | 1.7571 | met on the schematic |
+| PWRUP to READY, light steps of 1, 4 and 8 uA, both clock phases | at most 2 | 1.8748 | us | ss_cold i_dark=0 i_step=1u t_edge=-1n | 1.7555 | 1.8748 | met on the schematic |
+| PWRUP to READY, light on before PWRUP, both clock phases | at most 2 | 1.8748 | us | ss_cold i_dark=4u i_step=0 t_edge=-1n | 1.7556 | 1.8748 | met on the schematic |
+| VOUT from READY on within 4 mV of final, light steps of 1, 4 and 8 uA, both clock phases | at most 4 | 2.1761 | mV | ff_hot i_dark=0 i_step=1u t_edge=5n | 0.028102 | 2.1761 | met on the schematic |
+| PWRUP to READY, window of READY_CYCLES = 13 | at least 1.7, at most 1.9 | 1.8748 | us | ss_cold t_edge=-1n | 1.7555 | 1.8748 | met on the schematic |
+| PWRUP to the fall of FASTCHG, window of FAST_CYCLES = 4 | at least 0.6, at most 0.8 | 0.63086 | us | ff_hot t_edge=5n | 0.63086 | 0.74999 | met on the schematic |
+| PWRUP to the fall of PRECHG, window of PRE_CYCLES = 1 | at least 0.25, at most 0.378 | 0.37499 | us | ss_cold t_edge=-1n | 0.25586 | 0.37499 | met on the schematic |
+| AVDD energy from PWRUP to READY, 4 uA step, both clock phases | at most 0.4 | 0.43811 | nJ | tt t_edge=-1n | 0.38721 | 0.43811 | missed on the schematic |
+| AVDD current with PWRUP high and CLK held low or high | at most 160 | 92.849 | uA | ff_hot clk_level=0 | 83.336 | 92.849 | met on the schematic |
+| READY with PWRUP high and CLK held low or high | at most 0.2 | 8.7617e-08 | V | ff_hot clk_level=0 | 3.6134e-09 | 8.7617e-08 | met on the schematic |
+| PWRUP to the end of the fast charge by the timeout, after the counted window | at least 0.8 | 1.3543 | us | ss_hot_lowrc clk_level=0 | 1.3543 | 2.3004 | met on the schematic |
 
-The wake_2us stretch is met on the settling time at every corner, but READY stays at 4.63 us (READY_CYCLES = 36), so a 2 us reading is not claimed. doc/datasheet.md has the figures at each corner, and crossings/results.md those at the crossings of the ranges.
+READY rises 1.755 to 1.875 us after PWRUP at every corner and both clock phases, with VOUT within 4 mV of its final value from READY on. The energy of a reading, 0.387 nJ at tt with the early clock phase and 0.438 nJ with the late one, misses the 0.4 nJ target at the late phase and stays in signoff/pending. doc/datasheet.md has the figures at each corner, and crossings/results.md those at the crossings of the ranges.
 
 ## Ports
 

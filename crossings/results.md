@@ -10,98 +10,98 @@ Rows that hold at the typical corner only (read_tt, idd_on) are printed by signo
 - row pm, met on the schematic: 59.2998 deg (at least 50) at x_ss_low_cold
 - row linear, met on the schematic: 0.000150805 % (at most 0.5) at x_ss_low_cold
 - row noise_10k, met on the schematic: 0.591365 pA/rtHz (at most 0.8) at x_ss_low_cold
-- row wake, met on the schematic: 1.30795 us (at most 5) at x_ss_low_cold
-- row wake_2us, met on the schematic: 1.30795 us (at most 2) at x_ss_low_cold
+- row wake, met on the schematic: 1.30926 us (at most 5) at x_ss_low_cold
+- row wake_2us, met on the schematic: 1.30926 us (at most 2) at x_ss_low_cold
 - row ready, met on the schematic: 1.75592 us (at most 5) at x_ss_low_cold
-- row read_settled, met on the schematic: 0.141992 mV (at most 4) at x_ss_low_cold
-- row wake_lit, met on the schematic: 1.30212 us (at most 5) at x_ss_low_cold i_dark=4u i_step=0 t_edge=5n; 4 values from 0.73497 to 1.3021
-- row read_settled_lit, met on the schematic: 0.452333 mV (at most 4) at x_ss_low_cold i_dark=8u i_step=0 t_edge=5n; 4 values from 0.075061 to 0.45233
+- row read_settled, met on the schematic: 0.133041 mV (at most 4) at x_ss_low_cold
+- row wake_lit, met on the schematic: 1.303 us (at most 5) at x_ss_low_cold i_dark=4u i_step=0 t_edge=5n; 4 values from 0.75712 to 1.303
+- row read_settled_lit, met on the schematic: 0.425146 mV (at most 4) at x_ss_low_cold i_dark=8u i_step=0 t_edge=5n; 4 values from 0.087048 to 0.42515
 - row ready_2us, met on the schematic: 1.87482 us (at most 2) at x_ss_low_cold i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.87482 us (at most 2) at x_ss_low_cold i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.460374 mV (at most 4) at x_ss_low_cold i_dark=0 i_step=8u t_edge=5n; 6 values from 0.072941 to 0.46037
+- row read_2us, met on the schematic: 0.432705 mV (at most 4) at x_ss_low_cold i_dark=0 i_step=8u t_edge=5n; 6 values from 0.084959 to 0.43271
 - row ready_count, met on the schematic: 1.87482 us (at least 1.7, at most 1.9) at x_ss_low_cold t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630993 us (at least 0.6, at most 0.8) at x_ss_low_cold t_edge=5n; 2 values from 0.63099 to 0.74999
 - row prechg_count, met on the schematic: 0.374993 us (at least 0.25, at most 0.378) at x_ss_low_cold t_edge=-1n; 2 values from 0.25599 to 0.37499
-- row energy_read, missed on the schematic: 0.425085 nJ (at most 0.4) at x_ss_low_cold
+- row energy_read, missed on the schematic: 0.421191 nJ (at most 0.4) at x_ss_low_cold t_edge=-1n; 2 values from 0.37101 to 0.42119, 1 outside
 - row stopclk_idd, met on the schematic: 86.9152 uA (at most 160) at x_ss_low_cold clk_level=0; 2 values from 86.915 to 86.915
 - row stopclk_ready, met on the schematic: 3.61337e-09 V (at most 0.2) at x_ss_low_cold clk_level=0; 2 values from 3.6134e-09 to 3.6134e-09
 - row stopclk_timeout, met on the schematic: 1.28001 us (at least 0.8) at x_ss_low_cold clk_level=0; 2 values from 1.28 to 1.28
-- row idd_off, met on the schematic: 0.00140306 uA (at most 0.5) at x_ss_low_cold
+- row idd_off, met on the schematic: 0.00138625 uA (at most 0.5) at x_ss_low_cold
 
 ## x_ff_high_hot_lowv
 
 - row zt_1k, met on the schematic: 116.506 kOhm (at least 80, at most 120) at x_ff_high_hot_lowv
 - row bw, met on the schematic: 506.659 kHz (at least 200) at x_ff_high_hot_lowv
 - row pm, met on the schematic: 69.456 deg (at least 50) at x_ff_high_hot_lowv
-- row linear, met on the schematic: 0.000315057 % (at most 0.5) at x_ff_high_hot_lowv
+- row linear, met on the schematic: 0.000315059 % (at most 0.5) at x_ff_high_hot_lowv
 - row noise_10k, met on the schematic: 0.53054 pA/rtHz (at most 0.8) at x_ff_high_hot_lowv
-- row wake, met on the schematic: 1.20381 us (at most 5) at x_ff_high_hot_lowv
-- row wake_2us, met on the schematic: 1.20381 us (at most 2) at x_ff_high_hot_lowv
+- row wake, met on the schematic: 1.16037 us (at most 5) at x_ff_high_hot_lowv
+- row wake_2us, met on the schematic: 1.16037 us (at most 2) at x_ff_high_hot_lowv
 - row ready, met on the schematic: 1.75587 us (at most 5) at x_ff_high_hot_lowv
-- row read_settled, met on the schematic: 0.483406 mV (at most 4) at x_ff_high_hot_lowv
-- row wake_lit, met on the schematic: 1.54344 us (at most 5) at x_ff_high_hot_lowv i_dark=8u i_step=0 t_edge=-1n; 4 values from 1.1587 to 1.5434
-- row read_settled_lit, met on the schematic: 0.656118 mV (at most 4) at x_ff_high_hot_lowv i_dark=8u i_step=0 t_edge=5n; 4 values from 0.17562 to 0.65612
+- row read_settled, met on the schematic: 0.692591 mV (at most 4) at x_ff_high_hot_lowv
+- row wake_lit, met on the schematic: 1.52753 us (at most 5) at x_ff_high_hot_lowv i_dark=8u i_step=0 t_edge=-1n; 4 values from 1.1139 to 1.5275
+- row read_settled_lit, met on the schematic: 0.86303 mV (at most 4) at x_ff_high_hot_lowv i_dark=8u i_step=0 t_edge=5n; 4 values from 0.20969 to 0.86303
 - row ready_2us, met on the schematic: 1.87477 us (at most 2) at x_ff_high_hot_lowv i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.87477 us (at most 2) at x_ff_high_hot_lowv i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.780706 mV (at most 4) at x_ff_high_hot_lowv i_dark=0 i_step=1u t_edge=-1n; 6 values from 0.18232 to 0.78071
+- row read_2us, met on the schematic: 0.892428 mV (at most 4) at x_ff_high_hot_lowv i_dark=0 i_step=1u t_edge=-1n; 6 values from 0.19544 to 0.89243
 - row ready_count, met on the schematic: 1.87477 us (at least 1.7, at most 1.9) at x_ff_high_hot_lowv t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630894 us (at least 0.6, at most 0.8) at x_ff_high_hot_lowv t_edge=5n; 2 values from 0.63089 to 0.74989
 - row prechg_count, met on the schematic: 0.374894 us (at least 0.25, at most 0.378) at x_ff_high_hot_lowv t_edge=-1n; 2 values from 0.25589 to 0.37489
-- row energy_read, met on the schematic: 0.3716 nJ (at most 0.4) at x_ff_high_hot_lowv
-- row stopclk_idd, met on the schematic: 87.2489 uA (at most 160) at x_ff_high_hot_lowv clk_level=0; 2 values from 87.249 to 87.249
+- row energy_read, met on the schematic: 0.372732 nJ (at most 0.4) at x_ff_high_hot_lowv t_edge=-1n; 2 values from 0.33261 to 0.37273
+- row stopclk_idd, met on the schematic: 87.2522 uA (at most 160) at x_ff_high_hot_lowv clk_level=0; 2 values from 87.252 to 87.252
 - row stopclk_ready, met on the schematic: 6.98692e-08 V (at most 0.2) at x_ff_high_hot_lowv clk_level=0; 2 values from 6.9869e-08 to 6.9869e-08
 - row stopclk_timeout, met on the schematic: 2.25341 us (at least 0.8) at x_ff_high_hot_lowv clk_level=0; 2 values from 2.2534 to 2.2534
-- row idd_off, met on the schematic: 0.00633926 uA (at most 0.5) at x_ff_high_hot_lowv
+- row idd_off, met on the schematic: 0.0063213 uA (at most 0.5) at x_ff_high_hot_lowv
 
 ## x_ff_low_cold
 
 - row zt_1k, met on the schematic: 83.471 kOhm (at least 80, at most 120) at x_ff_low_cold
 - row bw, met on the schematic: 1001.61 kHz (at least 200) at x_ff_low_cold
 - row pm, met on the schematic: 61.3324 deg (at least 50) at x_ff_low_cold
-- row linear, met on the schematic: 0.000111467 % (at most 0.5) at x_ff_low_cold
+- row linear, met on the schematic: 0.00011148 % (at most 0.5) at x_ff_low_cold
 - row noise_10k, met on the schematic: 0.573086 pA/rtHz (at most 0.8) at x_ff_low_cold
-- row wake, met on the schematic: 0.920915 us (at most 5) at x_ff_low_cold
-- row wake_2us, met on the schematic: 0.920915 us (at most 2) at x_ff_low_cold
+- row wake, met on the schematic: 0.84396 us (at most 5) at x_ff_low_cold
+- row wake_2us, met on the schematic: 0.84396 us (at most 2) at x_ff_low_cold
 - row ready, met on the schematic: 1.75587 us (at most 5) at x_ff_low_cold
-- row read_settled, met on the schematic: 0.155029 mV (at most 4) at x_ff_low_cold
-- row wake_lit, met on the schematic: 1.20033 us (at most 5) at x_ff_low_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.6586 to 1.2003
-- row read_settled_lit, met on the schematic: 0.174397 mV (at most 4) at x_ff_low_cold i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.047752 to 0.1744
+- row read_settled, met on the schematic: 0.169547 mV (at most 4) at x_ff_low_cold
+- row wake_lit, met on the schematic: 1.19346 us (at most 5) at x_ff_low_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.6647 to 1.1935
+- row read_settled_lit, met on the schematic: 0.186348 mV (at most 4) at x_ff_low_cold i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.057474 to 0.18635
 - row ready_2us, met on the schematic: 1.87477 us (at most 2) at x_ff_low_cold i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.87477 us (at most 2) at x_ff_low_cold i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.238366 mV (at most 4) at x_ff_low_cold i_dark=0 i_step=1u t_edge=5n; 6 values from 0.044652 to 0.23837
+- row read_2us, met on the schematic: 0.254316 mV (at most 4) at x_ff_low_cold i_dark=0 i_step=1u t_edge=5n; 6 values from 0.053205 to 0.25432
 - row ready_count, met on the schematic: 1.87477 us (at least 1.7, at most 1.9) at x_ff_low_cold t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630861 us (at least 0.6, at most 0.8) at x_ff_low_cold t_edge=5n; 2 values from 0.63086 to 0.74986
 - row prechg_count, met on the schematic: 0.374861 us (at least 0.25, at most 0.378) at x_ff_low_cold t_edge=-1n; 2 values from 0.25586 to 0.37486
-- row energy_read, missed on the schematic: 0.535776 nJ (at most 0.4) at x_ff_low_cold
-- row stopclk_idd, met on the schematic: 93.5139 uA (at most 160) at x_ff_low_cold clk_level=0; 2 values from 93.514 to 93.514
+- row energy_read, missed on the schematic: 0.53599 nJ (at most 0.4) at x_ff_low_cold t_edge=-1n; 2 values from 0.46839 to 0.53599, 2 outside
+- row stopclk_idd, met on the schematic: 93.5146 uA (at most 160) at x_ff_low_cold clk_level=0; 2 values from 93.515 to 93.515
 - row stopclk_ready, met on the schematic: 5.91644e-09 V (at most 0.2) at x_ff_low_cold clk_level=0; 2 values from 5.9164e-09 to 5.9164e-09
 - row stopclk_timeout, met on the schematic: 1.21669 us (at least 0.8) at x_ff_low_cold clk_level=0; 2 values from 1.2167 to 1.2167
-- row idd_off, met on the schematic: 0.00177911 uA (at most 0.5) at x_ff_low_cold
+- row idd_off, met on the schematic: 0.00175766 uA (at most 0.5) at x_ff_low_cold
 
 ## x_ff_low_hot
 
 - row zt_1k, met on the schematic: 87.2942 kOhm (at least 80, at most 120) at x_ff_low_hot
 - row bw, met on the schematic: 963.055 kHz (at least 200) at x_ff_low_hot
 - row pm, met on the schematic: 59.4913 deg (at least 50) at x_ff_low_hot
-- row linear, met on the schematic: 0.000232351 % (at most 0.5) at x_ff_low_hot
+- row linear, met on the schematic: 0.000232358 % (at most 0.5) at x_ff_low_hot
 - row noise_10k, met on the schematic: 0.640669 pA/rtHz (at most 0.8) at x_ff_low_hot
-- row wake, met on the schematic: 0.99352 us (at most 5) at x_ff_low_hot
-- row wake_2us, met on the schematic: 0.99352 us (at most 2) at x_ff_low_hot
+- row wake, met on the schematic: 0.995657 us (at most 5) at x_ff_low_hot
+- row wake_2us, met on the schematic: 0.995657 us (at most 2) at x_ff_low_hot
 - row ready, met on the schematic: 1.75586 us (at most 5) at x_ff_low_hot
-- row read_settled, met on the schematic: 0.223131 mV (at most 4) at x_ff_low_hot
-- row wake_lit, met on the schematic: 1.28863 us (at most 5) at x_ff_low_hot i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.85452 to 1.2886
-- row read_settled_lit, met on the schematic: 0.285576 mV (at most 4) at x_ff_low_hot i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.041154 to 0.28558
+- row read_settled, met on the schematic: 0.23258 mV (at most 4) at x_ff_low_hot
+- row wake_lit, met on the schematic: 1.29366 us (at most 5) at x_ff_low_hot i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.84938 to 1.2937
+- row read_settled_lit, met on the schematic: 0.298063 mV (at most 4) at x_ff_low_hot i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.052074 to 0.29806
 - row ready_2us, met on the schematic: 1.87476 us (at most 2) at x_ff_low_hot i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.87476 us (at most 2) at x_ff_low_hot i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.484417 mV (at most 4) at x_ff_low_hot i_dark=0 i_step=1u t_edge=5n; 6 values from 0.029947 to 0.48442
+- row read_2us, met on the schematic: 0.495649 mV (at most 4) at x_ff_low_hot i_dark=0 i_step=1u t_edge=5n; 6 values from 0.040851 to 0.49565
 - row ready_count, met on the schematic: 1.87476 us (at least 1.7, at most 1.9) at x_ff_low_hot t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630858 us (at least 0.6, at most 0.8) at x_ff_low_hot t_edge=5n; 2 values from 0.63086 to 0.74986
 - row prechg_count, met on the schematic: 0.374858 us (at least 0.25, at most 0.378) at x_ff_low_hot t_edge=-1n; 2 values from 0.25586 to 0.37486
-- row energy_read, missed on the schematic: 0.536557 nJ (at most 0.4) at x_ff_low_hot
-- row stopclk_idd, met on the schematic: 95.052 uA (at most 160) at x_ff_low_hot clk_level=0; 2 values from 95.052 to 95.052
+- row energy_read, missed on the schematic: 0.538582 nJ (at most 0.4) at x_ff_low_hot t_edge=-1n; 2 values from 0.47231 to 0.53858, 2 outside
+- row stopclk_idd, met on the schematic: 95.0519 uA (at most 160) at x_ff_low_hot clk_level=0; 2 values from 95.052 to 95.052
 - row stopclk_ready, met on the schematic: 8.76168e-08 V (at most 0.2) at x_ff_low_hot clk_level=0; 2 values from 8.7617e-08 to 8.7617e-08
 - row stopclk_timeout, met on the schematic: 1.29754 us (at least 0.8) at x_ff_low_hot clk_level=0; 2 values from 1.2975 to 1.2975
-- row idd_off, met on the schematic: 0.00797255 uA (at most 0.5) at x_ff_low_hot
+- row idd_off, met on the schematic: 0.00797898 uA (at most 0.5) at x_ff_low_hot
 
 ## x_ff_cold
 
@@ -110,45 +110,45 @@ Rows that hold at the typical corner only (read_tt, idd_on) are printed by signo
 - row pm, met on the schematic: 67.0126 deg (at least 50) at x_ff_cold
 - row linear, met on the schematic: 0.000117233 % (at most 0.5) at x_ff_cold
 - row noise_10k, met on the schematic: 0.513295 pA/rtHz (at most 0.8) at x_ff_cold
-- row wake, met on the schematic: 0.940892 us (at most 5) at x_ff_cold
-- row wake_2us, met on the schematic: 0.940892 us (at most 2) at x_ff_cold
+- row wake, met on the schematic: 0.957378 us (at most 5) at x_ff_cold
+- row wake_2us, met on the schematic: 0.957378 us (at most 2) at x_ff_cold
 - row ready, met on the schematic: 1.75587 us (at most 5) at x_ff_cold
-- row read_settled, met on the schematic: 0.491698 mV (at most 4) at x_ff_cold
-- row wake_lit, met on the schematic: 1.16751 us (at most 5) at x_ff_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.92639 to 1.1675
-- row read_settled_lit, met on the schematic: 0.498217 mV (at most 4) at x_ff_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.48746 to 0.49822
+- row read_settled, met on the schematic: 0.496117 mV (at most 4) at x_ff_cold
+- row wake_lit, met on the schematic: 1.17362 us (at most 5) at x_ff_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.94335 to 1.1736
+- row read_settled_lit, met on the schematic: 0.51442 mV (at most 4) at x_ff_cold i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.48131 to 0.51442
 - row ready_2us, met on the schematic: 1.87477 us (at most 2) at x_ff_cold i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.87477 us (at most 2) at x_ff_cold i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.498731 mV (at most 4) at x_ff_cold i_dark=0 i_step=8u t_edge=-1n; 6 values from 0.46344 to 0.49873
+- row read_2us, met on the schematic: 0.514883 mV (at most 4) at x_ff_cold i_dark=0 i_step=8u t_edge=-1n; 6 values from 0.4838 to 0.51488
 - row ready_count, met on the schematic: 1.87477 us (at least 1.7, at most 1.9) at x_ff_cold t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630861 us (at least 0.6, at most 0.8) at x_ff_cold t_edge=5n; 2 values from 0.63086 to 0.74986
 - row prechg_count, met on the schematic: 0.374861 us (at least 0.25, at most 0.378) at x_ff_cold t_edge=-1n; 2 values from 0.25586 to 0.37486
-- row energy_read, missed on the schematic: 0.489249 nJ (at most 0.4) at x_ff_cold
-- row stopclk_idd, met on the schematic: 91.1645 uA (at most 160) at x_ff_cold clk_level=0; 2 values from 91.165 to 91.165
+- row energy_read, missed on the schematic: 0.490254 nJ (at most 0.4) at x_ff_cold t_edge=-1n; 2 values from 0.43131 to 0.49025, 2 outside
+- row stopclk_idd, met on the schematic: 91.1659 uA (at most 160) at x_ff_cold clk_level=0; 2 values from 91.166 to 91.166
 - row stopclk_ready, met on the schematic: 5.91644e-09 V (at most 0.2) at x_ff_cold clk_level=0; 2 values from 5.9164e-09 to 5.9164e-09
 - row stopclk_timeout, met on the schematic: 1.61876 us (at least 0.8) at x_ff_cold clk_level=0; 2 values from 1.6188 to 1.6188
-- row idd_off, met on the schematic: 0.00177912 uA (at most 0.5) at x_ff_cold
+- row idd_off, met on the schematic: 0.00175766 uA (at most 0.5) at x_ff_cold
 
 ## x_ss_cold_highv
 
 - row zt_1k, met on the schematic: 82.1804 kOhm (at least 80, at most 120) at x_ss_cold_highv
 - row bw, met on the schematic: 1025.97 kHz (at least 200) at x_ss_cold_highv
 - row pm, met on the schematic: 60.1476 deg (at least 50) at x_ss_cold_highv
-- row linear, met on the schematic: 0.000111546 % (at most 0.5) at x_ss_cold_highv
+- row linear, met on the schematic: 0.000111548 % (at most 0.5) at x_ss_cold_highv
 - row noise_10k, met on the schematic: 0.586725 pA/rtHz (at most 0.8) at x_ss_cold_highv
-- row wake, met on the schematic: 0.79403 us (at most 5) at x_ss_cold_highv
-- row wake_2us, met on the schematic: 0.79403 us (at most 2) at x_ss_cold_highv
+- row wake, met on the schematic: 0.823238 us (at most 5) at x_ss_cold_highv
+- row wake_2us, met on the schematic: 0.823238 us (at most 2) at x_ss_cold_highv
 - row ready, met on the schematic: 1.75591 us (at most 5) at x_ss_cold_highv
-- row read_settled, met on the schematic: 0.0556366 mV (at most 4) at x_ss_cold_highv
-- row wake_lit, met on the schematic: 1.2369 us (at most 5) at x_ss_cold_highv i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.75966 to 1.2369
-- row read_settled_lit, met on the schematic: 0.142253 mV (at most 4) at x_ss_cold_highv i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.03679 to 0.14225
+- row read_settled, met on the schematic: 0.0716691 mV (at most 4) at x_ss_cold_highv
+- row wake_lit, met on the schematic: 1.23445 us (at most 5) at x_ss_cold_highv i_dark=8u i_step=0 t_edge=-1n; 4 values from 0.65682 to 1.2345
+- row read_settled_lit, met on the schematic: 0.152475 mV (at most 4) at x_ss_cold_highv i_dark=4u i_step=0 t_edge=-1n; 4 values from 0.045465 to 0.15247
 - row ready_2us, met on the schematic: 1.8748 us (at most 2) at x_ss_cold_highv i_dark=0 i_step=1u t_edge=-1n; 6 values from 1.7559 to 1.8748
 - row ready_2us_lit, met on the schematic: 1.8748 us (at most 2) at x_ss_cold_highv i_dark=4u i_step=0 t_edge=-1n; 4 values from 1.7559 to 1.8748
-- row read_2us, met on the schematic: 0.217658 mV (at most 4) at x_ss_cold_highv i_dark=0 i_step=1u t_edge=-1n; 6 values from 0.034226 to 0.21766
+- row read_2us, met on the schematic: 0.228763 mV (at most 4) at x_ss_cold_highv i_dark=0 i_step=1u t_edge=-1n; 6 values from 0.042896 to 0.22876
 - row ready_count, met on the schematic: 1.8748 us (at least 1.7, at most 1.9) at x_ss_cold_highv t_edge=-1n; 2 values from 1.7559 to 1.8748
 - row fastchg_count, met on the schematic: 0.630931 us (at least 0.6, at most 0.8) at x_ss_cold_highv t_edge=5n; 2 values from 0.63093 to 0.74993
 - row prechg_count, met on the schematic: 0.37493 us (at least 0.25, at most 0.378) at x_ss_cold_highv t_edge=-1n; 2 values from 0.25593 to 0.37493
-- row energy_read, missed on the schematic: 0.528044 nJ (at most 0.4) at x_ss_cold_highv
-- row stopclk_idd, met on the schematic: 92.5522 uA (at most 160) at x_ss_cold_highv clk_level=0; 2 values from 92.552 to 92.552
+- row energy_read, missed on the schematic: 0.525028 nJ (at most 0.4) at x_ss_cold_highv t_edge=-1n; 2 values from 0.45991 to 0.52503, 2 outside
+- row stopclk_idd, met on the schematic: 92.5517 uA (at most 160) at x_ss_cold_highv clk_level=0; 2 values from 92.552 to 92.552
 - row stopclk_ready, met on the schematic: 5.65909e-09 V (at most 0.2) at x_ss_cold_highv clk_level=0; 2 values from 5.6591e-09 to 5.6591e-09
 - row stopclk_timeout, met on the schematic: 1.24224 us (at least 0.8) at x_ss_cold_highv clk_level=0; 2 values from 1.2422 to 1.2422
-- row idd_off, met on the schematic: 0.00182135 uA (at most 0.5) at x_ss_cold_highv
+- row idd_off, met on the schematic: 0.00179865 uA (at most 0.5) at x_ss_cold_highv

@@ -20,7 +20,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **Second attempt: VIN and VCM on one tap, OTA waking late.** With VIN on FAST_MID, charging the 15 pF photodiode held VCM 20 to 45 mV short at the hand-over, and the charge that VIN then drew through Rf overshot VOUT by up to 0.2 V (ff_hot, 1 uA). On the extracted core the OTA woke 0.45 us after PWRUP at ss_cold, after the hand-over at both clock phases, and the 8 uA cases read 7.7 mV off at READY (tb_wake, extracted core). VIN now has a divider of its own (four string copies, on during PRECHG only), and a replica diode of 38 units at the reference's 0.25 uA a unit holds IBP_1U at its final voltage during PRECHG, which brings the OTA up within about 0.2 us. A replica at three times the density (12 units) overdrove the bias while it was held and was worse at ff_hot.
 - **VCM dip as the fast charge ended.** The first gating turned the divider's head off and its tie on one gate before the VCM switch opened, so FAST_MID fell while still connected and VCM stepped by -7.5 mV (tt, schematic). The VCM switch now opens first, then the head with its tie, then the foot.
 - **Timeout too short at low passives.** With 25 MIM units the timeout ended the fast charge 0.86 us after PWRUP at ss_hot_lowrc, 0.1 us after the latest counted fall. It now has 40 units and ends it 1.33 us after PWRUP there (tb_stopclk, schematic).
-- **Energy of a reading over 0.4 nJ.** With eight copies in the fast divider a reading took 0.439 nJ at tt, of which the divider drew about 0.13 nJ (signoff run, extracted core). Four copies gave 0.370 nJ, but VCM then settled only at 0.78 us at ff_hot, after FASTCHG had fallen at 0.63 us, and the 1 uA reading was 2.71 mV off at READY against 1.82 mV before (tb_wake at tt and ff_hot, extracted core). Five copies give 0.387 nJ at tt and 2.18 mV at ff_hot, and the divider now has five.
+- **Energy of a reading over 0.4 nJ.** With eight copies in the fast divider a reading took 0.439 nJ at tt, of which the divider drew about 0.13 nJ (signoff run, extracted core). Four copies gave 0.370 nJ, but VCM then settled only at 0.78 us at ff_hot, after FASTCHG had fallen at 0.63 us, and the 1 uA reading was 2.71 mV off at READY against 1.82 mV before (tb_wake at tt and ff_hot, extracted core). Five copies give 0.387 nJ at tt and 2.18 mV at ff_hot, and the divider now has five. These figures have the first CLK edge 5 ns after PWRUP. With it 1 ns before, five copies take 0.438 nJ at tt, because everything runs one period longer, so the target stays open.
 - **Larger Cf for a faster recovery.** Cf of 18 and 21 units made the loop overdamped, and the worst wake-up grew from 1.58 to 2.2 and 2.6 us (tb_wake grid, schematic). Cf stays at 15 units.
 
 ## Sequencer (jpt_seq)

@@ -72,25 +72,27 @@ The parameters are written to model_params.json in the run folder. The transient
 
 The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 2`, one corner at a time, on the extracted JPT_CORE with JPT_VCM and JPT_FB as schematics and the sequencer in d_cosim.
+The figures below are from the tb_model bench of `signoff run signoff/jaspulsetia.toml`, on the extracted JPT_CORE with JPT_VCM and JPT_FB as schematics and the sequencer in d_cosim, with the fast divider of five string copies.
 
 | Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
 |---|---|---|---|
-| tt | 1.030 | 1.038 | 0.80 |
-| ss_cold | 1.477 | 1.467 | 0.69 |
-| ss_hot | 1.225 | 1.170 | 4.45 |
-| ss_hot_lowrc | 1.129 | 1.095 | 3.03 |
-| ff_hot | 0.835 | 0.887 | 6.16 |
+| tt | 1.043 | 1.058 | 1.39 |
+| ss_cold | 1.507 | 1.496 | 0.71 |
+| ss_hot | 1.201 | 1.139 | 5.17 |
+| ss_hot_lowrc | 1.108 | 1.044 | 5.75 |
+| ff_hot | 1.393 | 1.354 | 2.85 |
 
 The held-out figures come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 0.01 | 2.10 | below 0.001 | 0.93 | 1.07 |
-| ss_cold | 4.70 | 0.34 | below 0.001 | 0.78 | 0.90 |
-| ss_hot | 6.41 | 1.62 | below 0.001 | 0.78 | 0.90 |
-| ss_hot_lowrc | 1.07 | 0.87 | below 0.001 | 0.81 | 1.58 |
-| ff_hot | 9.99 | 0.10 | below 0.001 | 0.73 | 0.74 |
+| tt | 1.10 | 2.95 | below 0.001 | 0.93 | 1.07 |
+| ss_cold | 3.88 | 0.09 | below 0.001 | 0.78 | 0.90 |
+| ss_hot | 6.06 | 0.88 | below 0.001 | 0.78 | 0.90 |
+| ss_hot_lowrc | 0.98 | 5.08 | below 0.001 | 0.81 | 1.58 |
+| ff_hot | 10.54 | 0.25 | below 0.001 | 0.73 | 0.74 |
+
+The case with 8 uA on before PWRUP is the model's weakest. At ff_hot the model settles it at 1.300 us against 1.176 us on the transistors, 10.5 % late, which is outside the 10 % that the settling row allows on the case the model is calibrated on. It is a held-out figure and gates nothing.
 
 At every corner the model's bandwidth is 0.7 to 0.9 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
 
@@ -110,9 +112,9 @@ With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 252 | 63.8 | 63.9 | 0.71 | 3939 | 20.9 | 34.0 |
-| ss_hot | 246 | 65.3 | 65.4 | 0.65 | 4600 | 22.5 | 35.6 |
-| ss_hot_lowrc | 305 | 60.9 | 61.0 | 0.02 | 3436 | 18.1 | 31.2 |
+| tt | 252 | 63.8 | 63.9 | 0.69 | 3939 | 20.9 | 34.0 |
+| ss_hot | 246 | 65.3 | 65.4 | 0.97 | 4600 | 22.5 | 35.6 |
+| ss_hot_lowrc | 305 | 60.9 | 61.0 | 0.05 | 3436 | 18.1 | 31.2 |
 
 With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2.5 Hz) = 13 dB. 3000 pulses put 75 periodogram bins in the band, which leaves the band figure about 0.5 dB of scatter from the draw.
 
