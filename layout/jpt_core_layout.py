@@ -58,6 +58,9 @@ STAGGER = 0.46  # x shift of the mirrored row in a pair
 
 # RESISTOR AND MIM UNITS
 RES_PITCH = 3.0
+# Five units each cannot share a centroid in ten places in a row, so a dummy
+# splits the row and both strings centre on it.
+DEGEN_ORDER = "DODOO-DODDO"
 CAP_SIDE = 10.0
 CAP_PITCH = 11.5
 
@@ -185,7 +188,10 @@ def placement(devices):
         return [first if i % 2 == 0 else second for i in range(count)]
 
     # load and output NMOS, interdigitated load
-    load = ["MNLD", "MNLO", "MNLO", "MNLD"] * 8
+    # Both load rows carry the same order, so stacked units stay one device and
+    # DIODE never runs beside OUT1. The right half mirrors the left with the
+    # devices swapped, so each row ends once on MNLD and once on MNLO.
+    load = ["MNLD", "MNLO", "MNLO", "MNLD"] * 4 + ["MNLO", "MNLD", "MNLD", "MNLO"] * 4
     rows = [("none", load), ("none", load)]
     mirror = units("MNBP", 5) + units("MNBPC", 4) + units("MNREF", 2) + units("MNBPC", 4) + units("MNBP", 5)
     rows.append(("none", units("MNO") + mirror))
@@ -391,9 +397,15 @@ def build(out):
 
     # RESISTORS
     resistors = [name for name, d in devices.items() if "res_high_po" in d["model"]]
-    degen_d = sorted(n for n in resistors if n.startswith("RSD"))
-    degen_o = sorted(n for n in resistors if n.startswith("RSO"))
-    order = [n for pair in zip(degen_d, degen_o) for n in pair] + [n for n in resistors if n[:3] not in ("RSD", "RSO")]
+    pools = {
+        "D": sorted(n for n in resistors if n.startswith("RSD")),
+        "O": sorted(n for n in resistors if n.startswith("RSO")),
+        "-": sorted(n for n in resistors if n.startswith("RDUMMY")),
+    }
+    order = [pools[kind].pop(0) for kind in "-" + DEGEN_ORDER + "-"]
+    if any(pools.values()):
+        raise SystemExit(f"resistors left out of the degeneration row: {pools}")
+    order += [n for n in resistors if n not in order]
     res_x = x0 + 23.03
     y = 1.0
     for name in order:
