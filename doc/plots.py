@@ -81,16 +81,34 @@ def plot_ac(out):
     save(figure, "ac_noise.png", out)
 
 
+# SUPPLY REJECTION
+
+def plot_psrr(out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = table("tb_psrr", corner, "psrr.txt", ["frequency", "psrr_db"])
+        band = (data["frequency"] >= 1e3) & (data["frequency"] <= 1e6)
+        axes.semilogx(data["frequency"][band], data["psrr_db"][band], label=corner)
+    axes.set_xlim(1e3, 1e6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_title("Rejection of AVDD ripple in VOUT - VCM (extracted core, tb_psrr)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "psrr.png", out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from the benches")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     parser.add_argument("--no-run", action="store_true", help="plot the last runs")
     args = parser.parse_args(argv)
     if not args.no_run:
-        for bench in ["tb_wake", "tb_ac", "tb_noise"]:
+        for bench in ["tb_wake", "tb_ac", "tb_noise", "tb_psrr"]:
             run(bench)
     plot_wake(args.out)
     plot_ac(args.out)
+    plot_psrr(args.out)
     return 0
 
 

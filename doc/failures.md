@@ -21,6 +21,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **VCM dip as the fast charge ended.** The first gating turned the divider's head off and its tie on one gate before the VCM switch opened, so FAST_MID fell while still connected and VCM stepped by -7.5 mV (tt, schematic). The VCM switch now opens first, then the head with its tie, then the foot.
 - **Timeout too short at low passives.** With 25 MIM units the timeout ended the fast charge 0.86 us after PWRUP at ss_hot_lowrc, 0.1 us after the latest counted fall. It now has 40 units and ends it 1.33 us after PWRUP there (tb_stopclk, schematic).
 - **Energy of a reading over 0.4 nJ.** With eight copies in the fast divider a reading took 0.439 nJ at tt, of which the divider drew about 0.13 nJ (signoff run, extracted core). Four copies gave 0.370 nJ, but VCM then settled only at 0.78 us at ff_hot, after FASTCHG had fallen at 0.63 us, and the 1 uA reading was 2.71 mV off at READY against 1.82 mV before (tb_wake at tt and ff_hot, extracted core). Five copies give 0.387 nJ at tt and 2.18 mV at ff_hot, and the divider now has five.
+- **String filter against supply ripple.** 200 MIM units (0.020 mm2) at the middle of the string, charged from the fast divider's matching tap during FASTCHG, raised the rejection of VOUT - VCM at 100 kHz by only 1.6 to 3.5 dB (tb_psrr, every corner, extracted core). The fast divider could not charge the 41 pF within the window, so at ss_cold VCM was 35 mV short at READY and the reading VOUT - VCM was about 37 mV off, while the tb_wake rows on VOUT still passed. The filter was not kept, and doc/vcm_fb.md gives the reasons.
 - **Larger Cf for a faster recovery.** Cf of 18 and 21 units made the loop overdamped, and the worst wake-up grew from 1.58 to 2.2 and 2.6 us (tb_wake grid, schematic). Cf stays at 15 units.
 
 ## Sequencer (jpt_seq)

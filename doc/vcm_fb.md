@@ -87,3 +87,60 @@ Rf is taken from the operating point and Cf from the imaginary part of the netwo
 The margin to 80 kOhm is zt / 80 kOhm - 1 and the margin to 120 kOhm is 120 kOhm / zt - 1. The supply does not enter the passive models, so the ff rows at 1.7 V and 1.9 V with high passives at 85 C agree.
 
 Mismatch was not run on either block.
+
+## Supply rejection
+
+The ADC reads VOUT - VCM. VCM is AVDD/4 and the loop holds VIN on it, so supply ripple reaches the 15 pF photodiode, and the photodiode's displacement current returns through Rf || Cf. The reading then carries Zf jw Cpd vAVDD / 4, which grows by 20 dB a decade until the loop runs out of bandwidth. VOUT alone follows VCM and rejects the supply by only about 12 dB at low frequency.
+
+tb_psrr holds the front end awake without light and feeds AVDD through 10 Ohm, which stands for the output resistance of an on-chip regulator and its rail. The AC source sits on the supply, and IBP_1U stays on its own bench supply. The figure is 20 log |vAVDD / (VOUT - VCM)|, with vAVDD taken at the block's AVDD pin, so a larger figure is a better rejection. The table comes from `signoff sim signoff/jaspulsetia.toml tb_psrr --corner CORNER -j 1`, one run a corner, with the extracted core and the schematics of JPT_VCM and JPT_FB.
+
+| Corner | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | VOUT alone at 100 kHz (dB) |
+|---|---|---|---|---|---|
+| tt | 52.35 | 32.37 | 12.58 | 4.62 | 8.29 |
+| ss_cold | 51.32 | 31.34 | 11.71 | 7.41 | 7.70 |
+| ss_hot | 50.91 | 30.98 | 11.36 | 8.10 | 7.49 |
+| ss_hot_lowrc | 53.33 | 33.33 | 13.43 | 1.55 | 8.67 |
+| ff_hot | 50.95 | 31.01 | 11.42 | 8.25 | 7.60 |
+
+At tt the figures lie within 0.5 dB of the hand estimate (52.8 dB at 1 kHz, 12.8 dB at 100 kHz). The rejection is least near the loop's bandwidth, 2.5 dB at 560 kHz at tt and 0.6 dB at 710 kHz at ss_hot_lowrc, whose loop has the widest bandwidth and the least phase margin. The row psrr_100k holds the 100 kHz figure to at least 11 dB at every corner, 0.37 dB under the worst figure reached (ss_hot). doc/psrr.png shows the curves from `signoff sim signoff/jaspulsetia.toml tb_psrr -j 1`, the same setup at all five corners.
+
+### Tolerated ripple
+
+The ripple amplitude on AVDD that moves the reading by 4 mV is 4 mV divided by the rejection, taken as a ratio.
+
+| Frequency | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| 1 kHz | 1.66 V | 1.47 V | 1.40 V | 1.86 V | 1.41 V |
+| 10 kHz | 166 mV | 148 mV | 141 mV | 186 mV | 142 mV |
+| 100 kHz | 17.0 mV | 15.4 mV | 14.8 mV | 18.8 mV | 14.9 mV |
+| 1 MHz | 6.8 mV | 9.4 mV | 10.2 mV | 4.8 mV | 10.3 mV |
+
+At 1 kHz the figures exceed the whole supply range, so ripple there does not limit the reading. Near 710 kHz at ss_hot_lowrc, 4.3 mV of ripple is enough for a 4 mV error.
+
+### Decision
+
+We keep the reference at AVDD/4 without a filter. The plan's candidate was tried as a low-pass inside the string, because that keeps the 9 to 3 ratio and with it FAST_MID equal to the final VCM. The trial had two parts:
+
+- 200 MIM units (0.020 mm2, 41 pF at tt) from UPPER_6 to AVSS. UPPER_6 is the middle of the string and has the highest source resistance that the string offers, about 30.5 kOhm at tt.
+- A CMOS pair of eight units each from UPPER_6 to the fast divider's FAST_UPPER_6, closed with the VCM switch, so that the fast divider charged the new capacitor together with C_VCM.
+
+The trial's rejection of VOUT - VCM (tb_psrr at each corner, extracted core, JPT_VCM and JPT_FB schematics):
+
+| Corner | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Change at 100 kHz (dB) |
+|---|---|---|---|---|---|
+| tt | 52.36 | 32.40 | 14.92 | 18.94 | +2.34 |
+| ss_cold | 51.33 | 31.40 | 14.99 | 22.64 | +3.28 |
+| ss_hot | 50.92 | 31.04 | 14.88 | 22.82 | +3.51 |
+| ss_hot_lowrc | 53.33 | 33.36 | 15.01 | 14.49 | +1.58 |
+| ff_hot | 50.96 | 31.08 | 14.95 | 23.40 | +3.53 |
+
+We did not keep it, for these reasons:
+
+- The gain is small where it matters. It is 1.6 to 3.5 dB at 100 kHz and under 0.1 dB at 1 and 10 kHz, and only near 1 MHz does it reach 13 to 15 dB.
+- The string's resistance is fixed by its 15 uA budget and by the VCM noise at 10 kHz, so no node offers much more than 30 kOhm. A gain of 10 dB at 100 kHz would take about 800 units (0.08 mm2), and filtering at 10 kHz would take nanofarads (hand calculation on the string's RC ladder).
+- The wake-up broke. The fast divider left the new node short, and at ss_cold VCM was 35 mV under its final value at READY and still rising when the 4 us run ended. The reading VOUT - VCM at READY was about 37 mV off (118.7 kOhm against 109.3 kOhm at 4 uA, 144.7 against 108.1 kOhm at 1 uA), and a reading cost 0.352 nJ against 0.322 nJ (tb_wake at ss_cold, trial against the present circuit, extracted core).
+- Charging 41 pF to within 1 mV in about 0.5 us needs a path of about 1.8 kOhm, a divider of some 17 string copies drawing about 250 uA while FASTCHG is high. That is about 0.28 nJ a reading besides the 0.067 nJ that the 41 pF take at tt, where a reading costs 0.387 nJ against a goal of 0.4 nJ.
+
+Note that the tb_wake rows still passed in the trial (read_2us worst 3.05 mV at ss_cold, against 1.82 mV without the filter). Those rows judge VOUT alone against the mean of its last microsecond. While VCM creeps up, its displacement current through Rf (Rf Cpd is 1.65 us at ss_cold) lifts VOUT by about as much as VCM still lacks, so VOUT holds still while the reading is wrong. A change to the reference must therefore also be judged on VOUT - VCM and on the VCM settling time.
+
+An RC between AVDD and the string top is the same ladder with the capacitor higher up. Its resistor must come out of the string's 12 units to keep the current and the noise, and the top then sees less resistance than the middle. A resistor added on top instead lowers VCM below AVDD/4, and FAST_MID then differs from the final VCM unless the fast divider carries a scaled copy of that resistor.
