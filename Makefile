@@ -18,10 +18,14 @@ deps: .deps-installed
 include rtl/seq.mk
 
 # DRAWN CORE
-layout: build/layout/JPT_CORE.gds
+layout: build/layout/JPT_CORE.gds build/layout/JPT_VCM.gds
 
 build/layout/JPT_CORE.gds: .deps-installed layout/jpt_core_layout.py design/jpt_bias.sp design/jpt_ota.sp design/jpt_core.sp
 	$(PYTHON) layout/jpt_core_layout.py --out $@
+
+# DRAWN COMMON-MODE REFERENCE
+build/layout/JPT_VCM.gds: .deps-installed layout/jpt_vcm_layout.py design/jpt_vcm.sp layout/jpt_core_layout.py
+	$(PYTHON) layout/jpt_vcm_layout.py --out $@
 
 # SIZING TABLES
 tables: build/tables/.done
