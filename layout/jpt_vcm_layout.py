@@ -20,7 +20,7 @@ HEAD = (20.695, 22.8)  # met1 of a contact head, from the unit's centre
 HEAD_VIA = 21.75
 CHANNEL = 23.6  # first met3 channel track
 CHANNEL_PITCH = 0.8
-RING = 24.62  # guard ring bars, 1.2 um outside the rpm
+RING = 24.62  # ring bar centres, implant 1.2 um outside the rpm
 COLUMN_GAP = 3.0
 
 # MIM ARRAYS
@@ -276,7 +276,7 @@ def build(out):
     band_top = max(col.ys[-1] for col in columns)
     slots = Slots(y0, round((band_top - y0) / RES_PITCH))
 
-    # one run from the spines for each net that leaves a column, short spans first
+    # one met2 run for each net that leaves a column, short spans first
     requests = [(col, side, net) for col in columns for side in (-1, 1) for net in col.spans[side] if net in nets]
     requests.sort(key=lambda r: (r[0].spans[r[1]][r[2]][1] - r[0].spans[r[1]][r[2]][0], r[2]))
     for col, side, net in requests:
@@ -300,6 +300,8 @@ def build(out):
     # from the substrate, and the plate's own capacitance lands on AVSS.
     c_vcm = next(d for d in devices.values() if "cap_mim" in d["model"] and d["nets"][0] == "VCM")
     c_timer = next(d for d in devices.values() if "cap_mim" in d["model"] and d["nets"][0] != "VCM")
+    if c_vcm["nets"][1] != c_timer["nets"][1]:
+        raise SystemExit("the two MIM arrays need one bottom-plate net")
     cap_x = x - COLUMN_GAP + PLATE_GAP + 2.0
     height = CAP_PITCH * (-(-c_vcm["m"] // CAP_COLUMNS) + -(-c_timer["m"] // CAP_COLUMNS) - 1) + CAP_SIDE
     cap_y = y0 + (band_top - y0 - height) / 2
@@ -333,6 +335,7 @@ def build(out):
         x0 + STAGGER + length * UNIT - 0.135 + WELL_MARGIN, y_pmos + pmos.outer[1])
 
     # PORTS
+    # The core's router labels only the ports that the core also has.
     router.finish()
     for net in PORTS:
         if net not in core.PORTS:
