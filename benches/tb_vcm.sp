@@ -29,7 +29,7 @@ let vcm_before = -1
 meas tran avdd_end avg v(AVDD) from=5.5u to=6u
 meas tran vcm_end avg v(VCM) from=5.5u to=6u
 meas tran vcm_before avg v(VCM) from=4.5u to=5u
-if avdd_end < 0 | vcm_end < 0 | vcm_before < 0
+if avdd_end <= 0 | vcm_end <= 0 | vcm_before <= 0
   echo "tb_vcm: a measure found nothing"
 else
   let drift = abs(vcm_end - vcm_before)
