@@ -123,6 +123,9 @@ def wake(columns, band=4e-3, final_window=1e-6):
     final = window_mean(time, vout, time[-1] - final_window)
     t_settle = settle_time(time, vout, final, band)
     err_ready = np.max(np.abs(vout[after] - final))
+    difference = vout - vcm
+    final_difference = window_mean(time, difference, time[-1] - final_window)
+    err_difference = np.max(np.abs(difference[after] - final_difference))
     reading = np.interp(t_ready, time, vout - vcm)
     current = np.interp(t_ready, time, columns["iph"])
     if current <= 0:
@@ -150,6 +153,7 @@ def wake(columns, band=4e-3, final_window=1e-6):
         "t_settle_us": (t_settle - t_pwrup) * 1e6,
         "t_ready_us": (t_ready - t_pwrup) * 1e6,
         "err_ready_mv": err_ready * 1e3,
+        "err_diff_mv": err_difference * 1e3,
         "zread_kohm": reading / current / 1e3,
         "t_fastchg_us": (t_fastchg - t_pwrup) * 1e6,
         "t_prechg_us": (t_prechg - t_pwrup) * 1e6,

@@ -1,3 +1,5 @@
+.include jpt_top_wires.sp
+
 .subckt JPT_TOP AVDD AVSS IBP_1U PWRUP FASTCHG PRECHG VIN VCM VOUT
 
 * CORE AND REFERENCE
@@ -7,7 +9,6 @@ XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN JPT_VCM
 * FEEDBACK
 XFB VIN VOUT AVSS JPT_FB
 
-* TOP-LEVEL ROUTING ESTIMATE
-CW_VCM VCM AVSS 30f
-CW_PWRUP_N PWRUP_N AVSS 20f
+* WIRING BETWEEN THE BLOCKS
+XWIRES AVSS AVDD IBP_1U PWRUP PWRUP_N FASTCHG PRECHG VIN VCM VOUT JPT_TOP_WIRES
 .ends JPT_TOP

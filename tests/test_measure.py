@@ -75,6 +75,17 @@ def test_error_after_ready_takes_the_worst_sample(bumps):
     assert figures["err_ready_mv"] == pytest.approx(7.0, abs=0.05)
 
 
+def test_reading_error_follows_vcm_as_well():
+    # VCM creeping up by 6 mV after READY leaves VOUT alone within its band,
+    # but moves the difference that the ADC reads.
+    columns, _ = wake_wave()
+    time = columns["time"]
+    columns["vcm"] = 0.45 - 6e-3 * np.exp(-np.clip(time - 4.7e-6, 0, None) / 0.5e-6)
+    figures = measure.wake(columns)
+    assert figures["err_ready_mv"] < 4
+    assert figures["err_diff_mv"] == pytest.approx(6.0, abs=0.1)
+
+
 def test_fastchg_fall_is_timed_from_pwrup():
     columns, _ = wake_wave()
     figures = measure.wake(columns)

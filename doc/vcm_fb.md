@@ -1,6 +1,6 @@
 # Common-mode reference and feedback network
 
-JPT_VCM and JPT_FB hold most of the passives of the front end. Both are built from the project's res_high_po unit (w = 1.41 um, l = 41.5 um, 9.84 kOhm at tt) and cap_mim_m3_1 unit (10 um x 10 um, about 0.2 pF), with unit transistors as switches. Both blocks are still schematics.
+JPT_VCM and JPT_FB hold most of the passives of the front end. Both are built from the project's res_high_po unit (w = 1.41 um, l = 41.5 um, 9.84 kOhm at tt) and cap_mim_m3_1 unit (10 um x 10 um, about 0.2 pF), with unit transistors as switches. Both are drawn, and doc/layout_fb.md and doc/layout_vcm.md describe their layouts.
 
 ## JPT_VCM
 
