@@ -132,9 +132,9 @@ Review of the first landing and of the 2 us wake-up
 
 The landed front end was simulated again outside CI, and the plan for a
 reading at 2 us was read by hand. The cases and their fixes follow, numbered as
-in that review. Findings 18, 19, 22, 23 and 27 concern the matching of the
-core, the drawing of JPT_FB and JPT_VCM and the supply rejection, and are
-taken up with the drawing of those blocks. They stay open in the pending list.
+in that review. Findings 18, 19, 22, 23 and 27, on the matching of the core,
+the drawing of JPT_FB and JPT_VCM and the supply rejection, were closed with
+the drawing of those blocks.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,21 @@ taken up with the drawing of those blocks. They stay open in the pending list.
        routed database. tb_seq_reset runs the RTL and the routed gate-level
        netlist. flow/run.sh fails when any step or metric fails.
      - tb_pd, tb_idd, tb_seq_reset (row seq_reset).
+   * - 18
+     - Both load rows ran MNLD MNLO MNLO MNLD, so all four row ends were MNLD.
+     - medium
+     - Both rows hold four ABBA groups and then four BAAB groups, so each row
+       ends once on each device and each device has 16 units in each row.
+     - signoff/jaspulsetia_core.toml (SIGNOFF PASS, worst GBW 5.42 MHz at
+       ss_hot on the extracted core); tb_offset prints vos_sys_mv beside the
+       30-sample 3 sigma; doc/layout.md, matching.
+   * - 19
+     - The degeneration resistors alternated from one end, centroids 3 um
+       apart, with no dummy.
+     - medium
+     - D O D O O, dummy, D O D D O, with a dummy at each end and Rz outside
+       the group. Both centroids fall on the middle dummy.
+     - signoff/jaspulsetia_core.toml (LVS: 40 devices); doc/layout.md.
    * - 20
      - The model's wake-up was calibrated on the run it was compared with.
      - medium
@@ -217,6 +232,27 @@ taken up with the drawing of those blocks. They stay open in the pending list.
      - low
      - model/pulses.py reports the SNR of the cardiac component beside it.
      - doc/datasheet.md, pulsed operation.
+   * - 22, 27
+     - AVDD was ideal in every bench, and VCM = AVDD/4 copies supply ripple
+       onto the photodiode.
+     - medium, high
+     - tb_psrr feeds AVDD through 10 Ohm. A filter inside the string
+       (200 MIM units) gained 1.6 to 3.5 dB at 100 kHz and broke the
+       wake-up, so the reference stays at AVDD/4 and the row guards the
+       figure reached. The datasheet states the ripple for a 4 mV error.
+     - Row psrr_100k (at least 11 dB, every corner); doc/vcm_fb.md, supply
+       rejection; doc/psrr.png.
+   * - 23
+     - JPT_FB and JPT_VCM were schematics and the wiring between the blocks
+       was estimated.
+     - medium
+     - Both are drawn and signed off in their own configurations, and both
+       are simulated extracted in every row. layout/jpt_top_layout.py places
+       the three blocks, writes the LEF and extracts the wiring between them
+       into design/jpt_top_wires.sp.
+     - signoff/jaspulsetia_fb.toml (row rf_1k), signoff/jaspulsetia_vcm.toml
+       (row vcm_ratio), planted faults layout_fb_open_strap and
+       layout_vcm_dummy_strap; doc/floorplan.md.
    * - 24
      - Stale and wrong statements in this file, doc/layout.md, the datasheet
        and the core's comments, lowercase nets in the d_cosim view.
@@ -239,3 +275,15 @@ taken up with the drawing of those blocks. They stay open in the pending list.
      - medium
      - tb_wake runs 4 us (READY by 1.875 us), tb_idd 4 us.
      - Time of .ci/run.
+
+The supply trial of findings 22 and 27 found one more gap. The reading rows
+judged VOUT alone against the mean of its last microsecond, and with VCM still
+creeping up, VOUT held still while the difference that the ADC reads was 37 mV
+off (ss_cold). Rows read_diff_2us and read_diff_lit now hold VOUT - VCM within
+4 mV of its final value from READY on, for every case of read_2us and
+read_settled_lit, at every corner.
+
+With the whole front end extracted, the model's settling row misses at
+ss_hot_lowrc (36 %) and ff_hot (13.9 %), because the drawn blocks deepen the
+dip of VOUT after PRECHG falls more than the model follows (doc/model.md). It
+stays open in signoff/pending.

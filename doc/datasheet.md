@@ -1,6 +1,6 @@
 # jaspulsetia datasheet
 
-jaspulsetia is a duty-cycled transimpedance front end for a photodiode on SKY130. It wakes from PWRUP, settles VOUT = VCM + Iph * Rf within 4 mV, raises READY for the ADC 1.755 to 1.875 us after PWRUP and goes back to sleep between LED pulses. All figures below come from ngspice runs of the kit's devices, with the drawn core JPT_CORE simulated as extracted by Magic (capacitance only) and the other blocks as schematics, unless a table says it comes from the model. Each table names the run that made it.
+jaspulsetia is a duty-cycled transimpedance front end for a photodiode on SKY130. It wakes from PWRUP, settles VOUT = VCM + Iph * Rf within 4 mV, raises READY for the ADC 1.755 to 1.875 us after PWRUP and goes back to sleep between LED pulses. All figures below come from ngspice runs of the kit's devices, with the three drawn blocks JPT_CORE, JPT_FB and JPT_VCM simulated as extracted by Magic (capacitance only), the wiring between them from the floorplan's extraction and the sequencer's cells as schematics, unless a table says it comes from the model. Each table names the run that made it.
 
 ## Operating conditions
 
@@ -19,25 +19,30 @@ Corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high p
 
 ## Characteristics
 
-The table is from `signoff run signoff/jaspulsetia.toml` (extracted core, other blocks schematic). The active AVDD current is 88.8 uA at tt (tb_idd, limit 160 uA), the reading at READY at tt is 98.5 kOhm for the 4 uA step (tb_wake, limit 95 to 105 kOhm), and the untrimmed output offset over 30 fixed mismatch seeds at tt lies between -1.91 and 2.00 mV with 2.00 mV at 3 sigma (tb_offset, stretch limit 10 mV).
+The table is from `signoff run signoff/jaspulsetia.toml` (extracted front end). The active AVDD current is 89.0 uA at tt (tb_idd, limit 160 uA), the reading at READY at tt is 98.5 kOhm for the 4 uA step (tb_wake, limit 95 to 105 kOhm), and the untrimmed output offset over 30 fixed mismatch seeds at tt lies between -2.56 and 2.79 mV with 2.79 mV at 3 sigma (tb_offset, stretch limit 10 mV). Without mismatch the offset is 0.030 mV (vos_sys_mv of the same bench).
 
 Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on before PWRUP, the first CLK edge 5 ns after PWRUP or 1 ns before it), the table gives the worst case at each corner.
 
 | Parameter | Unit | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 1 kHz | kOhm | 80 to 120 | 98.3 | 109.7 | 114.7 | 85.9 | 116.5 |
-| -3 dB bandwidth, 15 pF photodiode | kHz | at least 200 | 714 | 533 | 520 | 984 | 503 |
-| Loop phase margin | deg | at least 50 | 65.3 | 69.8 | 68.3 | 57.6 | 70.1 |
+| -3 dB bandwidth, 15 pF photodiode | kHz | at least 200 | 672 | 504 | 492 | 934 | 476 |
+| Loop phase margin | deg | at least 50 | 66.3 | 70.5 | 69.0 | 59.0 | 70.7 |
 | Input-referred noise at 10 kHz | pA/rtHz | at most 0.8 | 0.542 | 0.483 | 0.540 | 0.659 | 0.528 |
 | Deviation from a line, 0 to 8 uA | % | at most 0.5 | 0.0002 | 0.0002 | 0.0003 | 0.0003 | 0.0002 |
-| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step | us | at most 5 (stretch 2) | 1.04 | 1.51 | 1.20 | 1.11 | 1.39 |
-| Wake-up, light on before PWRUP | us | at most 5 | 1.36 | 1.70 | 1.46 | 1.33 | 1.57 |
+| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step | us | at most 5 (stretch 2) | 1.13 | 1.55 | 1.24 | 1.14 | 0.99 |
+| Wake-up, light on before PWRUP | us | at most 5 | 1.17 | 1.83 | 1.61 | 1.36 | 1.70 |
 | PWRUP to READY, every case | us | at most 2 | 1.875 | 1.875 | 1.875 | 1.875 | 1.875 |
-| VOUT error from READY on, light steps | mV | at most 4 | 0.59 | 1.82 | 1.17 | 0.73 | 2.18 |
-| VOUT error from READY on, light on before PWRUP | mV | at most 4 | 0.58 | 1.76 | 1.42 | 0.71 | 1.59 |
-| Powered-down AVDD current | uA | at most 0.5 | 0.0017 | 0.0014 | 0.0016 | 0.0016 | 0.0080 |
-| AVDD current, CLK stopped | uA | at most 160 | 88.8 | 83.3 | 86.1 | 89.2 | 92.8 |
-| Model against transistors, wake-up | % | at most 10 | 1.4 | 0.7 | 5.2 | 5.8 | 2.9 |
+| VOUT error from READY on, light steps | mV | at most 4 | 0.76 | 3.40 | 0.92 | 0.59 | 2.82 |
+| VOUT - VCM error from READY on, light steps | mV | at most 4 | 0.81 | 3.41 | 1.00 | 0.61 | 2.93 |
+| VOUT error from READY on, light on before PWRUP | mV | at most 4 | 0.75 | 3.30 | 0.79 | 0.40 | 1.65 |
+| VOUT - VCM error from READY on, light on before PWRUP | mV | at most 4 | 0.81 | 3.30 | 0.78 | 0.38 | 1.60 |
+| Rejection of AVDD in VOUT - VCM at 100 kHz | dB | at least 11 | 12.6 | 11.7 | 11.4 | 13.4 | 11.4 |
+| Powered-down AVDD current | uA | at most 0.5 | 0.0017 | 0.0015 | 0.0016 | 0.0016 | 0.0080 |
+| AVDD current, CLK stopped | uA | at most 160 | 88.9 | 83.4 | 86.4 | 89.4 | 93.6 |
+| Model against transistors, wake-up | % | at most 10 | 3.5 | 2.0 | 0.1 | 36.2 | 13.9 |
+
+The model's settling misses its 10 % at ss_hot_lowrc and ff_hot on the extracted front end and stands in signoff/pending. doc/model.md gives the cause. The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
 
 The crossings of the ranges outside these corners (slow with low passives at 0 C, fast and hot at 1.7 V, fast with low passives at 0 C and 85 C, fast and cold at 1.9 V, slow and cold at 1.9 V) are run by `make crossings` and recorded in crossings/results.md.
 
@@ -52,7 +57,7 @@ The sequencer counts CLK edges from the synchronised release of PWRUP, so every 
 | PRECHG falls | 1 | 0.256 to 0.375 us |
 | FASTCHG falls | 4 | 0.631 to 0.750 us |
 | READY rises | 13 | 1.755 to 1.875 us |
-| Timeout ends PRECHG and FASTCHG, CLK stopped only | none | 1.35 to 2.30 us |
+| Timeout ends PRECHG and FASTCHG, CLK stopped only | none | 1.49 to 2.48 us |
 
 The times come from the rows prechg_count, fastchg_count, ready_count and stopclk_timeout of the run above. The wake-up is timed from the middle of the PWRUP edge to the last exit of VOUT from a 4 mV band around its final value (the mean of the last 1 us of a 4 us run), searched back from the end. The ADC's sampling switch must close no later than PWRUP rises and open only after READY.
 
@@ -62,8 +67,8 @@ tb_wake integrates the AVDD current from PWRUP to READY and multiplies it by AVD
 
 | First CLK edge | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
-| 5 ns after PWRUP (nJ) | 0.387 | 0.322 | 0.327 | 0.375 | 0.405 |
-| 1 ns before PWRUP (nJ) | 0.438 | 0.361 | 0.366 | 0.425 | 0.457 |
+| 5 ns after PWRUP (nJ) | 0.389 | 0.324 | 0.329 | 0.378 | 0.406 |
+| 1 ns before PWRUP (nJ) | 0.440 | 0.364 | 0.368 | 0.428 | 0.457 |
 
 The target of 0.4 nJ at tt is met at the early phase only and stays open in signoff/pending. Up to READY the OTA alone draws about 0.30 nJ at the late phase, and the fast divider (five string copies, on for four counts) about 0.10 nJ.
 
@@ -77,17 +82,33 @@ With PWRUP high and CLK held low or high, READY stays low and the RC timeout of 
 
 The noise of a clocked circuit cannot be simulated here (ngspice has no periodic noise analysis and its devices are silent in transient). The noise figures are small-signal .noise results of the awake, settled front end, and the per-pulse SNR below is an estimate built on them.
 
+## Supply rejection
+
+![Supply rejection](psrr.png)
+
+VCM is AVDD/4, and the loop holds VIN on it, so ripple on AVDD reaches the 15 pF photodiode and its displacement current returns through Rf and Cf. tb_psrr feeds AVDD through 10 Ohm and gives the rejection of VOUT - VCM, the difference that the ADC reads. The figures come from the tb_psrr runs of the sign-off run above, and the plot from `signoff sim signoff/jaspulsetia.toml tb_psrr -j 1` on the same netlists. doc/vcm_fb.md explains why the reference keeps following AVDD.
+
+| Corner | 1 kHz (dB) | 10 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Ripple for 4 mV at 100 kHz (mV) | Ripple for 4 mV at 1 MHz (mV) |
+|---|---|---|---|---|---|---|
+| tt | 52.3 | 32.3 | 12.6 | 5.3 | 17.0 | 7.4 |
+| ss_cold | 51.3 | 31.3 | 11.7 | 8.0 | 15.4 | 10.1 |
+| ss_hot | 50.9 | 30.9 | 11.4 | 8.7 | 14.8 | 10.9 |
+| ss_hot_lowrc | 53.3 | 33.3 | 13.4 | 2.3 | 18.7 | 5.2 |
+| ff_hot | 50.9 | 31.0 | 11.4 | 8.9 | 14.9 | 11.1 |
+
+The tolerated ripple is 4 mV divided by the rejection as a ratio. Below 10 kHz it exceeds 140 mV at every corner, and it is least near the loop's bandwidth, about 1 MHz at ss_hot_lowrc.
+
 ## Pulsed operation
 
-The channel is meant to sleep between LED pulses. With a 10 ms period it is awake for at most 1.875 us a pulse until READY, plus the sample. From the energy of a reading at tt (0.387 to 0.438 nJ) and the powered-down current (0.0017 uA at tt) the average AVDD power is about 42 to 47 nW at 1.8 V, if the sample itself is taken at READY.
+The channel is meant to sleep between LED pulses. With a 10 ms period it is awake for at most 1.875 us a pulse until READY, plus the sample. From the energy of a reading at tt (0.389 to 0.440 nJ) and the powered-down current (0.0017 uA at tt) the average AVDD power is about 42 to 47 nW at 1.8 V, if the sample itself is taken at READY.
 
 model/pulses.py plays long pulse trains through the model at the parameters that tb_model extracts at a corner, and reports the SNR of every pulse and that of the cardiac component, measured from the played readings. The figures below are from the model with the parameters of the run above, for 3000 pulses of 4 uA with 1 % cardiac modulation at 1.2 Hz, a 10 ms period and the reading taken at READY (`python3 model/pulses.py RUN/spec/tb_model/CORNER/model_params.json --pulses 3000`):
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 252 | 63.8 | 63.9 | 0.69 | 3939 | 20.9 | 34.0 |
-| ss_hot | 246 | 65.3 | 65.4 | 0.97 | 4600 | 22.5 | 35.6 |
-| ss_hot_lowrc | 305 | 60.9 | 61.0 | 0.05 | 3436 | 18.1 | 31.2 |
+| tt | 247 | 63.9 | 64.0 | 0.68 | 3940 | 21.1 | 34.2 |
+| ss_hot | 242 | 65.5 | 65.5 | 0.67 | 4591 | 22.6 | 35.7 |
+| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.20 | 3438 | 18.2 | 31.4 |
 
 The noise is an estimate from the .noise figures, shaped by the transimpedance and integrated from the pulse rate up, with the kT/C of the sampling capacitor added. The band figure is what a filter over the heart-rate band (0.5 to 3 Hz) would leave.
 
@@ -98,12 +119,25 @@ While PWRUP is low every current source is off and the sequencer's clock stops a
 | Node | Voltage |
 |---|---|
 | VIN, VOUT, VCM | below 1.1 uV |
-| FAST_TOP, FAST_MID, FAST_BOTTOM, PRE_MID, REPLICA, TIMER | below 0.3 uV |
+| FAST_TOP, FAST_MID, FAST_BOTTOM, PRE_MID, REPLICA, TIMER | below 0.4 uV |
 | OUT_SRC, BP_SRC | 1.9 V (AVDD) |
 | Powered-down AVDD current | 0.0080 uA |
 
 ## Layout
 
+Every analog block is drawn by its own gdstk script and signed off in its own configuration of kind analog (DRC, LVS, C-only extraction and one row on the block alone), and layout/jpt_top_layout.py places them as they are integrated.
+
+| Block | Size (um) | Configuration | Row on the block alone | Document |
+|---|---|---|---|---|
+| JPT_CORE | 128.8 x 163.8 | signoff/jaspulsetia_core.toml | ota_gbw, ota_a0 | doc/layout.md |
+| JPT_FB | 110.6 x 38.8 | signoff/jaspulsetia_fb.toml | rf_1k | doc/layout_fb.md |
+| JPT_VCM | 261.1 x 267.9 | signoff/jaspulsetia_vcm.toml | vcm_ratio | doc/layout_vcm.md |
+| JPT_TOP | 286.1 x 510.5 | none, floorplan only | none | doc/floorplan.md |
+
 ![JPT_CORE](layout_core.png)
 
-The core (bias and OTA with Cc and Rz) is drawn by layout/jpt_core_layout.py in 128.8 um x 154.8 um and signed off in its own configuration, signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's own rows). doc/layout.md describes it.
+![JPT_FB](layout_fb.png)
+
+![JPT_VCM](layout_vcm.png)
+
+![JPT_TOP](layout_top.png)

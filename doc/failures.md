@@ -20,9 +20,14 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **Second attempt: VIN and VCM on one tap, OTA waking late.** With VIN on FAST_MID, charging the 15 pF photodiode held VCM 20 to 45 mV short at the hand-over, and the charge that VIN then drew through Rf overshot VOUT by up to 0.2 V (ff_hot, 1 uA). On the extracted core the OTA woke 0.45 us after PWRUP at ss_cold, after the hand-over at both clock phases, and the 8 uA cases read 7.7 mV off at READY (tb_wake, extracted core). VIN now has a divider of its own (four string copies, on during PRECHG only), and a replica diode of 38 units at the reference's 0.25 uA a unit holds IBP_1U at its final voltage during PRECHG, which brings the OTA up within about 0.2 us. A replica at three times the density (12 units) overdrove the bias while it was held and was worse at ff_hot.
 - **VCM dip as the fast charge ended.** The first gating turned the divider's head off and its tie on one gate before the VCM switch opened, so FAST_MID fell while still connected and VCM stepped by -7.5 mV (tt, schematic). The VCM switch now opens first, then the head with its tie, then the foot.
 - **Timeout too short at low passives.** With 25 MIM units the timeout ended the fast charge 0.86 us after PWRUP at ss_hot_lowrc, 0.1 us after the latest counted fall. It now has 40 units and ends it 1.33 us after PWRUP there (tb_stopclk, schematic).
-- **Energy of a reading over 0.4 nJ.** With eight copies in the fast divider a reading took 0.439 nJ at tt, of which the divider drew about 0.13 nJ (signoff run, extracted core). Four copies gave 0.370 nJ, but VCM then settled only at 0.78 us at ff_hot, after FASTCHG had fallen at 0.63 us, and the 1 uA reading was 2.71 mV off at READY against 1.82 mV before (tb_wake at tt and ff_hot, extracted core). Five copies give 0.387 nJ at tt and 2.18 mV at ff_hot, and the divider now has five. These figures have the first CLK edge 5 ns after PWRUP. With it 1 ns before, five copies take 0.438 nJ at tt, because everything runs one period longer, so the target stays open.
+- **Energy of a reading over 0.4 nJ.** With eight copies in the fast divider a reading took 0.439 nJ at tt, of which the divider drew about 0.13 nJ (signoff run, extracted core). Four copies gave 0.370 nJ, but VCM then settled only at 0.78 us at ff_hot, after FASTCHG had fallen at 0.63 us, and the 1 uA reading was 2.71 mV off at READY against 1.82 mV before (tb_wake at tt and ff_hot, extracted core). Five copies give 0.387 nJ at tt and 2.18 mV at ff_hot, and the divider now has five. These figures have the first CLK edge 5 ns after PWRUP. With it 1 ns before, five copies take 0.438 nJ at tt, because everything runs one period longer. Once JPT_VCM was drawn, its extracted C_VCM was 14.7 pF at tt instead of 12.4 pF, and with five copies VCM settled only after FASTCHG fell (0.73 us at tt, signoff run, extracted front end). Eight copies brought that back to 0.59 us at ss_cold but left the worst reading error there at 3.30 mV against 3.40 mV with five (tb_wake at ss_cold, extracted front end), so the divider is not what sets that margin, and five copies stay. The energy target stays open.
 - **String filter against supply ripple.** 200 MIM units (0.020 mm2) at the middle of the string, charged from the fast divider's matching tap during FASTCHG, raised the rejection of VOUT - VCM at 100 kHz by only 1.6 to 3.5 dB (tb_psrr, every corner, extracted core). The fast divider could not charge the 41 pF within the window, so at ss_cold VCM was 35 mV short at READY and the reading VOUT - VCM was about 37 mV off, while the tb_wake rows on VOUT still passed. The filter was not kept, and doc/vcm_fb.md gives the reasons.
 - **Larger Cf for a faster recovery.** Cf of 18 and 21 units made the loop overdamped, and the worst wake-up grew from 1.58 to 2.2 and 2.6 us (tb_wake grid, schematic). Cf stays at 15 units.
+
+## Drawn front end
+
+- **Reading margin and model on the extracted blocks.** With JPT_FB and JPT_VCM simulated from their layouts, Cf grew by 0.16 pF (the coupling of the MIM plates, doc/layout_fb.md) and C_VCM by 2.3 pF. The worst reading error at READY rose from 1.82 to 3.40 mV (ss_cold, 8 uA, late clock phase), and the model's settling time at ss_hot_lowrc went from 5.8 % to 36 % off (signoff run, extracted front end). The small-signal loops still agree (phase margin 59.1 deg in the model, 59.0 deg in tb_loop), but after PRECHG falls the transistors dip to -102 mV below the final VOUT where the model gives -66 mV. Their overshoot then peaks at 4.97 mV, just outside the 4 mV band, and the model's at 3.26 mV, so one settles at 1.14 us and the other at 0.73 us. The model misses part of what the drawn blocks add to the release of VIN. The row stays open in signoff/pending.
+- **Circuit faults on a drawn block.** The planted faults rf_short_unit and cf_five_units patch design/jpt_fb.sp, which the models configuration no longer simulates once JPT_FB has its layout, so neither moved its row. Both now rebuild the block's GDS from the patched schematic.
 
 ## Sequencer (jpt_seq)
 

@@ -41,3 +41,8 @@ The wiring alone (trunks, stubs and vias, without the blocks) is extracted by Ma
 | PWRUP_N | 18.9 | 5.4 to AVSS, 5.4 to PWRUP, 4.3 to IBP_1U |
 
 AVSS counts the substrate. The 0.4 fF between VIN and VOUT adds to Cf (3.1 pF at tt), and the 50 fF on VIN to the 15 pF photodiode, so neither moves the loop. The table is from the run of the script that wrote design/jpt_top_wires.sp as committed.
+
+## Checks
+
+The kit's KLayout deck (BEOL rules, one thread) on the wiring alone, build/layout/JPT_TOP_WIRES.gds, marks only 20 met3 areas under the minimum (m3.6). Each is the met3 pad of a via3 that lands on a block's spine, which completes its area in the front end. The deck was also started on the whole front end with the blocks, and stopped before it finished, so the wiring's spacing to the blocks' own shapes has not been checked by DRC. The front end has no LVS of its own, and each block has its own in its configuration. OpenROAD reads the LEF after the kit's technology LEF and finds JPT_TOP at 286.12 um x 510.48 um with its nine pins. The LEF has not been compared with the GDS by a tool.
+

@@ -72,29 +72,31 @@ The parameters are written to model_params.json in the run folder. The transient
 
 The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
 
-The figures below are from the tb_model bench of `signoff run signoff/jaspulsetia.toml`, on the extracted JPT_CORE with JPT_VCM and JPT_FB as schematics and the sequencer in d_cosim, with the fast divider of five string copies.
+The figures below are from the tb_model bench of `signoff run signoff/jaspulsetia.toml`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim.
 
 | Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
 |---|---|---|---|
-| tt | 1.043 | 1.058 | 1.39 |
-| ss_cold | 1.507 | 1.496 | 0.71 |
-| ss_hot | 1.201 | 1.139 | 5.17 |
-| ss_hot_lowrc | 1.108 | 1.044 | 5.75 |
-| ff_hot | 1.393 | 1.354 | 2.85 |
+| tt | 1.128 | 1.168 | 3.53 |
+| ss_cold | 1.547 | 1.578 | 2.01 |
+| ss_hot | 1.238 | 1.240 | 0.15 |
+| ss_hot_lowrc | 1.140 | 0.727 | 36.21 |
+| ff_hot | 0.993 | 1.130 | 13.85 |
+
+The row misses at ss_hot_lowrc and ff_hot and stands in signoff/pending. The small-signal loops agree (phase margin 59.1 deg in the model against 59.0 deg in tb_loop at ss_hot_lowrc), but after PRECHG falls the transistors dip to 102 mV below the final VOUT where the model gives 66 mV. At ss_hot_lowrc their overshoot then peaks at 4.97 mV, just outside the 4 mV band, and the model's at 3.26 mV, so the transistors leave the band 0.41 us later. At ff_hot the model decays more slowly after the same dip. With JPT_FB and JPT_VCM as schematics the same comparison was within 5.8 % at every corner, so the model misses part of what the drawn blocks add to the release of VIN.
 
 The held-out figures come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 1.10 | 2.95 | below 0.001 | 0.93 | 1.07 |
-| ss_cold | 3.88 | 0.09 | below 0.001 | 0.78 | 0.90 |
-| ss_hot | 6.06 | 0.88 | below 0.001 | 0.78 | 0.90 |
-| ss_hot_lowrc | 0.98 | 5.08 | below 0.001 | 0.81 | 1.58 |
-| ff_hot | 10.54 | 0.25 | below 0.001 | 0.73 | 0.74 |
+| tt | 8.86 | 5.73 | below 0.001 | 1.05 | 1.07 |
+| ss_cold | 6.37 | 1.73 | below 0.001 | 0.87 | 0.90 |
+| ss_hot | 9.93 | 2.15 | below 0.001 | 0.89 | 0.90 |
+| ss_hot_lowrc | 0.35 | 29.92 | below 0.001 | 0.98 | 1.57 |
+| ff_hot | 10.13 | 3.70 | below 0.001 | 0.82 | 0.74 |
 
-The case with 8 uA on before PWRUP is the model's weakest. At ff_hot the model settles it at 1.300 us against 1.176 us on the transistors, 10.5 % late, which is outside the 10 % that the settling row allows on the case the model is calibrated on. It is a held-out figure and gates nothing.
+The late clock phase at ss_hot_lowrc (29.9 %) and the light on before PWRUP at ff_hot (10.1 %) miss by the same graze of the band. These held-out figures gate nothing.
 
-At every corner the model's bandwidth is 0.7 to 0.9 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
+At every corner the model's bandwidth is 0.8 to 1.1 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
 
 Note that t_settle is not a smooth function of the parameters. It jumps when an overshoot grazes the 4 mV band, and elsewhere it is set by a slow exponential crossing the band edge. On the schematic core, during development, leaving the relaxation out moved settle_err_pct at tt by about 20 points, so a change in the core can move the figure by several percent. The late case uses the start-up of the balanced core with PRECHG at its default fall, although the bias kick lasts 119 ns longer there.
 
@@ -112,9 +114,9 @@ With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 252 | 63.8 | 63.9 | 0.69 | 3939 | 20.9 | 34.0 |
-| ss_hot | 246 | 65.3 | 65.4 | 0.97 | 4600 | 22.5 | 35.6 |
-| ss_hot_lowrc | 305 | 60.9 | 61.0 | 0.05 | 3436 | 18.1 | 31.2 |
+| tt | 247 | 63.9 | 64.0 | 0.68 | 3940 | 21.1 | 34.2 |
+| ss_hot | 242 | 65.5 | 65.5 | 0.67 | 4591 | 22.6 | 35.7 |
+| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.20 | 3438 | 18.2 | 31.4 |
 
 With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2.5 Hz) = 13 dB. 3000 pulses put 75 periodogram bins in the band, which leaves the band figure about 0.5 dB of scatter from the draw.
 

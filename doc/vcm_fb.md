@@ -102,7 +102,7 @@ tb_psrr holds the front end awake without light and feeds AVDD through 10 Ohm, w
 | ss_hot_lowrc | 53.33 | 33.33 | 13.43 | 1.55 | 8.67 |
 | ff_hot | 50.95 | 31.01 | 11.42 | 8.25 | 7.60 |
 
-At tt the figures lie within 0.5 dB of the hand estimate (52.8 dB at 1 kHz, 12.8 dB at 100 kHz). The rejection is least near the loop's bandwidth, 2.5 dB at 560 kHz at tt and 0.6 dB at 710 kHz at ss_hot_lowrc, whose loop has the widest bandwidth and the least phase margin. The row psrr_100k holds the 100 kHz figure to at least 11 dB at every corner, 0.37 dB under the worst figure reached (ss_hot). doc/psrr.png shows the curves from `signoff sim signoff/jaspulsetia.toml tb_psrr -j 1`, the same setup at all five corners.
+At tt the figures lie within 0.5 dB of the hand estimate (52.8 dB at 1 kHz, 12.8 dB at 100 kHz). The rejection is least near the loop's bandwidth, 2.5 dB at 560 kHz at tt and 0.6 dB at 710 kHz at ss_hot_lowrc, whose loop has the widest bandwidth and the least phase margin. The row psrr_100k holds the 100 kHz figure to at least 11 dB at every corner, 0.36 dB under the worst figure reached (ss_hot). With JPT_FB and JPT_VCM drawn and extracted the 100 kHz figures move by less than 0.05 dB (doc/datasheet.md, supply rejection). doc/psrr.png shows the curves from `signoff sim signoff/jaspulsetia.toml tb_psrr -j 1`, the same setup at all five corners.
 
 ### Tolerated ripple
 
