@@ -274,7 +274,9 @@ the drawing of those blocks.
      - CI time would pass 30 minutes with long wake runs.
      - medium
      - tb_wake runs 4 us (READY by 1.875 us), tb_idd 4 us.
-     - Time of .ci/run.
+     - .ci/run on a clean clone with an empty HOME took 12 min 46 s with the
+       core alone drawn, and 18 min 11 s with all three blocks extracted and
+       their own configurations (8 cores).
 
 The supply trial of findings 22 and 27 found one more gap. The reading rows
 judged VOUT alone against the mean of its last microsecond, and with VCM still

@@ -39,7 +39,7 @@ t_settle is taken with the testbench's own functions from benches/measure.py. It
 
 ## Parameters
 
-tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so the core is the extracted JPT_CORE and JPT_VCM and JPT_FB are schematics. Five decks are block runs, and every parameter comes from them:
+tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists. Five decks are block runs, and every parameter comes from them:
 
 | Parameter | Meaning | Block run |
 |---|---|---|

@@ -55,7 +55,7 @@ Rf is ten res_high_po units in series with their bodies on AVSS, and Cf is 15 MI
 - Cf is 3.07 pF at tt, 3.49 pF with high passives and 2.68 pF with low passives. The loop has its least phase margin with low passives at 85 C, and the design review of the architecture found 52 to 54 degrees there with Cf at 2.5 pF. Fourteen units would give 2.50 pF at that corner, so we use fifteen.
 - The RC corner of the network is 1/(2 pi Rf Cf), which is 395 kHz at ss_hot with both passives high.
 
-No wire estimate is placed at VIN. The photodiode's 15 pF dominates that node, and a routing estimate of tens of fF changes neither the loop nor the noise.
+The figures above are from the schematic. The drawn block adds 0.16 pF to Cf at every corner, mostly the coupling of the MIM plates, and the wiring between the blocks puts 52 fF on VIN and 57 fF on VOUT (doc/layout_fb.md, doc/floorplan.md).
 
 | Port | Direction | Description |
 |---|---|---|
