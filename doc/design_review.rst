@@ -286,6 +286,6 @@ off (ss_cold). Rows read_diff_2us and read_diff_lit now hold VOUT - VCM within
 read_settled_lit, at every corner.
 
 With the whole front end extracted, the model's settling row misses at
-ss_hot_lowrc (36 %) and ff_hot (13.9 %), because the drawn blocks deepen the
+ss_hot_lowrc (36 %) and ff_hot (14 %), because the drawn blocks deepen the
 dip of VOUT after PRECHG falls more than the model follows (doc/model.md). It
 stays open in signoff/pending.

@@ -41,7 +41,7 @@ The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose v
 | PWRUP to READY | at most 5 | 1.7558 | us | ss_cold | 1.7558 | 1.7558 | met on the schematic |
 | VOUT at READY within 4 mV of final | at most 4 | 1.718 | mV | ss_cold | 0.17543 | 1.718 | met on the schematic |
 | Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.00033829 | % | ss_hot_lowrc | 0.00015425 | 0.00033829 | met |
-| Model settling time against the transistors at the same corner | at most 10 | 36.209 | % | ss_hot_lowrc | 0.14944 | 36.209 | missed |
+| Model settling time against the transistors at the same corner | at most 10 | 36.083 | % | ss_hot_lowrc | 0.12927 | 36.083 | missed |
 | Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.96 | ns | tt | 121.96 | 121.96 | met |

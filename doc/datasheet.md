@@ -40,7 +40,7 @@ Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on befo
 | Rejection of AVDD in VOUT - VCM at 100 kHz | dB | at least 11 | 12.6 | 11.7 | 11.4 | 13.4 | 11.4 |
 | Powered-down AVDD current | uA | at most 0.5 | 0.0017 | 0.0015 | 0.0016 | 0.0016 | 0.0080 |
 | AVDD current, CLK stopped | uA | at most 160 | 88.9 | 83.4 | 86.4 | 89.4 | 93.6 |
-| Model against transistors, wake-up | % | at most 10 | 3.5 | 2.0 | 0.1 | 36.2 | 13.9 |
+| Model against transistors, wake-up | % | at most 10 | 3.6 | 1.9 | 0.1 | 36.1 | 14.0 |
 
 The model's settling misses its 10 % at ss_hot_lowrc and ff_hot on the extracted front end and stands in signoff/pending. doc/model.md gives the cause. The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
 

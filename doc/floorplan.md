@@ -44,5 +44,5 @@ AVSS counts the substrate. The 0.4 fF between VIN and VOUT adds to Cf (3.1 pF at
 
 ## Checks
 
-The kit's KLayout deck (BEOL rules, one thread) on the wiring alone, build/layout/JPT_TOP_WIRES.gds, marks only 20 met3 areas under the minimum (m3.6). Each is the met3 pad of a via3 that lands on a block's spine, which completes its area in the front end. The deck was also started on the whole front end with the blocks, and stopped before it finished, so the wiring's spacing to the blocks' own shapes has not been checked by DRC. The front end has no LVS of its own, and each block has its own in its configuration. OpenROAD reads the LEF after the kit's technology LEF and finds JPT_TOP at 286.12 um x 510.48 um with its nine pins. The LEF has not been compared with the GDS by a tool.
+The kit's KLayout deck (BEOL rules, one thread) on the wiring alone, build/layout/JPT_TOP_WIRES.gds, marks only 20 met3 areas under the minimum (m3.6). Each is the met3 pad of a via3 that lands on a block's spine, which completes its area in the front end. On the whole front end, build/layout/JPT_TOP.gds with the three blocks, the same deck with its BEOL rules finds no violation, so the wiring clears the blocks' own metal. Its FEOL rules were not run on the whole front end, and each block passes them in its own configuration. The front end has no LVS of its own, and each block has its own in its configuration. OpenROAD reads the LEF after the kit's technology LEF and finds JPT_TOP at 286.12 um x 510.48 um with its nine pins. The LEF has not been compared with the GDS by a tool.
 

@@ -39,7 +39,7 @@ t_settle is taken with the testbench's own functions from benches/measure.py. It
 
 ## Parameters
 
-tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists. Five decks are block runs, and every parameter comes from them:
+tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists. The decks that wake a core or the reference put on VCM, PWRUP_N, VIN and VOUT every capacitance that design/jpt_top_wires.sp gives each of them, lumped to AVSS. Five decks are block runs, and every parameter comes from them:
 
 | Parameter | Meaning | Block run |
 |---|---|---|
@@ -76,11 +76,11 @@ The figures below are from the tb_model bench of `signoff run signoff/jaspulseti
 
 | Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
 |---|---|---|---|
-| tt | 1.128 | 1.168 | 3.53 |
-| ss_cold | 1.547 | 1.578 | 2.01 |
-| ss_hot | 1.238 | 1.240 | 0.15 |
-| ss_hot_lowrc | 1.140 | 0.727 | 36.21 |
-| ff_hot | 0.993 | 1.130 | 13.85 |
+| tt | 1.128 | 1.168 | 3.58 |
+| ss_cold | 1.547 | 1.577 | 1.91 |
+| ss_hot | 1.238 | 1.240 | 0.13 |
+| ss_hot_lowrc | 1.140 | 0.728 | 36.08 |
+| ff_hot | 0.993 | 1.132 | 14.02 |
 
 The row misses at ss_hot_lowrc and ff_hot and stands in signoff/pending. The small-signal loops agree (phase margin 59.1 deg in the model against 59.0 deg in tb_loop at ss_hot_lowrc), but after PRECHG falls the transistors dip to 102 mV below the final VOUT where the model gives 66 mV. At ss_hot_lowrc their overshoot then peaks at 4.97 mV, just outside the 4 mV band, and the model's at 3.26 mV, so the transistors leave the band 0.41 us later. At ff_hot the model decays more slowly after the same dip. With JPT_FB and JPT_VCM as schematics the same comparison was within 5.8 % at every corner, so the model misses part of what the drawn blocks add to the release of VIN.
 
@@ -88,11 +88,11 @@ The held-out figures come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 8.86 | 5.73 | below 0.001 | 1.05 | 1.07 |
-| ss_cold | 6.37 | 1.73 | below 0.001 | 0.87 | 0.90 |
-| ss_hot | 9.93 | 2.15 | below 0.001 | 0.89 | 0.90 |
-| ss_hot_lowrc | 0.35 | 29.92 | below 0.001 | 0.98 | 1.57 |
-| ff_hot | 10.13 | 3.70 | below 0.001 | 0.82 | 0.74 |
+| tt | 8.90 | 5.74 | below 0.001 | 1.05 | 1.07 |
+| ss_cold | 6.26 | 1.77 | below 0.001 | 0.87 | 0.90 |
+| ss_hot | 9.91 | 2.01 | below 0.001 | 0.89 | 0.90 |
+| ss_hot_lowrc | 0.37 | 29.85 | below 0.001 | 0.98 | 1.57 |
+| ff_hot | 10.14 | 3.73 | below 0.001 | 0.82 | 0.74 |
 
 The late clock phase at ss_hot_lowrc (29.9 %) and the light on before PWRUP at ff_hot (10.1 %) miss by the same graze of the band. These held-out figures gate nothing.
 
