@@ -475,10 +475,14 @@ def build(out):
             box(top, NWELL, x0 + 0.135 - WELL_MARGIN, bottom, x0 + STAGGER + length * UNIT - 0.135 + WELL_MARGIN, upper)
 
     router.finish()
+    return write_layout(library, top, cells.values(), out)
+
+
+def write_layout(library, top, cells, out):
+    """Boundary around the drawn block, then its GDS with a fixed timestamp; returns its size."""
     (x_low, y_low), (x_high, y_high) = top.bounding_box()
     box(top, BOUNDARY, x_low, y_low, x_high, y_high)
-
-    for cell in cells.values():
+    for cell in cells:
         library.add(cell)
     library.add(top)
     out.parent.mkdir(parents=True, exist_ok=True)

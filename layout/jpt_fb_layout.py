@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
-import datetime
 import pathlib
 
 import gdstk
 
 from jpt_core_layout import (CAP_PITCH, CAP_SIDE, LI, LICON, MCON, MET1, MET2, MET3, MET3_PIN, MET4, PSDM,
-                             RES_PITCH, TAP, VIA1, VIA2, VIA3, BOUNDARY, box, mim_cell, resistor_cell, square)
+                             RES_PITCH, TAP, VIA1, VIA2, VIA3, box, mim_cell, resistor_cell, square, write_layout)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -166,13 +165,7 @@ def build(out):
     drop(units - 2, vout_y)
     label(top, string[-1][1], strap[0], top_edge - 2.0, strap[1], top_edge)
 
-    (x_low, y_low), (x_high, y_high) = top.bounding_box()
-    box(top, BOUNDARY, x_low, y_low, x_high, y_high)
-    for cell in (resistor, mim, top):
-        library.add(cell)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out, timestamp=datetime.datetime(2000, 1, 1))
-    return x_high - x_low, y_high - y_low
+    return write_layout(library, top, (resistor, mim), out)
 
 
 def main():

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import datetime
+import os
 import pathlib
 import re
 import subprocess
@@ -10,7 +12,7 @@ import gdstk
 from jpt_core_layout import BOUNDARY, MET3, MET3_PIN, MET4, VIA3, box, square
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK_ROOT = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 BLOCKS = ("JPT_VCM", "JPT_CORE", "JPT_FB")  # bottom to top
 GAP = 10.0  # between blocks, and the routing row above JPT_FB
@@ -75,7 +77,7 @@ def via(cell, x, y):
     box(cell, MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def pick_stub(pin, met4, taken, trunk_x, origin):
+def pick_stub(pin, met4, taken):
     """A free row for a met4 stub from the trunk to the pin's spine, nearest the label."""
     for step in range(400):
         for sign in (1, -1):
@@ -125,7 +127,7 @@ def build(out, wires_out):
             if name not in members:
                 continue
             pin = blocks[name]["pins"][net]
-            stub_y = pick_stub(pin, blocks[name]["met4"], taken, trunks[net], (ox, oy))
+            stub_y = pick_stub(pin, blocks[name]["met4"], taken)
             for cell in (top, wires):
                 box(cell, MET4, trunks[net] - 0.2, oy + stub_y - STUB_WIDTH / 2, ox + pin["x"] + 0.2,
                     oy + stub_y + STUB_WIDTH / 2)
@@ -178,10 +180,10 @@ def build(out, wires_out):
 
     library.add(top)
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
+    library.write_gds(str(out), timestamp=datetime.datetime(2000, 1, 1))
     wire_library = gdstk.Library("JPT_TOP_WIRES", unit=1e-6, precision=5e-9)
     wire_library.add(wires)
-    wire_library.write_gds(str(wires_out))
+    wire_library.write_gds(str(wires_out), timestamp=datetime.datetime(2000, 1, 1))
     return blocks, pins, outline
 
 
@@ -236,8 +238,8 @@ def extract(wires_gds, folder):
         words = line.split()
         if not words or not words[0].upper().startswith("C"):
             continue
-        match = re.fullmatch(r"([0-9.eE+-]+)(fF|f)?", words[3])
-        if len(words) < 4 or not match:
+        match = len(words) == 4 and re.fullmatch(r"([0-9.eE+-]+)(fF|f)?", words[3])
+        if not match:
             raise SystemExit(f"unparsed line of the extraction: {line}")
         value = float(match.group(1))
         first, second = (word if word in NETS else "AVSS" for word in words[1:3])

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import datetime
 import pathlib
 import re
 
 import gdstk
 
 import jpt_core_layout as core
-from jpt_core_layout import (BOUNDARY, CAP_PITCH, CAP_SIDE, LI, LICON, MCON, MET1, MET2, MET3, MET3_PIN, MET4,
+from jpt_core_layout import (CAP_PITCH, CAP_SIDE, LI, LICON, MCON, MET1, MET2, MET3, MET3_PIN, MET4,
                              NSDM, NWELL, PSDM, RES_PITCH, ROW_GAP, STAGGER, TAP, UNIT, VIA1, VIA2, VIA3,
                              WELL_MARGIN, Block, Router, box, dummy_cell, mim_cell, resistor_cell, square, unit_cell)
 
@@ -342,14 +341,7 @@ def build(out):
             ys = router.taps[net]
             label(top, net, router.spine_x[net], (min(ys) + max(ys)) / 2)
 
-    (x_low, y_low), (x_high, y_high) = top.bounding_box()
-    box(top, BOUNDARY, x_low, y_low, x_high, y_high)
-    for cell in cells.values():
-        library.add(cell)
-    library.add(top)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out, timestamp=datetime.datetime(2000, 1, 1))
-    return x_high - x_low, y_high - y_low
+    return core.write_layout(library, top, cells.values(), out)
 
 
 def main():

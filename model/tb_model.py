@@ -750,26 +750,19 @@ def main():
     print(f"loop crossover: {loop['crossover'] / 1e6:.3g} MHz", file=sys.stderr)
 
     # The first figure is the locked row. The rest compare runs that gave the model nothing.
-    figures = {
-        "settle_err_pct": error_pct(t_model["wake"], transistor["wake"]["t_settle_us"]),
-        "t_settle_model_us": t_model["wake"],
-        "t_settle_tran_us": transistor["wake"]["t_settle_us"],
-        "settle_lit_err_pct": error_pct(t_model["wake_lit"], transistor["wake_lit"]["t_settle_us"]),
-        "t_settle_lit_model_us": t_model["wake_lit"],
-        "t_settle_lit_tran_us": transistor["wake_lit"]["t_settle_us"],
-        "settle_late_err_pct": error_pct(t_model["wake_late"], transistor["wake_late"]["t_settle_us"]),
-        "t_settle_late_model_us": t_model["wake_late"],
-        "t_settle_late_tran_us": transistor["wake_late"]["t_settle_us"],
-        "zt_err_pct": error_pct(model["zt_1k_model_kohm"], transistor["ac"]["zt_1k_kohm"]),
-        "zt_1k_model_kohm": model["zt_1k_model_kohm"],
-        "zt_1k_tran_kohm": transistor["ac"]["zt_1k_kohm"],
-        "bw_err_pct": error_pct(model["bw_model_khz"], transistor["ac"]["bw_khz"]),
-        "bw_model_khz": model["bw_model_khz"],
-        "bw_tran_khz": transistor["ac"]["bw_khz"],
-        "noise_err_pct": error_pct(model["in_10k_model_pa"], transistor["noise"]["in_10k_pa"]),
-        "in_10k_model_pa": model["in_10k_model_pa"],
-        "in_10k_tran_pa": transistor["noise"]["in_10k_pa"],
-    }
+    comparisons = [
+        ("settle", "t_settle", "us", t_model["wake"], transistor["wake"]["t_settle_us"]),
+        ("settle_lit", "t_settle_lit", "us", t_model["wake_lit"], transistor["wake_lit"]["t_settle_us"]),
+        ("settle_late", "t_settle_late", "us", t_model["wake_late"], transistor["wake_late"]["t_settle_us"]),
+        ("zt", "zt_1k", "kohm", model["zt_1k_model_kohm"], transistor["ac"]["zt_1k_kohm"]),
+        ("bw", "bw", "khz", model["bw_model_khz"], transistor["ac"]["bw_khz"]),
+        ("noise", "in_10k", "pa", model["in_10k_model_pa"], transistor["noise"]["in_10k_pa"]),
+    ]
+    figures = {}
+    for prefix, stem, unit, modelled, measured in comparisons:
+        figures[f"{prefix}_err_pct"] = error_pct(modelled, measured)
+        figures[f"{stem}_model_{unit}"] = modelled
+        figures[f"{stem}_tran_{unit}"] = measured
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"tb_model: {name} is not finite", file=sys.stderr)
