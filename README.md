@@ -2,7 +2,7 @@
 
 jaspulsetia is the photodiode transimpedance front end of the optical heart-rate channel of a wearable sensor chip on SKY130. It converts the photocurrent of an outside photodiode into VOUT = VCM + Iph * Rf with Rf near 100 kOhm, and drives the 2 pF sampling capacitor of an ADC. The channel sleeps between LED pulses, so its main figure is wake-up: from PWRUP to a reading settled within 4 mV in at most 5 us at every corner.
 
-The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose regular strings are typed out by design/jpt_vcm_netlist.py. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer counts clocks from the synchronised release of PWRUP and ends three windows: PRECHG after 1 count, FASTCHG after 4 and the wait for READY after 13, so READY rises 1.755 to 1.875 us after PWRUP. It acts in the ngspice run through d_cosim and Verilator. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds the bias reference at its final voltage, so the OTA comes up 0.24 to 0.38 us after PWRUP, about when the loop takes over. During FASTCHG the fast divider holds VCM. A res_high_po and MIM timeout ends both windows if the clock stops. Every analog block is drawn by a gdstk script: the bias and OTA core (JPT_CORE), the feedback network (JPT_FB) and the reference (JPT_VCM). Each is signed off in its own configuration with DRC, LVS and extraction, a floorplan script places them as they are integrated and extracts the wiring between them, and every row below simulates the extracted blocks with that wiring.
+The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose regular strings are typed out by design/jpt_vcm_netlist.py. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer counts clocks from the synchronised release of PWRUP and ends three windows: PRECHG after 1 count, FASTCHG after 4 and the wait for READY after 13, so READY rises 1.755 to 1.875 us after PWRUP. It acts in the ngspice run through d_cosim and Verilator. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds the bias reference at its final voltage, so the OTA comes up 0.24 to 0.38 us after PWRUP (tb_wake, extracted core with JPT_VCM as a schematic), about when the loop takes over. During FASTCHG the fast divider holds VCM. A res_high_po and MIM timeout ends both windows if the clock stops. Every analog block is drawn by a gdstk script: the bias and OTA core (JPT_CORE), the feedback network (JPT_FB) and the reference (JPT_VCM). Each is signed off in its own configuration with DRC, LVS and extraction, a floorplan script places them as they are integrated and extracts the wiring between them, and every row below simulates the extracted blocks with that wiring.
 
 ```
   IBP_1U   PWRUP                                                      CLK

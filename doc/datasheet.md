@@ -50,7 +50,7 @@ The crossings of the ranges outside these corners (slow with low passives at 0 C
 
 ![Wake-up](wake.png)
 
-The sequencer counts CLK edges from the synchronised release of PWRUP, so every event below moves by one clock period with the phase of CLK. PRECHG and FASTCHG rise with PWRUP. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds IBP_1U at its final voltage, so the OTA is up 0.24 (ff_hot) to 0.38 us (ss_cold) after PWRUP. When PRECHG falls, VIN has no path but Rf and the loop settles VOUT while the fast divider still holds VCM. FASTCHG falls once VCM has settled, and READY rises on the next counted edge.
+The sequencer counts CLK edges from the synchronised release of PWRUP, so every event below moves by one clock period with the phase of CLK. PRECHG and FASTCHG rise with PWRUP. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds IBP_1U at its final voltage, so the OTA is up 0.24 (ff_hot) to 0.38 us (ss_cold) after PWRUP (tb_wake, extracted core with JPT_VCM as a schematic, before the reference was drawn). When PRECHG falls, VIN has no path but Rf and the loop settles VOUT while the fast divider still holds VCM. FASTCHG falls once VCM has settled, and READY rises on the next counted edge.
 
 | Event | Count | Time after PWRUP |
 |---|---|---|

@@ -28,6 +28,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 - **Reading margin and model on the extracted blocks.** With JPT_FB and JPT_VCM simulated from their layouts, Cf grew by 0.16 pF (the coupling of the MIM plates, doc/layout_fb.md) and C_VCM by 2.3 pF. The worst reading error at READY rose from 1.82 to 3.40 mV (ss_cold, 8 uA, late clock phase), and the model's settling time at ss_hot_lowrc went from 5.8 % to 36 % off (signoff run, extracted front end). The small-signal loops still agree (phase margin 59.1 deg in the model, 59.0 deg in tb_loop), but after PRECHG falls the transistors dip to -102 mV below the final VOUT where the model gives -66 mV. Their overshoot then peaks at 4.97 mV, just outside the 4 mV band, and the model's at 3.26 mV, so one settles at 1.14 us and the other at 0.73 us. The model misses part of what the drawn blocks add to the release of VIN. The row stays open in signoff/pending.
 - **Model decks with the old wire estimates.** tb_model's decks still put the schematic top's 30 fF on VCM and 20 fF on PWRUP_N after JPT_TOP took its wiring from the floorplan. They now lump every capacitance of design/jpt_top_wires.sp on VCM, PWRUP_N, VIN and VOUT, which moved settle_err_pct by at most 0.17 points (tb_model at each corner, extracted front end).
+- **Straps against the MIM plate.** The first drawing of JPT_FB failed capm.2b_a in the KLayout deck and capm.11 in Magic's, because the VIN and VOUT straps ran closer to the bottom plate than 1.2 um (1.34 um to capm). They now keep 1.5 um, and the VOUT strap joins the plate without a notch (signoff/jaspulsetia_fb.toml, DRC).
+- **Trunks side by side in the floorplan.** The first channel had the trunks at a 1.2 um pitch in the order of the port list, and the extraction gave 28.9 fF between VIN and VOUT, 23.3 fF between VCM and VIN and 22.5 fF between IBP_1U and PWRUP. VIN now runs next to the blocks with AVSS beside it, AVDD separates VOUT from VCM, the logic runs outside and the pitch is 2 um, which leaves 0.4 fF between VIN and VOUT (layout/jpt_top_layout.py, Magic extraction of the wiring).
 - **Circuit faults on a drawn block.** The planted faults rf_short_unit and cf_five_units patch design/jpt_fb.sp, which the models configuration no longer simulates once JPT_FB has its layout, so neither moved its row. Both now rebuild the block's GDS from the patched schematic.
 
 ## Sequencer (jpt_seq)

@@ -17,7 +17,7 @@ VCM is the tap of a 12-unit res_high_po string, nine units above and three below
 
 ### Hand-over
 
-PWRUP raises PRECHG and FASTCHG at once. During PRECHG (one count after the release, 0.255 to 0.375 us after PWRUP) the VIN divider takes the photodiode from its power-down clamp towards VCM and the bias kick wakes the OTA (0.24 us after PWRUP at ff_hot, 0.38 us at ss_cold, so at the slow corners just after the earliest release). The VIN switch is weak enough that the loop, once awake, drives most of the photocurrent into Rf, so VOUT is on its way to its final value when PRECHG falls. From then on VIN has no path but Rf, and the loop settles VOUT while VCM is still held by the fast divider. FASTCHG falls three counts later (0.63 to 0.75 us), when VCM has settled, and only the channel charge of the CMOS switch is left on C_VCM.
+PWRUP raises PRECHG and FASTCHG at once. During PRECHG (one count after the release, 0.255 to 0.375 us after PWRUP) the VIN divider takes the photodiode from its power-down clamp towards VCM and the bias kick wakes the OTA (0.24 us after PWRUP at ff_hot, 0.38 us at ss_cold in tb_wake with JPT_VCM as a schematic, so at the slow corners just after the earliest release). The VIN switch is weak enough that the loop, once awake, drives most of the photocurrent into Rf, so VOUT is on its way to its final value when PRECHG falls. From then on VIN has no path but Rf, and the loop settles VOUT while VCM is still held by the fast divider. FASTCHG falls three counts later (0.63 to 0.75 us), when VCM has settled, and only the channel charge of the CMOS switch is left on C_VCM.
 
 FAST_CYCLES was chosen on the whole circuit. With three counts the fast divider costs 0.027 nJ less a reading at tt, but VCM has less time and the worst error at READY was about the same (tb_wake grid on the extracted core at ss_cold, ss_hot and ff_hot), so we kept four for margin. Two counts would open the VCM switch at 0.38 us, before VCM settles at the slow corners.
 
