@@ -101,7 +101,7 @@ XMSN STRING_BOTTOM PWRUP AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 
 * FAST DIVIDER
 * Five copies of the string with its switches, so FAST_MID equals the final VCM
 * and opening the VCM switch leaves only its charge injection on C_VCM. Eight
-* copies settled VCM sooner but cost 0.07 nJ a reading, four left VCM short at
+* copies settled VCM sooner but cost 0.05 nJ a reading, four left VCM short at
 * ff_hot. The idle divider is tied to AVSS through its head, so no tap floats
 * between wake-ups.
 XMFP FAST_TOP FAST_HEAD_OFF AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=15 mult=15

@@ -92,7 +92,7 @@ sections, which puts VCM at 0.450 V at tt.""")
 FAST DIVIDER
 Five copies of the string with its switches, so FAST_MID equals the final VCM
 and opening the VCM switch leaves only its charge injection on C_VCM. Eight
-copies settled VCM sooner but cost 0.07 nJ a reading, four left VCM short at
+copies settled VCM sooner but cost 0.05 nJ a reading, four left VCM short at
 ff_hot. The idle divider is tied to AVSS through its head, so no tap floats
 between wake-ups.""")
     lines.append(pmos("XMFP", "FAST_TOP", "FAST_HEAD_OFF", "AVDD", 15))

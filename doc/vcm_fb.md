@@ -8,7 +8,7 @@ VCM is the tap of a 12-unit res_high_po string, nine units above and three below
 
 - The top switch (PMOS, gate PWRUP_N) has three units and the bottom switch (NMOS, gate PWRUP) has two. Their on-resistance (3.0 and 1.05 kOhm at tt) keeps the 9 to 3 ratio of the sections, and VCM lands at 0.450 V at tt.
 - The Thevenin resistance at VCM is 22.9 kOhm at tt. With C_VCM (12.4 pF at tt, 10.7 pF with low passives) and the 1 pF outside load, the slow time constant is 0.31 us.
-- The fast divider is five copies of the string with their switches (five units per resistor position, 15 and 10 switch units), powered while FASTCHG is high. It draws about 74 uA at tt (hand calculation from the string's resistance). Eight copies held the reading 0.4 mV closer at ff_hot but cost 0.07 nJ a reading (doc/failures.md). A CMOS pair of two units each connects its tap FAST_MID to VCM.
+- The fast divider is five copies of the string with their switches (five units per resistor position, 15 and 10 switch units), powered while FASTCHG is high. It draws about 74 uA at tt (hand calculation from the string's resistance). Eight copies held the reading 0.4 mV closer at ff_hot with JPT_VCM as a schematic but cost 0.05 nJ a reading at tt (doc/failures.md). A CMOS pair of two units each connects its tap FAST_MID to VCM.
 - The VIN divider is four copies of the string, powered while PRECHG is high. A two-unit NMOS connects its tap PRE_MID to VIN.
 - While PRECHG is high, a replica of the core's reference diode (38 NMOS units fed by 12 res_high_po units from PRE_TOP, about 10 uA at tt) drives IBP_1U through a two-unit switch. The replica runs at the reference's 0.25 uA a unit, so IBP_1U reaches its final voltage at once and does not move when the switch opens.
 - Each divider is switched by a NAND of its enable and LIVE followed by three inverters. As the enable falls, the output switch opens first, then the head together with a one-unit tie of the head to AVSS, then the foot. The idle dividers therefore rest at AVSS, and C_VCM and VIN never see a divider being shut.
