@@ -61,9 +61,12 @@ class Params:
     v_relax: float         # V, later change of that output as its bias settles
     tau_relax: float       # s, of that change
     v_hold: float          # V, ADC sampling capacitor before PWRUP
-    q_wake: float          # C, given to each input by the pair as the bias comes up
+    q_wake: float          # C, given to VIN by the pair as the bias comes up
     t_charge: float        # s, PWRUP to the start of that charge
     charge_span: float     # s, over which it arrives at an even rate
+    q_wake_vcm: float      # C, given to VCM by the pair as the bias comes up
+    t_charge_vcm: float    # s, PWRUP to the start of that charge
+    charge_span_vcm: float # s, over which it arrives at an even rate
     q_release_vin: float   # C, put on VIN by the precharge switch as PRECHG falls
     q_release_vcm: float   # C, put on VCM by the fast-charge switch as FASTCHG falls
     vcm: float             # V, the string alone
@@ -113,8 +116,8 @@ class Params:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
-        for name in ["t_bias", "t_land", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "vcm", "v_fast",
-                     "v_pre", "f_flicker", "en_vcm"]:
+        for name in ["t_bias", "t_land", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "t_charge_vcm",
+                     "charge_span_vcm", "vcm", "v_fast", "v_pre", "f_flicker", "en_vcm"]:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative")
         if not self.vout_low < self.vcm < self.vout_high:
@@ -238,13 +241,27 @@ def step_time(params):
     return min(1e-9, tau2 / 20, 1 / (20 * 2 * np.pi * params.gbw), params.r_precharge * c_floating / 20)
 
 
-def arrived(params, since):
-    """Share of the gate charge that has arrived a time since after PWRUP."""
-    if since < params.t_charge:
+def arrived(since, start, span):
+    """Share of a charge arriving at an even rate over span from start, a time since after PWRUP."""
+    if since < start:
         return 0.0
-    if since >= params.t_charge + params.charge_span:
+    if since >= start + span:
         return 1.0
-    return (since - params.t_charge) / params.charge_span
+    return (since - start) / span
+
+
+def reference_step(params, vcm, into, fast, dt):
+    """VCM a step dt later, with the charge into put on it and the fast divider on if fast.
+
+    VCM takes the exact exponential of the step towards the string, and towards the string
+    and FAST_MID together while the fast charge is on, so that a stiff divider stays stable.
+    """
+    conductance = 1 / params.r_string
+    level = params.vcm
+    if fast:
+        conductance += 1 / params.r_fast
+        level = (params.vcm / params.r_string + params.v_fast / params.r_fast) / conductance
+    return level + (vcm + into / params.c_vcm - level) * math.exp(-dt * conductance / params.c_vcm)
 
 
 def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, light=0.0, every=1):
@@ -254,7 +271,8 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     and VCM are held at AVSS until PWRUP. The ADC switch then shares the charge of the
     sampling capacitor with VOUT, and VOUT floats on it until the bias is up. While PRECHG is
     high PRE_MID feeds VIN, and while FASTCHG is high FAST_MID feeds VCM beside the string.
-    As the bias comes up, the input pair puts q_wake on each input, and from t_bias the output
+    As the bias comes up, the input pair puts q_wake on VIN and q_wake_vcm on VCM, each at
+    its own even rate, and from t_bias the output
     stage lifts VOUT at slew_wake to v_start, from which it relaxes by v_relax. From
     t_start on the first stage is an integrator limited by the slew rate, which winds past the
     rails by as much as t_recover takes to undo. The effective second pole follows it.
@@ -303,18 +321,16 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
             continue
         current = i_dark + i_step * min(max((now - t_wake - light) / edge, 0.0), 1.0)
         through_rf = (vout - vin) / params.rf
-        gate = params.q_wake * (arrived(params, now - t_wake + dt) - arrived(params, now - t_wake))
-        into_vin = gate + params.q_release_vin * (now - dt < t_precharged <= now)
-        into_vcm = gate + params.q_release_vcm * (now - dt < t_charged <= now)
+        since = now - t_wake
+        gate_vin = params.q_wake * (arrived(since + dt, params.t_charge, params.charge_span)
+                                    - arrived(since, params.t_charge, params.charge_span))
+        gate_vcm = params.q_wake_vcm * (arrived(since + dt, params.t_charge_vcm, params.charge_span_vcm)
+                                        - arrived(since, params.t_charge_vcm, params.charge_span_vcm))
+        into_vin = gate_vin + params.q_release_vin * (now - dt < t_precharged <= now)
+        into_vcm = gate_vcm + params.q_release_vcm * (now - dt < t_charged <= now)
 
         # REFERENCE
-        # VCM takes the exact exponential of each step, so that a stiff divider stays stable.
-        conductance = 1 / params.r_string
-        level = params.vcm
-        if now < t_charged:
-            conductance += 1 / params.r_fast
-            level = (params.vcm / params.r_string + params.v_fast / params.r_fast) / conductance
-        vcm = level + (vcm + into_vcm / params.c_vcm - level) * np.exp(-dt * conductance / params.c_vcm)
+        vcm = reference_step(params, vcm, into_vcm, now < t_charged, dt)
 
         # VIN PRECHARGE
         precharge = (params.v_pre - vin) / params.r_precharge if now < t_precharged else 0.0

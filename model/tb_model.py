@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 
@@ -25,6 +26,10 @@ WINDOW = (0.5e-6, 0.7e-6)   # after PWRUP, inside the timeout at every corner
 LONG_FAST_CHARGE = 1e-6     # PWRUP to the FASTCHG fall of the balanced cores
 UNBALANCE = 40e-3           # VCM - VIN of the core that shows where following starts
 PEAK_DROP = 1e-3            # fall that ends the rise of the balanced output
+FIT_WINDOW = (0.15e-6, 0.6e-6)  # after PWRUP, the balanced core's VCM that the VCM charge is fitted to
+FIT_STEP = 5e-9             # grid of the start and span of that charge
+FIT_STARTS = 0.5e-6         # latest start on the grid
+FIT_SPANS = 0.4e-6          # longest span on the grid
 LATE_EDGE = -1e-9           # first CLK edge of the late phase of tb_wake
 WAKE_BENCH = "benches/tb_wake.sp"
 DECK_MINUTES = 8
@@ -649,6 +654,56 @@ def wake_charge(columns, c_ota):
             "t_charge": max(t10 - 0.1 * span - T_PWRUP, 0.0), "charge_span": span}
 
 
+def vcm_wake_charge(columns, network):
+    """Charge that the waking input pair gives VCM, and its timing, fitted to the balanced core's VCM.
+
+    The balanced core's VCM is the model's reference, with the fast divider on until its long
+    FASTCHG falls, plus a charge that arrives at an even rate. The model's VCM is linear in that
+    charge, so for every start and span on a grid of FIT_STEP the charge is the least-squares
+    solution, and the start and span that leave the smallest residual are kept. The fit runs
+    over FIT_WINDOW after PWRUP: earlier, the dividers' own start-up differs from the model's
+    exponential by up to 25 mV and would set the fit. The VIN side cannot stand in for VCM, since
+    its input sees the first stage's output through the pair's gate-drain capacitance and VCM's
+    does not, so the two inputs take different charges.
+    """
+    reference = types.SimpleNamespace(**network)
+    dt = FIT_STEP / 5
+    steps = int(round(FIT_WINDOW[1] / dt)) + 1
+    since = np.arange(steps) * dt
+    starts, spans = np.meshgrid(np.arange(0, FIT_STARTS + FIT_STEP / 2, FIT_STEP),
+                                np.arange(0, FIT_SPANS + FIT_STEP / 2, FIT_STEP), indexing="ij")
+    starts, spans = starts.ravel(), spans.ravel()
+
+    def share(moment):
+        return np.clip((moment - starts) / np.maximum(spans, 1e-15), 0.0, 1.0) * (moment >= starts)
+
+    # VCM without the charge, and its response to a unit charge for every start and span
+    plain, unit = 0.0, np.zeros_like(starts)
+    plain_wave, unit_wave = np.empty(steps), np.empty((steps, len(starts)))
+    for index, moment in enumerate(since):
+        plain_wave[index], unit_wave[index] = plain, unit
+        fast = moment < LONG_FAST_CHARGE
+        plain = jpt_model.reference_step(reference, plain, 0.0, fast, dt)
+        unit = jpt_model.reference_step(reference, unit, share(moment + dt) - share(moment), fast, dt) \
+            - jpt_model.reference_step(reference, 0.0, 0.0, fast, dt)
+    keep = since >= FIT_WINDOW[0]
+    if columns["time"][-1] < T_PWRUP + FIT_WINDOW[1]:
+        raise BenchError("the balanced core's VCM ends before the window of the VCM charge fit")
+    measured = np.interp(T_PWRUP + since[keep], columns["time"], columns["vcm_balanced"])
+    left, response = measured - plain_wave[keep], unit_wave[keep]
+    power = np.sum(response ** 2, axis=0)
+    charge = np.where(power > 0, np.sum(response * left[:, None], axis=0) / np.maximum(power, 1e-300), 0.0)
+    residual = np.sum((left[:, None] - charge * response) ** 2, axis=0)
+    best = int(np.argmin(residual))
+    if charge[best] <= 1e-15:  # 1 fC moves VCM by under 0.1 mV
+        raise BenchError("the waking input pair gives VCM no charge")
+    if starts[best] >= FIT_STARTS or spans[best] >= FIT_SPANS:
+        raise BenchError(f"the VCM charge fit ends on the edge of its grid (start {starts[best]:.3g} s, "
+                         f"span {spans[best]:.3g} s)")
+    return {"q_wake_vcm": float(charge[best]), "t_charge_vcm": float(starts[best]),
+            "charge_span_vcm": float(spans[best])}
+
+
 def release_charge(columns, c_vcm):
     """Charge that the precharge switch puts on VIN as PRECHG falls and the fast-charge switch
     on VCM as FASTCHG falls.
@@ -706,6 +761,7 @@ def extract(folder, pool):
         slew_up=step["slew_up"], slew_down=step["slew_down"], t_recover=step["t_recover"],
         vout_high=core["vout_high_v"], v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],
         **start_up(vcm_columns, 1 / (2 * math.pi * loop["f2"])), **wake_charge(vcm_columns, loop["c_ota"]),
+        **vcm_wake_charge(vcm_columns, network),
         **network, **release_charge(vcm_columns, network["c_vcm"] - loop["c_ota"]),
         en_white=noise["en_white"], f_flicker=noise["f_flicker"], en_vcm=vcm_noise,
         temp=float(setting("SIGNOFF_TEMP")))

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -23,6 +24,7 @@ def ideal_params(**changes):
     values = dict(rf=50e3, cf=3e-12, cin=1e-15, a0=1e5, gbw=30e6, f2=150e6, slew_up=1e12, slew_down=1e12,
                   vout_high=1.7, t_recover=0.0, t_bias=0.0, slew_wake=1e12, t_land=0.0, t_start=0.0, v_start=0.0,
                   v_relax=0.0, tau_relax=1e-9, v_hold=0.0, q_wake=0.0, t_charge=0.0, charge_span=0.0,
+                  q_wake_vcm=0.0, t_charge_vcm=0.0, charge_span_vcm=0.0,
                   q_release_vin=0.0, q_release_vcm=0.0, vcm=0.45, r_string=1.0, v_fast=0.45, r_fast=1.0,
                   v_pre=0.45, r_precharge=1e15, c_vcm=1e-12, en_white=20e-9, f_flicker=0.0, en_vcm=0.0, temp=27.0)
     values.update(changes)
@@ -174,6 +176,17 @@ def test_vcm_charges_beside_the_string_and_recovers_on_it_alone():
     assert vcm[before, 0] == pytest.approx(level, abs=20e-6)
     expected = 0.45 + (vcm[before, 0] - 0.45) * math.exp(-(time[later] - time[before]) / (30e3 * 12e-12))
     assert vcm[later, 0] == pytest.approx(expected, abs=20e-6)
+
+
+def test_vcm_takes_its_own_wake_charge_and_vin_none_of_it():
+    params = ideal_params(**asleep(20e-6), r_string=30e3, r_fast=1e15, c_vcm=12e-12)
+    charged = dataclasses.replace(params, q_wake_vcm=0.3e-12, t_charge_vcm=0.1e-6)
+    time, _, plain_vin, plain = jpt_model.wake(params, 0.0, t_stop=1e-6)
+    _, _, charged_vin, kicked = jpt_model.wake(charged, 0.0, t_stop=1e-6)
+    later = np.searchsorted(time, 0.2e-6 + 0.3e-6)
+    expected = 0.3e-12 / 12e-12 * math.exp(-(time[later] - 0.2e-6 - 0.1e-6) / (30e3 * 12e-12))
+    assert kicked[later, 0] - plain[later, 0] == pytest.approx(expected, rel=0.01)
+    assert np.array_equal(plain_vin, charged_vin)
 
 
 def test_photocurrent_during_the_precharge_leaves_vcm_alone():
@@ -424,6 +437,36 @@ def test_input_charge_is_the_follower_charge_with_c_ota_at_vcm_added():
     drifting = current + 1e-7
     with pytest.raises(tb_model.BenchError):
         tb_model.wake_charge({"time": time, "vin_current": drifting, "vcm_balanced": vcm}, c_ota=0.3e-12)
+
+
+def balanced_vcm(network, charge, start, span):
+    """VCM of the balanced core as the model's reference gives it, with the fast divider on
+    until the long FASTCHG falls."""
+    reference = types.SimpleNamespace(**network)
+    dt = 1e-9
+    since = np.arange(0, 1.2e-6, dt)
+    vcm, wave = 0.0, np.empty_like(since)
+    for index, moment in enumerate(since):
+        wave[index] = vcm
+        into = charge * (jpt_model.arrived(moment + dt, start, span) - jpt_model.arrived(moment, start, span))
+        vcm = jpt_model.reference_step(reference, vcm, into, moment < tb_model.LONG_FAST_CHARGE, dt)
+    return {"time": tb_model.T_PWRUP + since, "vcm_balanced": wave}
+
+
+NETWORK = {"vcm": 0.45, "r_string": 23e3, "v_fast": 0.452, "r_fast": 6e3, "c_vcm": 13e-12}
+
+
+@pytest.mark.parametrize("start, span", [(0.19e-6, 0.11e-6), (0.28e-6, 0.15e-6)])
+def test_vcm_charge_is_fitted_to_the_balanced_vcm(start, span):
+    found = tb_model.vcm_wake_charge(balanced_vcm(NETWORK, 0.4e-12, start, span), NETWORK)
+    assert found["q_wake_vcm"] == pytest.approx(0.4e-12, rel=0.01)
+    assert found["t_charge_vcm"] == pytest.approx(start, abs=3e-9)
+    assert found["charge_span_vcm"] == pytest.approx(span, abs=3e-9)
+
+
+def test_vcm_without_a_charge_fails_its_fit():
+    with pytest.raises(tb_model.BenchError):
+        tb_model.vcm_wake_charge(balanced_vcm(NETWORK, 0.0, 0.2e-6, 0.1e-6), NETWORK)
 
 
 def network_columns(a, p, s, v_fast, v_pre, vcm, c_vcm):

@@ -21,7 +21,7 @@ The wake-up runs on a fixed step of 1 ns or less and follows the steps of the re
 - VIN, VOUT and VCM are held at AVSS until PWRUP. At PWRUP the sampling capacitor, which sits at v_hold, shares its charge with VOUT. In tb_wake the ADC switch is closed from the start, so nothing is shared.
 - VCM charges from the string (vcm behind r_string) all the time, and while FASTCHG is high also from FAST_MID (v_fast behind r_fast, which holds the fast divider and the CMOS switch). VCM takes the exact exponential of each step, so that the stiff divider does not make the integration unstable.
 - While PRECHG is high, VIN is fed from PRE_MID (v_pre behind r_precharge, the VIN divider and XMPRE). The two dividers are separate, so the precharge current no longer pulls VCM.
-- The input pair puts q_wake on each input as its tail comes up. The charge arrives at an even rate over charge_span from t_charge on.
+- The input pair puts q_wake on VIN and q_wake_vcm on VCM as its tail comes up. Each charge arrives at an even rate, over charge_span from t_charge on and over charge_span_vcm from t_charge_vcm on. The two inputs take different charges: the VIN input sees the first stage's output through the pair's gate-drain capacitance, and the VCM input does not.
 - VOUT floats on Cf and C_hold until t_bias. The output stage then lifts it at slew_wake until it reaches v_start, at t_land, and from there the output relaxes by v_relax with tau_relax while the bias settles. This part of the wake-up does not depend on the input.
 - From t_start the first stage integrates A0 (VCM - VIN) towards its target with time constant A0 / (2 pi GBW), at no more than slew_up or slew_down, and adds to the output above. It may wind past the rails by as much as t_recover takes to undo. VOUT follows through the second pole and is clipped to the output range.
 - VIN integrates the current through Rf, the photocurrent, the precharge current and the Cf coupling of every VOUT step.
@@ -58,11 +58,14 @@ tb_model writes ten decks into its run folder and runs them two at a time, the l
 | t_bias, slew_wake, t_land, v_start | output-stage rise | VCM deck, balanced core |
 | v_relax, tau_relax | relaxation after the rise | VCM deck, balanced core |
 | t_start | first stage takes over | VCM deck, core with VIN 40 mV below VCM, against the balanced core |
-| q_wake, t_charge, charge_span | charge that the waking input pair gives each input | VCM deck, balanced core, follower current plus c_ota VCM |
+| q_wake, t_charge, charge_span | charge that the waking input pair gives VIN | VCM deck, balanced core, follower current plus c_ota VCM |
+| q_wake_vcm, t_charge_vcm, charge_span_vcm | charge that the waking input pair gives VCM | VCM deck, balanced core's VCM, fitted |
 
 The dividers are measured in a transient because the RC timeout of JPT_VCM ends both windows in any steady state, so an .op sees them off. The window ends well before the earliest timeout (1.3 us). The solution uses the string alone for r_string, VCM with FASTCHG high for r_fast in parallel with it, and VIN for r_precharge, which VIN sees alone.
 
 The balanced core wakes on its own JPT_VCM with the bias kick and the sequencer's PRECHG window. Both its inputs are on VCM, and its feedback network goes to a photodiode precharged by that JPT_VCM, so its output starts from where VOUT floats in the circuit. Its FASTCHG is held to 1 us so that the output can settle before VCM steps. The rise runs from where its slope first reaches a fifth of its steepest to its first peak (v_start), and slew_wake and t_bias are the slope and the start of a line through its 20 % and 80 % points. The relaxation is fitted to a line from 150 ns after the peak to the FASTCHG fall, and tau_relax gives the exponential the same area. t_start is where the second core, with its input 40 mV below VCM, parts from the balanced one by 3 mV. Before that the two outputs agree to a fraction of a mV, which is why the model lets the output stage wake without the input. All four times are moved back by 1 / (2 pi f2), because they are seen at VOUT and the model's first stage leads VOUT by its second pole. The charge timing is that of an even current with the same 10 % and 90 % points as the rise of the follower's charge.
+
+VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM. It is fitted to the balanced core's VCM from 0.15 to 0.6 us after PWRUP. That VCM is taken to be the model's reference with the fast divider on until the long FASTCHG falls, plus a charge q_wake_vcm that arrives at an even rate. The model's VCM is linear in that charge. So for every start and span on a 5 ns grid (starts up to 0.5 us, spans up to 0.4 us), the charge is the least-squares solution, and the start and span that leave the smallest residual are kept. Before 0.15 us, the dividers' own start-up differs from the model's exponential by up to 25 mV and would set the fit. The fit fails when it gives VCM under 1 fC or ends on the edge of its grid. On the extracted front end it gives 366 fC (ss_hot_lowrc) to 446 fC (ss_cold), against a VIN charge of 470 to 562 fC, and the VCM charge starts 5 to 15 ns earlier. With VCM given the VIN charge, the model's VCM peaked 3 to 4 mV high after PRECHG fell, and settle_err_pct reached 36 % (see the design failure notes).
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
@@ -122,6 +125,6 @@ With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2
 
 ## Tests
 
-tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
