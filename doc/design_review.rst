@@ -285,7 +285,9 @@ off (ss_cold). Rows read_diff_2us and read_diff_lit now hold VOUT - VCM within
 4 mV of its final value from READY on, for every case of read_2us and
 read_settled_lit, at every corner.
 
-With the whole front end extracted, the model's settling row misses at
-ss_hot_lowrc (36 %) and ff_hot (14 %), because the drawn blocks deepen the
-dip of VOUT after PRECHG falls more than the model follows (doc/model.md). It
-stays open in signoff/pending.
+With the whole front end extracted, the model's settling row first missed at
+ss_hot_lowrc (36 %) and ff_hot (14 %). The model gave VCM the wake charge of
+VIN. With the charge of VCM fitted to the balanced core's own VCM, the row is
+met at every corner, 7.9 % at worst (ff_hot, `signoff run
+signoff/jaspulsetia.toml` and `signoff sim signoff/jaspulsetia.toml tb_model`,
+extracted front end; doc/model.md).

@@ -24,7 +24,7 @@ The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose re
 
 ## Results
 
-The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF OPEN. Every row of the circuit is met at every corner. Open, and listed in signoff/pending, are the energy of a reading at the late clock phase, the model's settling time at two corners and the planted fault rf_short_unit, which the drawing script of JPT_FB refuses to draw. The three drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.42 MHz at ss_hot against 5 MHz), signoff/jaspulsetia_fb.toml (Rf at 1 kHz) and signoff/jaspulsetia_vcm.toml (VCM / AVDD).
+The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF OPEN. Every row of the circuit is met at every corner. Open, and listed in signoff/pending, is the energy of a reading at the late clock phase. The planted fault rf_short_unit is caught by the drawing script of JPT_FB, which refuses the broken string. The three drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.42 MHz at ss_hot against 5 MHz), signoff/jaspulsetia_fb.toml (Rf at 1 kHz) and signoff/jaspulsetia_vcm.toml (VCM / AVDD).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose v
 | PWRUP to READY | at most 5 | 1.7558 | us | ss_cold | 1.7558 | 1.7558 | met on the schematic |
 | VOUT at READY within 4 mV of final | at most 4 | 1.718 | mV | ss_cold | 0.17543 | 1.718 | met on the schematic |
 | Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.00033829 | % | ss_hot_lowrc | 0.00015425 | 0.00033829 | met |
-| Model settling time against the transistors at the same corner | at most 10 | 36.083 | % | ss_hot_lowrc | 0.12927 | 36.083 | missed |
+| Model settling time against the transistors at the same corner | at most 10 | 7.9058 | % | ff_hot | 0.36666 | 7.9058 | met |
 | Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.96 | ns | tt | 121.96 | 121.96 | met |

@@ -40,9 +40,9 @@ Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on befo
 | Rejection of AVDD in VOUT - VCM at 100 kHz | dB | at least 11 | 12.6 | 11.7 | 11.4 | 13.4 | 11.4 |
 | Powered-down AVDD current | uA | at most 0.5 | 0.0017 | 0.0015 | 0.0016 | 0.0016 | 0.0080 |
 | AVDD current, CLK stopped | uA | at most 160 | 88.9 | 83.4 | 86.4 | 89.4 | 93.6 |
-| Model against transistors, wake-up | % | at most 10 | 3.6 | 1.9 | 0.1 | 36.1 | 14.0 |
+| Model against transistors, wake-up | % | at most 10 | 0.4 | 0.4 | 3.0 | 0.7 | 7.9 |
 
-The model's settling misses its 10 % at ss_hot_lowrc and ff_hot on the extracted front end and stands in signoff/pending. doc/model.md gives the cause. The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
+The model's settling is within 7.9 % of the transistors at every corner on the extracted front end (doc/model.md). The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
 
 The crossings of the ranges outside these corners (slow with low passives at 0 C, fast and hot at 1.7 V, fast with low passives at 0 C and 85 C, fast and cold at 1.9 V, slow and cold at 1.9 V) are run by `make crossings` and recorded in crossings/results.md.
 
@@ -102,13 +102,13 @@ The tolerated ripple is 4 mV divided by the rejection as a ratio. Below 10 kHz i
 
 The channel is meant to sleep between LED pulses. With a 10 ms period it is awake for at most 1.875 us a pulse until READY, plus the sample. From the energy of a reading at tt (0.389 to 0.440 nJ) and the powered-down current (0.0017 uA at tt) the average AVDD power is about 42 to 47 nW at 1.8 V, if the sample itself is taken at READY.
 
-model/pulses.py plays long pulse trains through the model at the parameters that tb_model extracts at a corner, and reports the SNR of every pulse and that of the cardiac component, measured from the played readings. The figures below are from the model with the parameters of the run above, for 3000 pulses of 4 uA with 1 % cardiac modulation at 1.2 Hz, a 10 ms period and the reading taken at READY (`python3 model/pulses.py RUN/spec/tb_model/CORNER/model_params.json --pulses 3000`):
+model/pulses.py plays long pulse trains through the model at the parameters that tb_model extracts at a corner, and reports the SNR of every pulse and that of the cardiac component, measured from the played readings. The figures below are from the model with the parameters of `signoff sim signoff/jaspulsetia.toml tb_model` at each corner, for 3000 pulses of 4 uA with 1 % cardiac modulation at 1.2 Hz, a 10 ms period and the reading taken at READY (`python3 model/pulses.py RUN/spec/tb_model/CORNER/model_params.json --pulses 3000`):
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 247 | 63.9 | 64.0 | 0.68 | 3940 | 21.1 | 34.2 |
-| ss_hot | 242 | 65.5 | 65.5 | 0.67 | 4591 | 22.6 | 35.7 |
-| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.20 | 3438 | 18.2 | 31.4 |
+| tt | 247 | 63.9 | 64.0 | 0.77 | 3940 | 21.1 | 34.2 |
+| ss_hot | 242 | 65.5 | 65.5 | 1.04 | 4591 | 22.6 | 35.7 |
+| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.15 | 3438 | 18.2 | 31.4 |
 
 The noise is an estimate from the .noise figures, shaped by the transimpedance and integrated from the pulse rate up, with the kT/C of the sampling capacitor added. The band figure is what a filter over the heart-rate band (0.5 to 3 Hz) would leave.
 

@@ -65,7 +65,7 @@ The dividers are measured in a transient because the RC timeout of JPT_VCM ends 
 
 The balanced core wakes on its own JPT_VCM with the bias kick and the sequencer's PRECHG window. Both its inputs are on VCM, and its feedback network goes to a photodiode precharged by that JPT_VCM, so its output starts from where VOUT floats in the circuit. Its FASTCHG is held to 1 us so that the output can settle before VCM steps. The rise runs from where its slope first reaches a fifth of its steepest to its first peak (v_start), and slew_wake and t_bias are the slope and the start of a line through its 20 % and 80 % points. The relaxation is fitted to a line from 150 ns after the peak to the FASTCHG fall, and tau_relax gives the exponential the same area. t_start is where the second core, with its input 40 mV below VCM, parts from the balanced one by 3 mV. Before that the two outputs agree to a fraction of a mV, which is why the model lets the output stage wake without the input. All four times are moved back by 1 / (2 pi f2), because they are seen at VOUT and the model's first stage leads VOUT by its second pole. The charge timing is that of an even current with the same 10 % and 90 % points as the rise of the follower's charge.
 
-VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM. It is fitted to the balanced core's VCM from 0.15 to 0.6 us after PWRUP. That VCM is taken to be the model's reference with the fast divider on until the long FASTCHG falls, plus a charge q_wake_vcm that arrives at an even rate. The model's VCM is linear in that charge. So for every start and span on a 5 ns grid (starts up to 0.5 us, spans up to 0.4 us), the charge is the least-squares solution, and the start and span that leave the smallest residual are kept. Before 0.15 us, the dividers' own start-up differs from the model's exponential by up to 25 mV and would set the fit. The fit fails when it gives VCM under 1 fC or ends on the edge of its grid. On the extracted front end it gives 366 fC (ss_hot_lowrc) to 446 fC (ss_cold), against a VIN charge of 470 to 562 fC, and the VCM charge starts 5 to 15 ns earlier. With VCM given the VIN charge, the model's VCM peaked 3 to 4 mV high after PRECHG fell, and settle_err_pct reached 36 % (see the design failure notes).
+VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM. It is fitted to the balanced core's VCM from 0.15 to 0.6 us after PWRUP. That VCM is taken to be the model's reference with the fast divider on until the long FASTCHG falls, plus a charge q_wake_vcm that arrives at an even rate. The model's VCM is linear in that charge. So for every start and span on a 5 ns grid (starts up to 0.5 us, spans up to 0.4 us), the charge is the least-squares solution, and the start and span that leave the smallest residual are kept. Before 0.15 us, the dividers' own start-up differs from the model's exponential by up to 25 mV and would set the fit. The fit fails when it gives VCM under 1 fC or ends on the edge of its grid. On the extracted front end it gives 366 fC (ss_hot_lowrc) to 446 fC (ss_cold), against a VIN charge of 470 to 562 fC, and it starts within 15 ns of the VIN charge. With VCM given the VIN charge, the model's VCM peaked 3 to 4 mV high after PRECHG fell, and settle_err_pct reached 36 % (see the design failure notes).
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
@@ -75,29 +75,29 @@ The parameters are written to model_params.json in the run folder. The transient
 
 The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
 
-The figures below are from the tb_model bench of `signoff run signoff/jaspulsetia.toml`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim.
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim. The full `signoff run` of the same commit gave the same settle_err_pct at every corner.
 
 | Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
 |---|---|---|---|
-| tt | 1.128 | 1.168 | 3.58 |
-| ss_cold | 1.547 | 1.577 | 1.91 |
-| ss_hot | 1.238 | 1.240 | 0.13 |
-| ss_hot_lowrc | 1.140 | 0.728 | 36.08 |
-| ff_hot | 0.993 | 1.132 | 14.02 |
+| tt | 1.128 | 1.133 | 0.44 |
+| ss_cold | 1.547 | 1.542 | 0.37 |
+| ss_hot | 1.238 | 1.201 | 2.96 |
+| ss_hot_lowrc | 1.140 | 1.132 | 0.69 |
+| ff_hot | 0.993 | 1.071 | 7.91 |
 
-The row misses at ss_hot_lowrc and ff_hot and stands in signoff/pending. The small-signal loops agree (phase margin 59.1 deg in the model against 59.0 deg in tb_loop at ss_hot_lowrc), but after PRECHG falls the transistors dip to 102 mV below the final VOUT where the model gives 66 mV. At ss_hot_lowrc their overshoot then peaks at 4.97 mV, just outside the 4 mV band, and the model's at 3.26 mV, so the transistors leave the band 0.41 us later. At ff_hot the model decays more slowly after the same dip. With JPT_FB and JPT_VCM as schematics the same comparison was within 5.8 % at every corner, so the model misses part of what the drawn blocks add to the release of VIN.
+The row is met at every corner. The least margin is at ff_hot, where the model approaches the band more slowly after PRECHG falls.
 
 The held-out figures come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 8.90 | 5.74 | below 0.001 | 1.05 | 1.07 |
-| ss_cold | 6.26 | 1.77 | below 0.001 | 0.87 | 0.90 |
-| ss_hot | 9.91 | 2.01 | below 0.001 | 0.89 | 0.90 |
-| ss_hot_lowrc | 0.37 | 29.85 | below 0.001 | 0.98 | 1.57 |
-| ff_hot | 10.14 | 3.73 | below 0.001 | 0.82 | 0.74 |
+| tt | 6.04 | 2.20 | below 0.001 | 1.05 | 1.07 |
+| ss_cold | 3.87 | 0.99 | below 0.001 | 0.87 | 0.90 |
+| ss_hot | 7.70 | 4.06 | below 0.001 | 0.89 | 0.90 |
+| ss_hot_lowrc | 0.89 | 2.57 | below 0.001 | 0.98 | 1.57 |
+| ff_hot | 7.63 | 1.38 | below 0.001 | 0.82 | 0.74 |
 
-The late clock phase at ss_hot_lowrc (29.9 %) and the light on before PWRUP at ff_hot (10.1 %) miss by the same graze of the band. These held-out figures gate nothing.
+These held-out figures gate nothing.
 
 At every corner the model's bandwidth is 0.8 to 1.1 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
 
@@ -113,13 +113,13 @@ RUN is the --out folder of a tb_model run. The noise is an estimate from .noise,
 
 The cardiac SNR is measured from the played readings. A sine with an offset is fitted by least squares at every rate from 0.5 to 3 Hz, on a grid of a tenth of the record's frequency resolution, and the rate whose fit takes the most power is kept. The cardiac power is half the square of its amplitude. cardiac_snr_db compares it with the mean square of what the fit leaves, one reading at a time. cardiac_snr_band_db compares it with the part of the residual's periodogram from 0.5 to 3 Hz, which is what a filter over the heart-rate band would pass. The command refuses a pulse that ends before READY and a record shorter than two cycles at 0.5 Hz.
 
-With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the runs above:
+With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the tb_model runs above:
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 247 | 63.9 | 64.0 | 0.68 | 3940 | 21.1 | 34.2 |
-| ss_hot | 242 | 65.5 | 65.5 | 0.67 | 4591 | 22.6 | 35.7 |
-| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.20 | 3438 | 18.2 | 31.4 |
+| tt | 247 | 63.9 | 64.0 | 0.77 | 3940 | 21.1 | 34.2 |
+| ss_hot | 242 | 65.5 | 65.5 | 1.04 | 4591 | 22.6 | 35.7 |
+| ss_hot_lowrc | 299 | 61.1 | 61.2 | 0.15 | 3438 | 18.2 | 31.4 |
 
 With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2.5 Hz) = 13 dB. 3000 pulses put 75 periodogram bins in the band, which leaves the band figure about 0.5 dB of scatter from the draw.
 
