@@ -32,7 +32,6 @@ FIT_STARTS = 0.5e-6         # latest start on the grid
 FIT_SPANS = 0.4e-6          # longest span on the grid
 LATE_EDGE = -1e-9           # first CLK edge of the late phase of tb_wake
 WAKE_BENCH = "benches/tb_wake.sp"
-DECK_MINUTES = 8
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
                     r"^Undefined parameter|^Too (few|many) parameters for subcircuit|is not a valid .* line, ignored",
@@ -121,12 +120,8 @@ def run(folder, name, body):
     with open(deck, "w") as handle:
         handle.write(f"{name}: model parameters at {os.environ.get('SIGNOFF_CORNER', 'one corner')}\n"
                      f".include {header}\n.include {netlist}\n{body}\n.end\n")
-    try:
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=DECK_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice took more than {DECK_MINUTES} minutes, see {log}") from None
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         text = handle.read()
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]

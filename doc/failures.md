@@ -47,7 +47,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **Complex columns in wrdata.** wrdata repeats a complex vector's name over its real and imaginary columns, which first read as two real vectors. The reader pairs such columns.
 - **Start level of the ADC capacitor.** With the sampling switch open before PWRUP, the capacitor's level was set by leakage in the operating point (0.87 V at tt, 0.05 V at ff_hot) and moved the wake-up by corner. The switch is now closed from before PWRUP, so the held VOUT empties the capacitor and every wake-up starts from one state.
 - **Slow DC sweep on the extracted core.** The extracted JPT_CORE holds about 1000 single-finger devices, and ngspice spends about 12 s expanding it in every run. tb_lin with 0.1 uA steps then fell back to gmin stepping at almost every point and took 4 to 5 minutes a corner. The sweep now steps 0.5 uA (17 points, about 25 s), which still resolves a bow near 8 uA.
-- **Model bench stuck on the extracted core.** The core deck of tb_model ran its waking-core transient beside the open-loop core, whose 1 F and 1 GH DC loop made the transient crawl, and the bench timed out at tt and ss_hot. The transient now has a deck of its own, and every deck of the bench stops with a named error after 8 minutes.
+- **Model bench stuck on the extracted core.** The core deck of tb_model ran its waking-core transient beside the open-loop core, whose 1 F and 1 GH DC loop made the transient crawl, and the bench timed out at tt and ss_hot. The transient now has a deck of its own.
 - **Model settling 36 % off on the extracted front end.** With JPT_FB and JPT_VCM extracted, model_settle missed at ss_hot_lowrc (0.73 against 1.14 us) and ff_hot (1.13 against 0.99 us). The model gave VCM the same wake charge as VIN, 470 fC at ss_hot_lowrc, arriving with the VIN follower's timing. Fitted to the balanced core's own VCM, the charge that VCM takes is 366 fC and arrives earlier. The VIN input sees the first stage's output through the pair's gate-drain capacitance, and the VCM input does not. With the equal charge, the model's VCM peaked 3 to 4 mV high about 50 ns after PRECHG fell. Through the noise gain of about 6.4 that was worth several mV at VOUT, and it decided whether the overshoot grazed the 4 mV band. VCM now has its own charge, start and span, fitted to the balanced core's VCM (tb_model). The figures below replay the model on the transistor runs of tb_model at the five corners. Four other changes were tried first and did not close the gap:
   - a critically damped relaxation, added at VOUT instead of ahead of the second pole: 34.6 % at ss_hot_lowrc, 15.0 % at ff_hot;
   - the release charges measured 20 to 40 ns after each switch opens, which catches the second step on VCM, together with the OTA's systematic offset: 33.6 % and 16.2 %;
@@ -55,5 +55,6 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
   - in the transistor deck, an ideal Rf and Cf in place of the extracted JPT_FB, which left the transistors' t_settle at ss_hot_lowrc unchanged (1.150 against 1.151 us), so the feedback network's spread capacitance was not the cause.
 
   With the VCM charge alone, the replay put the row at 0.4 to 7.9 % over the five corners.
+- **Model bench timed out on a loaded machine.** Each deck of tb_model had a time limit of 8 minutes. In a CI run that shared the machine with other simulations, the VCM deck took longer at every corner and model_settle gave no value. The decks now run to the end, and only the bench's limit in the models configuration (20 minutes) stops a stuck run.
 - **Floating dummy poly.** The row-end dummies were left floating, which put 32 nodes with only a 1e15 Ohm path into the extracted netlist. Each dummy is now tied to its row's body through a poly contact to the tap strip.
 

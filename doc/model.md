@@ -69,7 +69,7 @@ VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
-The parameters are written to model_params.json in the run folder. The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. Every deck has a time limit of 8 minutes, so that a stuck run fails with its name instead of holding the bench. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
+The parameters are written to model_params.json in the run folder. The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
 
 ## Comparison
 
