@@ -57,11 +57,12 @@ def repository_text(path):
 
 
 def inline(path):
-    """A repository deck or subcircuit file with its own .include lines written out."""
+    """A repository deck or subcircuit file with its own .include lines written out, apart from
+    the corner file, which only the run folder holds."""
     lines = []
     for line in repository_text(path).splitlines():
         match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
-        if not match:
+        if not match or match[1] == CORNER_FILE:
             lines.append(line)
             continue
         name = match[1]
@@ -111,15 +112,17 @@ def parse_values(text, names):
     return values
 
 
-def run(folder, name, body):
-    """Run one deck with the corner's header and the cells; return its log."""
+def run(folder, name, text):
+    """Run one deck with the corner's header and the cells after its title line; return its log."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     header = os.path.abspath(setting("SIGNOFF_HEADER"))
     netlist = os.path.abspath(setting("SIGNOFF_NETLIST"))
+    title, _, body = text.partition("\n")
+    if not re.search(r"(?im)^\.end\s*\Z", body):
+        raise BenchError(f"the deck of {name} does not end with .end")
     with open(deck, "w") as handle:
-        handle.write(f"{name}: model parameters at {os.environ.get('SIGNOFF_CORNER', 'one corner')}\n"
-                     f".include {header}\n.include {netlist}\n{body}\n.end\n")
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body.rstrip()}\n")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
@@ -141,300 +144,43 @@ def table(folder, filename, names):
 
 # DECKS
 
-CONTROL = "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
-UNIT = "L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1"
+CORNER_FILE = "model_corner.sp"   # written into the run folder, included by every deck of model/decks
+MODEL_DECKS = ["vcm", "step", "core", "passive", "divider"]
 
 
-def sample_drive(bench):
-    """The .param lines of a wake-up bench and the sources on SAMPLE and SAMPLE_N."""
-    lines = bench.splitlines()
-    values = [line for line in lines if re.match(r"(?i)^\.param\b", line)]
-    sources = [line for line in lines if re.match(r"(?i)^V\S*\s+(SAMPLE|SAMPLE_N)\s", line)]
-    if sorted(line.split()[1].upper() for line in sources) != ["SAMPLE", "SAMPLE_N"]:
-        raise BenchError("tb_wake must drive SAMPLE and SAMPLE_N with one source each")
-    return "\n".join(values + sources)
+def corner_file(folder, t_prechg, t_fastchg):
+    """Write the .param lines that the model decks take from tb_model: the drive values that the
+    extraction also uses, the sequencer windows and the wire loads of design/jpt_top_wires.sp."""
+    values = {"t_wake": T_WAKE, "t_prechg": t_prechg, "t_fastchg": t_fastchg, "t_fastchg_long": LONG_FAST_CHARGE,
+              "overdrive": OVERDRIVE, "unbalance": UNBALANCE, "load_current": LOAD_CURRENT}
+    lines = [f"* {os.environ.get('SIGNOFF_CORNER', 'one corner')}, written by tb_model"]
+    lines += [f".param {name}={value!r}" for name, value in values.items()]
+    lines += [f".param c_wire_{net.lower()}={wire_load(net)}" for net in ["VCM", "PWRUP_N", "VIN", "VOUT"]]
+    with open(os.path.join(folder, CORNER_FILE), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
-def passive_deck():
-    return f"""{inline("benches/lib/parts.sp")}
-
-* FEEDBACK NETWORK
-VIN VIN 0 {{vdd/4}}
-VOUT VOUT 0 dc {{vdd/4+0.5}} ac 1
-XFB VIN VOUT 0 JPT_FB
-
-* ADC LOAD
-* The switch is driven as tb_wake drives it and VOUT is at AVSS, as before PWRUP. A closed
-* switch empties the sampling capacitor, and an open one leaves it at a level that only
-* leakage sets, which then shares its charge with VOUT at PWRUP.
-VBENCH VBENCH 0 {{vdd}}
-{sample_drive(repository_text("benches/tb_wake.sp"))}
-XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
-VHOLD DRIVE 0 dc 0 ac 1
-XADC_CLOSED DRIVE 0 VBENCH VBENCH 0 BENCH_ADC
-
-.control
-{CONTROL}
-op
-let rf_ohm = 0.5/abs(i(VIN))
-let v_hold_v = v(xadc_bench.hold)
-print rf_ohm v_hold_v
-ac lin 1 100k 100k
-let cf_farad = abs(imag(i(VIN)))/(2*pi*100e3)
-let c_hold_farad = abs(imag(i(VHOLD)))/(2*pi*100e3)
-print cf_farad c_hold_farad
-.endc"""
+def model_deck(name):
+    """A deck of model/decks with its repository includes written out."""
+    return inline(f"model/decks/{name}.sp")
 
 
-def window_sources(t_prechg, t_fastchg):
-    """PWRUP, the bias gate and the PRECHG and FASTCHG sources, with the sequencer's edges."""
-    rise = T_WAKE + 2e-9
-
-    def window(name, length):
-        fall = rise + length
-        return (f"V{name} {name}_SRC 0 pwl(0 0 {T_WAKE} 0 {rise} {{vdd}} {fall} {{vdd}} {fall + 2e-9} 0)\n"
-                f"R{name} {name}_SRC {name} 1k")
-
-    return f"""VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {rise} {{vdd}})
-RPWRUP PWRUP_SRC PWRUP 1k
-VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {rise} 0)
-{window("PRECHG", t_prechg)}
-{window("FASTCHG", t_fastchg)}
-{window("FASTCHG_LONG", LONG_FAST_CHARGE)}"""
-
-
-def vcm_deck(t_prechg, t_fastchg):
-    return f"""{inline("benches/lib/parts.sp")}
-
-* SUPPLIES AND CONTROLS
-VAVDD AVDD 0 {{vdd}}
-VBENCH VBENCH 0 {{vdd}}
-{window_sources(t_prechg, t_fastchg)}
-
-* REFERENCE ALONE
-* The precharge works into a photodiode of its own, so that VIN_PRE and VCM show the
-* charge of each switch as its window ends.
-XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XMINV PWRUP_N PWRUP AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN PWRUP_N PWRUP 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XVCM AVDD 0 PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN_PRE JPT_VCM
-XPD VIN_PRE 0 BENCH_PD
-CW_VCM VCM 0 {wire_load('VCM')}
-CW_PWRUP_N PWRUP_N 0 {wire_load('PWRUP_N')}
-CW_VIN VIN_PRE 0 {wire_load('VIN')}
-CLOAD VCM 0 1p
-
-* BALANCED WAKE-UP
-* Both inputs are on VCM, and the feedback network goes to the precharged photodiode, so the
-* output starts from where it floats in the circuit. The follower's current is the charge
-* that the waking input pair gives VIN. FASTCHG ends late here, so that the output can settle
-* before VCM steps.
-XIBP_BALANCED VBENCH 0 IBP_BALANCED GATE_OFF BENCH_IBP
-XCORE_BALANCED AVDD 0 IBP_BALANCED PWRUP PWRUP_N_BALANCED VIN_BALANCED VCM_BALANCED VOUT_BALANCED JPT_CORE
-EVIN_BALANCED VIN_BALANCED 0 VCM_BALANCED 0 1
-XFB_BALANCED VIN_PRE_BALANCED VOUT_BALANCED 0 JPT_FB
-XADC_BALANCED VOUT_BALANCED 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM_BALANCED AVDD 0 PWRUP PWRUP_N_BALANCED FASTCHG_LONG PRECHG IBP_BALANCED VCM_BALANCED VIN_PRE_BALANCED JPT_VCM
-XPD_BALANCED VIN_PRE_BALANCED 0 BENCH_PD
-CW_VCM_BALANCED VCM_BALANCED 0 {wire_load('VCM')}
-CW_PWRUP_N_BALANCED PWRUP_N_BALANCED 0 {wire_load('PWRUP_N')}
-CW_VIN_BALANCED VIN_PRE_BALANCED 0 {wire_load('VIN')}
-CW_VOUT_BALANCED VOUT_BALANCED 0 {wire_load('VOUT')}
-CLOAD_BALANCED VCM_BALANCED 0 1p
-
-* WAKE-UP WITH THE INPUT BELOW VCM
-* Where this output leaves the balanced one, the first stage has taken over.
-XIBP_LOWER VBENCH 0 IBP_LOWER GATE_OFF BENCH_IBP
-XCORE_LOWER AVDD 0 IBP_LOWER PWRUP PWRUP_N_LOWER VIN_LOWER VCM_LOWER VOUT_LOWER JPT_CORE
-EVIN_LOWER VIN_LOWER SHIFT VCM_LOWER 0 1
-VSHIFT SHIFT 0 {-UNBALANCE}
-XFB_LOWER VIN_PRE_LOWER VOUT_LOWER 0 JPT_FB
-XADC_LOWER VOUT_LOWER 0 VBENCH VBENCH 0 BENCH_ADC
-XVCM_LOWER AVDD 0 PWRUP PWRUP_N_LOWER FASTCHG_LONG PRECHG IBP_LOWER VCM_LOWER VIN_PRE_LOWER JPT_VCM
-XPD_LOWER VIN_PRE_LOWER 0 BENCH_PD
-CW_VCM_LOWER VCM_LOWER 0 {wire_load('VCM')}
-CW_PWRUP_N_LOWER PWRUP_N_LOWER 0 {wire_load('PWRUP_N')}
-CW_VIN_LOWER VIN_PRE_LOWER 0 {wire_load('VIN')}
-CW_VOUT_LOWER VOUT_LOWER 0 {wire_load('VOUT')}
-CLOAD_LOWER VCM_LOWER 0 1p
-
-.control
-{CONTROL}
-save v(VCM) v(VIN_PRE) v(XVCM.PRE_ON) v(XVCM.FAST_ON) v(VOUT_BALANCED) v(VOUT_LOWER) v(VCM_BALANCED) i(EVIN_BALANCED)
-tran 1n 4u 0 2n
-let vcm = v(VCM)
-let vin_pre = v(VIN_PRE)
-let pre_on = v(XVCM.PRE_ON)
-let fast_on = v(XVCM.FAST_ON)
-let vout_balanced = v(VOUT_BALANCED)
-let vout_lower = v(VOUT_LOWER)
-let vcm_balanced = v(VCM_BALANCED)
-let vin_current = i(EVIN_BALANCED)
-wrdata vcm.txt vcm vin_pre pre_on fast_on vout_balanced vout_lower vcm_balanced vin_current
-.endc"""
-
-
-def divider_deck():
-    end = T_WAKE + WINDOW[1] + 0.1e-6
-    return f"""{inline("benches/lib/parts.sp")}
-
-* SUPPLIES AND CONTROLS
-* VIN_HELD stands for VIN where the loop holds it.
-VAVDD AVDD 0 {{vdd}}
-VQUIET AVDD_QUIET 0 dc {{vdd}} ac 1
-VBENCH VBENCH 0 {{vdd}}
-VPWRUP_ON PWRUP_ON 0 {{vdd}}
-VOFF OFF 0 0
-VVIN_HELD VIN_HELD 0 {{vdd/4}}
-VPWRUP PWRUP 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
-XMINV PWRUP_N PWRUP AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN PWRUP_N PWRUP 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XMINV_ON PWRUP_N_ON PWRUP_ON AVDD AVDD sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN_ON PWRUP_N_ON PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-
-* AWAKE, FOR NOISE
-XMINV_QUIET PWRUP_N_QUIET PWRUP_ON AVDD_QUIET AVDD_QUIET sky130_fd_pr__pfet_01v8 {UNIT}
-XMINVN_QUIET PWRUP_N_QUIET PWRUP_ON 0 0 sky130_fd_pr__nfet_01v8 {UNIT}
-XIBP_QUIET VBENCH 0 IBP_QUIET OFF BENCH_IBP
-XVCM_QUIET AVDD_QUIET 0 PWRUP_ON PWRUP_N_QUIET OFF OFF IBP_QUIET VCM_QUIET VIN_HELD JPT_VCM
-CLOAD_QUIET VCM_QUIET 0 1p
-
-* AWAKE, FOR THE STRING
-XIBP_STRING VBENCH 0 IBP_STRING OFF BENCH_IBP
-XVCM_STRING AVDD 0 PWRUP_ON PWRUP_N_ON OFF OFF IBP_STRING VCM_STRING VIN_HELD JPT_VCM
-ISTRING 0 VCM_STRING dc 0 ac 1
-CW_VCM_STRING VCM_STRING 0 {wire_load('VCM')}
-CLOAD_STRING VCM_STRING 0 1p
-
-* WINDOWS
-* Both dividers switch off at the timeout in a steady state, so they are measured in a
-* transient, with PRECHG and FASTCHG high from PWRUP on. One copy is open and the other
-* gives up {LOAD_CURRENT * 1e6:g} uA at VCM and at VIN from PWRUP on.
-XIBP_OPEN VBENCH 0 IBP_OPEN OFF BENCH_IBP
-XVCM_OPEN AVDD 0 PWRUP PWRUP_N PWRUP PWRUP IBP_OPEN VCM_OPEN VIN_OPEN JPT_VCM
-RLEAK_OPEN VIN_OPEN 0 1G
-XIBP_LOAD VBENCH 0 IBP_LOAD OFF BENCH_IBP
-XVCM_LOAD AVDD 0 PWRUP PWRUP_N PWRUP PWRUP IBP_LOAD VCM_LOAD VIN_LOAD JPT_VCM
-RLEAK_LOAD VIN_LOAD 0 1G
-ILOAD_VCM VCM_LOAD 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {LOAD_CURRENT})
-ILOAD_VIN VIN_LOAD 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {LOAD_CURRENT})
-CW_VCM_OPEN VCM_OPEN 0 {wire_load('VCM')}
-CW_VCM_LOAD VCM_LOAD 0 {wire_load('VCM')}
-
-.control
-{CONTROL}
-op
-let vcm_v = v(VCM_STRING)
-print vcm_v
-ac dec 1 10 100k
-let z_string = v(VCM_STRING)
-wrdata string.txt z_string
-noise v(VCM_QUIET) VQUIET dec 10 1k 100k
-setplot noise1
-let vcm_noise = onoise_spectrum
-wrdata vcm_noise.txt vcm_noise
-save v(VCM_OPEN) v(VIN_OPEN) v(VCM_LOAD) v(VIN_LOAD)
-tran 1n {end:.4g} 0 2n
-let vcm_open = v(VCM_OPEN)
-let vin_open = v(VIN_OPEN)
-let vcm_load = v(VCM_LOAD)
-let vin_load = v(VIN_LOAD)
-wrdata window.txt vcm_open vin_open vcm_load vin_load
-.endc"""
-
-
-def core_deck():
-    low = f"{{vdd/4-{OVERDRIVE}}}"
-    return f"""{inline("benches/lib/parts.sp")}
-.options sparse
-
-* SUPPLIES
-VAVDD AVDD 0 {{vdd}}
-VBENCH VBENCH 0 {{vdd}}
-
-* OPEN LOOP
-* The inductor closes the loop at DC only, so the .op sits in the linear range and the
-* input sees the drive alone above a fraction of a hertz.
-XIBP_OPEN VBENCH 0 IBP_OPEN 0 BENCH_IBP
-XCORE_OPEN AVDD 0 IBP_OPEN AVDD PWRUP_N_OPEN VIN_OPEN VCM_OPEN VOUT_OPEN JPT_CORE
-VVCM_OPEN VCM_OPEN 0 {{vdd/4}}
-VDRIVE DRIVE 0 dc 0 ac 1
-CDRIVE DRIVE VIN_OPEN 1
-LLOOP VOUT_OPEN VIN_OPEN 1G
-XFB_OPEN REF_OPEN VOUT_OPEN 0 JPT_FB
-VREF_OPEN REF_OPEN 0 {{vdd/4}}
-XADC_OPEN VOUT_OPEN 0 VBENCH VBENCH 0 BENCH_ADC
-
-* HIGH LIMIT
-XIBP_HIGH VBENCH 0 IBP_HIGH 0 BENCH_IBP
-XCORE_HIGH AVDD 0 IBP_HIGH AVDD PWRUP_N_HIGH VIN_HIGH VCM_HIGH VOUT_HIGH JPT_CORE
-VVCM_HIGH VCM_HIGH 0 {{vdd/4}}
-VVIN_HIGH VIN_HIGH 0 {low}
-XFB_HIGH REF_HIGH VOUT_HIGH 0 JPT_FB
-VREF_HIGH REF_HIGH 0 {{vdd/4}}
-XADC_HIGH VOUT_HIGH 0 VBENCH VBENCH 0 BENCH_ADC
-
-.control
-{CONTROL}
-op
-let vout_high_v = v(VOUT_HIGH)
-print vout_high_v
-ac dec 20 1 1G
-let gain = -v(VOUT_OPEN)/v(VIN_OPEN)
-let drive = i(VDRIVE)
-wrdata open.txt gain drive
-noise v(VOUT_OPEN) VDRIVE dec 20 100 1Meg
-setplot noise1
-let en = inoise_spectrum
-wrdata ota_noise.txt en
-.endc"""
-
-
-def step_deck():
-    low, high = f"{{vdd/4-{OVERDRIVE}}}", f"{{vdd/4+{OVERDRIVE}}}"
-    return f"""{inline("benches/lib/parts.sp")}
-.options sparse
-
-* SUPPLIES
-VAVDD AVDD 0 {{vdd}}
-VBENCH VBENCH 0 {{vdd}}
-
-* WAKE-UP AND SLEW, INPUT OVERDRIVEN
-* Keep this transient apart from the open-loop and high-limit cores. With them in the
-* same circuit the extracted core's transient did not finish within 20 minutes at tt.
-XIBP_STEP VBENCH 0 IBP_STEP GATE_OFF BENCH_IBP
-VGATE GATE_OFF 0 pwl(0 {{vdd}} {T_WAKE} {{vdd}} {T_WAKE + 2e-9} 0)
-VPWRUP PWRUP_SRC 0 pwl(0 0 {T_WAKE} 0 {T_WAKE + 2e-9} {{vdd}})
-RPWRUP PWRUP_SRC PWRUP 1k
-XCORE_STEP AVDD 0 IBP_STEP PWRUP PWRUP_N_STEP VIN_STEP VCM_STEP VOUT_STEP JPT_CORE
-VVCM_STEP VCM_STEP 0 {{vdd/4}}
-VVIN_STEP VIN_STEP 0 pwl(0 {low} 3u {low} 3.002u {high} 5u {high} 5.002u {low})
-XFB_STEP REF_STEP VOUT_STEP 0 JPT_FB
-VREF_STEP REF_STEP 0 {{vdd/4}}
-XADC_STEP VOUT_STEP 0 VBENCH VBENCH 0 BENCH_ADC
-CW_PWRUP_N PWRUP_N_STEP 0 {wire_load('PWRUP_N')}
-
-.control
-{CONTROL}
-save v(VOUT_STEP) v(VIN_STEP)
-tran 2n 7u 0 2n
-let vout = v(VOUT_STEP)
-let vin = v(VIN_STEP)
-wrdata step.txt vout vin
-.endc"""
+def sample_drive(deck):
+    """The sources on SAMPLE and SAMPLE_N of a deck, one each."""
+    sources = [line.split() for line in deck.splitlines() if re.match(r"(?i)^V\S*\s+(SAMPLE|SAMPLE_N)\s", line)]
+    if sorted(words[1].upper() for words in sources) != ["SAMPLE", "SAMPLE_N"]:
+        raise BenchError("SAMPLE and SAMPLE_N must be driven by one source each")
+    return sorted(sources, key=lambda words: words[1].upper())
 
 
 def bench_deck(path, name, values=None):
     """A testbench as its deck writes it, with its includes written out, some .param lines
     set and each file it writes prefixed with name, so that several can share a folder."""
-    lines = repository_text(path).splitlines()[1:]
+    title, *lines = repository_text(path).splitlines()
     body = []
     for line in lines:
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match:
-            body.append(inline(match[1]))
-        elif line.strip().lower() != ".end":
-            body.append(line)
+        body.append(inline(match[1]) if match else line)
     text = "\n".join(body)
     for parameter, value in (values or {}).items():
         text, found = re.subn(rf"(?im)^\.param\s+{parameter}\s*=\s*\S+\s*$", f".param {parameter}={value}", text)
@@ -444,7 +190,7 @@ def bench_deck(path, name, values=None):
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
     if "sky130_fd_sc_hd__buf_2" in text:
         text = kit_cell("sky130_fd_sc_hd__buf_2") + "\n" + text
-    return text
+    return f"{title}\n{text}"
 
 
 def run_length(path):
@@ -724,14 +470,16 @@ def release_charge(columns, c_vcm):
 # COMPARISON
 
 def extract(folder, pool):
-    t_prechg = jpt_model.sequencer_time(jpt_model.PRE_CYCLES)
-    t_fastchg = jpt_model.sequencer_time(jpt_model.FAST_CYCLES)
-    decks = [("vcm", vcm_deck(t_prechg, t_fastchg)),
+    corner_file(folder, jpt_model.sequencer_time(jpt_model.PRE_CYCLES), jpt_model.sequencer_time(jpt_model.FAST_CYCLES))
+    model = {name: model_deck(name) for name in MODEL_DECKS}
+    if sample_drive(model["passive"]) != sample_drive(repository_text(WAKE_BENCH)):
+        raise BenchError(f"model/decks/passive.sp must drive SAMPLE and SAMPLE_N as {WAKE_BENCH} does")
+    decks = [("vcm", model["vcm"]),
              ("wake", bench_deck(WAKE_BENCH, "wake")),
              ("wake_lit", bench_deck(WAKE_BENCH, "wake_lit", {"i_dark": "8u", "i_step": "0"})),
              ("wake_late", bench_deck(WAKE_BENCH, "wake_late", {"t_edge": "-1n"})),
-             ("step", step_deck()), ("core", core_deck()), ("noise", bench_deck("benches/tb_noise.sp", "noise")),
-             ("ac", bench_deck("benches/tb_ac.sp", "ac")), ("passive", passive_deck()), ("divider", divider_deck())]
+             ("step", model["step"]), ("core", model["core"]), ("noise", bench_deck("benches/tb_noise.sp", "noise")),
+             ("ac", bench_deck("benches/tb_ac.sp", "ac")), ("passive", model["passive"]), ("divider", model["divider"])]
 
     # longest first, two at a time
     jobs = {name: pool.submit(run, folder, name, body) for name, body in decks}

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 import types
 
@@ -521,34 +522,94 @@ def test_release_charge_is_the_step_of_each_node_as_its_switch_opens():
         tb_model.release_charge(dict(columns, pre_on=np.full_like(time, 1.8)), c_vcm=14e-12)
 
 
+# DECKS
+
+def corner_values(folder):
+    tb_model.corner_file(str(folder), 0.255e-6, 0.63e-6)
+    with open(os.path.join(folder, tb_model.CORNER_FILE)) as handle:
+        lines = handle.read().splitlines()
+    values = {}
+    for line in lines[1:]:
+        name, value = line.removeprefix(".param ").split("=")
+        values[name] = value
+    return values
+
+
+def test_corner_file_gives_the_windows_drives_and_wire_loads(tmp_path):
+    values = corner_values(tmp_path)
+    assert float(values["t_prechg"]) == 0.255e-6 and float(values["t_fastchg"]) == 0.63e-6
+    assert float(values["t_wake"]) == tb_model.T_WAKE and float(values["unbalance"]) == tb_model.UNBALANCE
+    for net in ["VCM", "PWRUP_N", "VIN", "VOUT"]:
+        assert values[f"c_wire_{net.lower()}"] == tb_model.wire_load(net)
+
+
+@pytest.mark.parametrize("name", tb_model.MODEL_DECKS)
+def test_model_decks_are_whole_and_use_only_given_parameters(name, tmp_path):
+    path = os.path.join(ROOT, "model", "decks", f"{name}.sp")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    assert lines[0].startswith(f"model_{name}: ")
+    assert lines[1] == f".include {tb_model.CORNER_FILE}" and lines[-1] == ".end"
+    assert "set num_threads=1" in lines
+    deck = tb_model.model_deck(name)
+    assert [line for line in deck.splitlines() if line.lower().startswith(".include")] == lines[1:2]
+    given = set(corner_values(tmp_path)) | {"vdd"}
+    used = {word for expression in re.findall(r"\{([^}]*)\}", deck)
+            for word in re.findall(r"[A-Za-z_]\w*", expression)} - {"n"}
+    assert used <= given
+
+
 def test_every_jpt_vcm_instance_has_every_port():
     ports = tb_model.repository_text("design/jpt_vcm.sp").split("\n")[0].split()[2:]
-    decks = tb_model.vcm_deck(0.255e-6, 0.63e-6) + tb_model.divider_deck()
+    decks = tb_model.model_deck("vcm") + tb_model.model_deck("divider")
     lines = [line.split() for line in decks.splitlines() if line.startswith("X") and line.split()[-1] == "JPT_VCM"]
     assert len(lines) == 7
     assert all(len(words) == len(ports) + 2 for words in lines)
 
 
 def test_the_transient_is_kept_apart_from_the_open_loop():
-    assert "tran" not in tb_model.core_deck()
-    assert "CDRIVE" not in tb_model.step_deck() and "tran" in tb_model.step_deck()
+    analysis = re.compile(r"(?m)^\s*tran\s")
+    assert not analysis.search(tb_model.model_deck("core"))
+    assert "CDRIVE" not in tb_model.model_deck("step") and analysis.search(tb_model.model_deck("step"))
 
 
-def test_sampling_switch_is_driven_as_the_wake_bench_drives_it():
+def test_sampling_switch_is_driven_as_the_wake_bench_drives_it(tmp_path, monkeypatch):
     bench = tb_model.repository_text("benches/tb_wake.sp")
+    deck = tb_model.model_deck("passive")
     drive = tb_model.sample_drive(bench)
-    sources = [line for line in drive.splitlines() if line.startswith("V")]
-    assert sorted(line.split()[1] for line in sources) == ["SAMPLE", "SAMPLE_N"]
-    assert all(line in bench.splitlines() for line in drive.splitlines())
-    assert "XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC" in tb_model.passive_deck()
+    assert [words[1] for words in drive] == ["SAMPLE", "SAMPLE_N"]
+    assert tb_model.sample_drive(deck) == drive
+    assert "XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC" in deck
     without = "\n".join(line for line in bench.splitlines() if not line.startswith("VSAMPLE_N"))
     with pytest.raises(tb_model.BenchError):
         tb_model.sample_drive(without)
+
+    # a passive deck that opens the switch is refused before anything runs
+    shipped = tb_model.model_deck
+    opened = deck.replace("VSAMPLE SAMPLE 0 {vdd}", "VSAMPLE SAMPLE 0 0")
+    monkeypatch.setattr(tb_model, "model_deck", lambda name: opened if name == "passive" else shipped(name))
+    with pytest.raises(tb_model.BenchError, match="SAMPLE"):
+        tb_model.extract(str(tmp_path), pool=None)
+
+
+def test_deck_is_run_with_the_header_and_cells_after_its_title(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(tb_model.subprocess, "run", lambda *args, **kwargs: types.SimpleNamespace(returncode=0))
+    tb_model.run(str(tmp_path), "passive", tb_model.model_deck("passive"))
+    with open(tmp_path / "passive.sp") as handle:
+        lines = handle.read().splitlines()
+    assert lines[0].startswith("model_passive: ")
+    assert lines[1:4] == [f".include {os.path.abspath('header.spice')}", f".include {os.path.abspath('cells.spice')}",
+                          f".include {tb_model.CORNER_FILE}"]
+    with pytest.raises(tb_model.BenchError, match=".end"):
+        tb_model.run(str(tmp_path), "passive", tb_model.model_deck("passive").removesuffix(".end"))
 
 
 def test_bench_decks_set_their_parameters_and_own_files(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     deck = tb_model.bench_deck("benches/tb_wake.sp", "wake_late", {"t_edge": "-1n"})
+    assert deck.splitlines()[0] == tb_model.repository_text("benches/tb_wake.sp").splitlines()[0]
     assert ".param t_edge=-1n" in deck.splitlines()
     assert "wrdata wake_late_wake.txt" in deck
     assert ".include" not in deck.lower() and "$ROOT" not in deck
