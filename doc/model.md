@@ -39,27 +39,49 @@ t_settle is taken with the testbench's own functions from benches/measure.py. It
 
 ## Parameters
 
-tb_model writes ten decks into its run folder and runs them two at a time, the longest first. Each deck includes the corner header and the cells that signoff gives, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists. The decks that wake a core or the reference put on VCM, PWRUP_N, VIN and VOUT every capacitance that design/jpt_top_wires.sp gives each of them, lumped to AVSS. Five decks are block runs, and every parameter comes from them:
+tb_model runs ten decks in its run folder, two at a time and the longest first. Five are block runs, and every parameter comes from them. They are plain ngspice decks in model/decks, one a file:
+
+| Deck | Circuit |
+|---|---|
+| model/decks/passive.sp | JPT_FB alone, and the bench ADC load open and closed |
+| model/decks/core.sp | JPT_CORE open loop and with its input overdriven, .op, .ac and .noise |
+| model/decks/step.sp | JPT_CORE waking with its input stepped around VCM, transient |
+| model/decks/divider.sp | JPT_VCM awake, and two copies with both charge windows open, .op, .ac, .noise and transient |
+| model/decks/vcm.sp | JPT_VCM alone, a balanced core and a core with its input below VCM, each on its own JPT_VCM, waking on the sequencer's windows |
+
+Each deck is written into the run folder with the corner header and the cells that signoff gives included after its title line, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists, and with its repository includes written out. Every deck then includes model_corner.sp, which tb_model writes into the run folder at each corner. It holds the values that the decks share with the extraction, as .param lines:
+
+| Parameter | Value |
+|---|---|
+| t_wake | start of the 2 ns PWRUP edge, 0.2 us |
+| t_prechg, t_fastchg | PRECHG and FASTCHG windows of the sequencer with the counts of rtl/jpt_seq.sv, 0.255 and 0.630 us |
+| t_fastchg_long | FASTCHG window of the cores of the VCM deck, 1 us |
+| overdrive | input overdrive of the core and step decks, 0.2 V |
+| unbalance | VCM - VIN of the lower core, 40 mV |
+| load_current | current drawn from the loaded dividers, 2 uA |
+| c_wire_vcm, c_wire_pwrup_n, c_wire_vin, c_wire_vout | every capacitance that design/jpt_top_wires.sp gives the net, lumped to AVSS |
+
+The decks that wake a core or the reference put the wire loads on VCM, PWRUP_N, VIN and VOUT. The passive deck drives the ADC switch with the two sources of tb_wake, copied, and tb_model refuses to run when they differ from those of benches/tb_wake.sp. The parameters come from the decks as follows:
 
 | Parameter | Meaning | Block run |
 |---|---|---|
-| rf, cf | feedback network | passive deck, .op at 0.5 V across JPT_FB and .ac at 100 kHz |
-| v_hold, c_hold | ADC sampling capacitor before PWRUP, and its value | passive deck, bench ADC load with SAMPLE and SAMPLE_N driven by the sources of tb_wake and VOUT at AVSS (.op), and closed (.ac) |
-| a0, gbw, f2 | OTA gain, gain-bandwidth, effective second pole | core deck, JPT_CORE open loop with the JPT_FB and ADC loads, .ac |
-| cin | photodiode (15 pF) and OTA input (c_ota) | core deck, drive current of the open-loop input at 100 kHz |
-| en_white, f_flicker | OTA input noise | core deck, .noise of the open loop, fitted from 100 Hz to 100 kHz |
-| vout_high | output high limit | core deck, .op with the input 0.2 V below VCM |
-| slew_up, slew_down, t_recover | slew between 30 and 70 % of the swing, delay to leave the rail | step deck, input stepped by 0.4 V around VCM |
-| vcm, r_string | string alone | divider deck, .op and .ac at 10 Hz of an awake JPT_VCM with FASTCHG and PRECHG low |
-| c_vcm | VCM node | divider deck, .ac at 100 kHz, plus c_ota |
-| en_vcm | VCM noise at 10 kHz | divider deck, .noise of the same JPT_VCM |
-| v_fast, r_fast, v_pre, r_precharge | the two dividers with their switches | divider deck, transient of two JPT_VCM with FASTCHG and PRECHG high from PWRUP, one open and one giving up 2 uA at VCM and at VIN, averaged from 0.5 to 0.7 us after PWRUP |
-| q_release_vin, q_release_vcm | switch charge as PRECHG and FASTCHG fall | VCM deck, JPT_VCM alone on the sequencer's windows, step of VIN_PRE (times 15 pF) and of VCM (times c_vcm less c_ota) |
-| t_bias, slew_wake, t_land, v_start | output-stage rise | VCM deck, balanced core |
-| v_relax, tau_relax | relaxation after the rise | VCM deck, balanced core |
-| t_start | first stage takes over | VCM deck, core with VIN 40 mV below VCM, against the balanced core |
-| q_wake, t_charge, charge_span | charge that the waking input pair gives VIN | VCM deck, balanced core, follower current plus c_ota VCM |
-| q_wake_vcm, t_charge_vcm, charge_span_vcm | charge that the waking input pair gives VCM | VCM deck, balanced core's VCM, fitted |
+| rf, cf | feedback network | passive.sp, .op at 0.5 V across JPT_FB and .ac at 100 kHz |
+| v_hold, c_hold | ADC sampling capacitor before PWRUP, and its value | passive.sp, bench ADC load with SAMPLE and SAMPLE_N driven by the sources of tb_wake and VOUT at AVSS (.op), and closed (.ac) |
+| a0, gbw, f2 | OTA gain, gain-bandwidth, effective second pole | core.sp, JPT_CORE open loop with the JPT_FB and ADC loads, .ac |
+| cin | photodiode (15 pF) and OTA input (c_ota) | core.sp, drive current of the open-loop input at 100 kHz |
+| en_white, f_flicker | OTA input noise | core.sp, .noise of the open loop, fitted from 100 Hz to 100 kHz |
+| vout_high | output high limit | core.sp, .op with the input 0.2 V below VCM |
+| slew_up, slew_down, t_recover | slew between 30 and 70 % of the swing, delay to leave the rail | step.sp, input stepped by 0.4 V around VCM |
+| vcm, r_string | string alone | divider.sp, .op and .ac at 10 Hz of an awake JPT_VCM with FASTCHG and PRECHG low |
+| c_vcm | VCM node | divider.sp, .ac at 100 kHz, plus c_ota |
+| en_vcm | VCM noise at 10 kHz | divider.sp, .noise of the same JPT_VCM |
+| v_fast, r_fast, v_pre, r_precharge | the two dividers with their switches | divider.sp, transient of two JPT_VCM with FASTCHG and PRECHG high from PWRUP, one open and one giving up 2 uA at VCM and at VIN, averaged from 0.5 to 0.7 us after PWRUP |
+| q_release_vin, q_release_vcm | switch charge as PRECHG and FASTCHG fall | vcm.sp, JPT_VCM alone on the sequencer's windows, step of VIN_PRE (times 15 pF) and of VCM (times c_vcm less c_ota) |
+| t_bias, slew_wake, t_land, v_start | output-stage rise | vcm.sp, balanced core |
+| v_relax, tau_relax | relaxation after the rise | vcm.sp, balanced core |
+| t_start | first stage takes over | vcm.sp, core with VIN 40 mV below VCM, against the balanced core |
+| q_wake, t_charge, charge_span | charge that the waking input pair gives VIN | vcm.sp, balanced core, follower current plus c_ota VCM |
+| q_wake_vcm, t_charge_vcm, charge_span_vcm | charge that the waking input pair gives VCM | vcm.sp, balanced core's VCM, fitted |
 
 The dividers are measured in a transient because the RC timeout of JPT_VCM ends both windows in any steady state, so an .op sees them off. The window ends well before the earliest timeout (1.3 us). The solution uses the string alone for r_string, VCM with FASTCHG high for r_fast in parallel with it, and VIN for r_precharge, which VIN sees alone.
 
@@ -73,7 +95,7 @@ The parameters are written to model_params.json in the run folder. The transient
 
 ## Comparison
 
-The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
+The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
 
 The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim. The full `signoff run` of the same commit gave the same settle_err_pct at every corner.
 
@@ -86,6 +108,8 @@ The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model`, on t
 | ff_hot | 0.993 | 1.071 | 7.91 |
 
 The row is met at every corner. The least margin is at ff_hot, where the model approaches the band more slowly after PRECHG falls.
+
+We checked the decks of model/decks against the decks that tb_model used to write out from its own text, with `signoff sim signoff/jaspulsetia.toml tb_model` at tt and at ss_hot on each. Every figure that the bench prints, from the model and from the transistors, came out the same to the digits printed (at tt, t_settle 1.133 us from the model and 1.1281 us from the transistors, settle_err_pct 0.43867; at ss_hot, 1.2014 us, 1.2381 us and 2.962). The fitted parameters agreed to within two parts in a billion.
 
 The held-out figures come from the same runs:
 
@@ -125,6 +149,6 @@ With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2
 
 ## Tests
 
-tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
