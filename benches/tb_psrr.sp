@@ -22,7 +22,7 @@ VOFF GATE_OFF 0 0
 
 * DEVICE UNDER TEST
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP FASTCHG PRECHG VIN VCM VOUT JPT_TOP
+XDUT AVDD 0 IBP_1U PWRUP FASTCHG PRECHG 0 0 VIN VCM VOUT JPT_TOP
 XPD VIN 0 BENCH_PD
 IPH VIN 0 0
 XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC

@@ -19,7 +19,7 @@ VOFF GATE_OFF 0 0
 * DEVICE UNDER TEST
 * IPH carries the AC stimulus of tb_ac and tb_noise and the sweep of tb_lin.
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP FASTCHG PRECHG VIN VCM VOUT JPT_TOP
+XDUT AVDD 0 IBP_1U PWRUP FASTCHG PRECHG 0 0 VIN VCM VOUT JPT_TOP
 XPD VIN 0 BENCH_PD
 IPH VIN 0 dc 0 ac 1
 XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
