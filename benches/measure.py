@@ -165,6 +165,84 @@ def wake(columns, band=4e-3, final_window=1e-6):
     }
 
 
+# AMBIENT MODE
+
+LED_CURRENT = 4e-6   # i_led of tb_amb
+AMBIENT_LEVELS = {"0": "0", "0.25u": "0p25u", "1u": "1u", "4u": "4u", "8u": "8u"}
+AMBIENT_COLUMNS = ["time", "v(VOUT)", "v(VCM)", "v(READY)", "v(PWRUP)", "v(LED_ON)", "v(XDUT.AMB_SAMPLE)",
+                   "v(AVDD)", "i(VAVDD)"]
+
+
+def ambient_run(columns, final_window=0.5e-6):
+    """Times and VOUT - VCM of one run of tb_amb, from PWRUP."""
+    time = columns["time"]
+    half = columns["v(AVDD)"] / 2
+    difference = columns["v(VOUT)"] - columns["v(VCM)"]
+    t_pwrup = rising_edge(time, columns["v(PWRUP)"], half)
+    if t_pwrup is None:
+        raise MeasureError("PWRUP never rises")
+    t_ready = rising_edge(time, columns["v(READY)"], half, t_pwrup)
+    if t_ready is None:
+        raise MeasureError("READY never rises")
+    if time[-1] - t_ready < final_window:
+        raise MeasureError("run ends too soon after READY")
+    run = {
+        "t_ready": t_ready - t_pwrup,
+        "reading": np.interp(t_ready, time, difference),
+        "final": window_mean(time, difference, time[-1] - final_window),
+        "idd": -window_mean(time, columns["i(VAVDD)"], time[-1] - final_window),
+    }
+    t_hold = falling_edge(time, columns["v(XDUT.AMB_SAMPLE)"], half, t_pwrup)
+    if t_hold is not None:
+        t_led = rising_edge(time, columns["v(LED_ON)"], half, t_hold)
+        if t_led is None:
+            raise MeasureError("LED_ON never rises after the hold")
+        run["t_hold"] = t_hold - t_pwrup
+        run["hold"] = np.interp(t_hold, time, difference)
+        run["step"] = np.interp(t_led, time, difference) - run["hold"]
+    return run
+
+
+def ambient(folder):
+    """Figures of tb_amb: every level and case against the run with the mode off."""
+    def load(name):
+        return ambient_run(read_table(os.path.join(folder, f"amb_{name}.txt"), AMBIENT_COLUMNS))
+
+    reference = load("reference")
+    if "hold" in reference:
+        raise MeasureError("AMB_SAMPLE falls in the run with the mode off")
+    zt_led = reference["final"]
+    figures = {"amb_zt_led_mv": zt_led * 1e3}
+    worst = {"amb_ready_us": 0.0, "amb_read_mv": 0.0, "amb_hold_mv": 0.0, "amb_step_mv": 0.0}
+    for level, tag in AMBIENT_LEVELS.items():
+        run = load(level)
+        if "hold" not in run:
+            raise MeasureError(f"AMB_SAMPLE never falls at {level}A")
+        error = run["reading"] - zt_led
+        figures[f"amb_ready_{tag}_us"] = run["t_ready"] * 1e6
+        figures[f"amb_read_{tag}_mv"] = error * 1e3
+        figures[f"amb_hold_{tag}_mv"] = run["hold"] * 1e3
+        figures[f"amb_step_{tag}_mv"] = run["step"] * 1e3
+        worst["amb_ready_us"] = max(worst["amb_ready_us"], run["t_ready"] * 1e6)
+        worst["amb_read_mv"] = max(worst["amb_read_mv"], abs(error) * 1e3)
+        worst["amb_hold_mv"] = max(worst["amb_hold_mv"], abs(run["hold"]) * 1e3)
+        worst["amb_step_mv"] = max(worst["amb_step_mv"], abs(run["step"]) * 1e3)
+        if level == "8u":
+            figures["amb_idd_8u_ua"] = run["idd"] * 1e6
+    figures.update(worst)
+
+    ramp = load("ramp")
+    figures["amb_ramp_mv"] = abs(ramp["reading"] - zt_led) * 1e3
+    late = load("late")
+    figures["amb_ready_late_us"] = late["t_ready"] * 1e6
+    figures["amb_read_late_mv"] = abs(late["reading"] - zt_led) * 1e3
+    over = load("over")
+    figures["amb_over_ready_us"] = over["t_ready"] * 1e6
+    figures["amb_over_vout_mv"] = over["reading"] * 1e3
+    figures["amb_over_excess_ua"] = (over["reading"] - zt_led) / (zt_led / LED_CURRENT) * 1e6
+    return figures
+
+
 # LOOP GAIN
 
 def tian_loop_gain(v_x, v_y, i_probe):
@@ -229,6 +307,7 @@ BENCHES = {
     "wake": ("wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "avdd", "fastchg", "prechg", "iph", "idd"], wake),
     "loop": ("loop.txt", ["frequency", "v_x", "v_y", "i_probe"], loop),
     "lin": ("lin.txt", ["vout"], linearity),
+    "amb": (None, None, ambient),
 }
 
 
@@ -239,7 +318,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     filename, names, measure = BENCHES[args.bench]
     try:
-        figures = measure(read_table(os.path.join(args.dir, filename), names))
+        if filename is None:
+            figures = measure(args.dir)
+        else:
+            figures = measure(read_table(os.path.join(args.dir, filename), names))
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -72,7 +72,7 @@ XMCPO VCP AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.5
 
 * SERVO
 * Folded cascode from VOUT - VIN to the hold node. The pair is degenerated to
-* 6.6 uS, so the loop crosses below the TIA's poles at 9 uA, and 4 uA of tail
+* 12 uS, so the loop crosses below the TIA's poles at 10 uA, and 4 uA of tail
 * slews the 2 pF at 2 V/us.
 XMTAIL TAIL BIAS_P AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=8 mult=8
 XRDA1 TAIL DEG_A1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
@@ -80,27 +80,13 @@ XRDA2 DEG_A1 DEG_A2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDA3 DEG_A2 DEG_A3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDA4 DEG_A3 DEG_A4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDA5 DEG_A4 DEG_A5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA6 DEG_A5 DEG_A6 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA7 DEG_A6 DEG_A7 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA8 DEG_A7 DEG_A8 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA9 DEG_A8 DEG_A9 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA10 DEG_A9 DEG_A10 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA11 DEG_A10 DEG_A11 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA12 DEG_A11 DEG_A12 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA13 DEG_A12 DEG_A AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRDA6 DEG_A5 DEG_A AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB1 TAIL DEG_B1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB2 DEG_B1 DEG_B2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB3 DEG_B2 DEG_B3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB4 DEG_B3 DEG_B4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB5 DEG_B4 DEG_B5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB6 DEG_B5 DEG_B6 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB7 DEG_B6 DEG_B7 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB8 DEG_B7 DEG_B8 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB9 DEG_B8 DEG_B9 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB10 DEG_B9 DEG_B10 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB11 DEG_B10 DEG_B11 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB12 DEG_B11 DEG_B12 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB13 DEG_B12 DEG_B AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRDB6 DEG_B5 DEG_B AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 * Low-threshold pair, so its tail keeps 0.5 V at VIN = 0.43 V and 1.7 V
 XMINA FOLD_A VIN DEG_A AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMINB FOLD_B VOUT DEG_B AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
@@ -141,33 +127,67 @@ XCH HOLD AVDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10  ; 2 pF, kT/C 1.
 XMHOFF HOLD AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * PRESET
-* C_H first shares its charge with 3 pF kept at AVSS, which leaves the gate
-* below its dark value at every corner, and a replica of the source carrying
-* the floor current then lifts it to that value.
+* C_H first shares its charge with 0.6 pF kept at AVSS, which puts the gate
+* near 0.77 AVDD at once, and a replica of the source at 2 uA then pulls it to
+* the gate drive of the floor current within the fast-charge window.
 XMPSN HOLD PRESET SHARE AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSP HOLD PRESET_N SHARE AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSD SHARE PRESET_N AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
-XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=15 mult=15
+XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=3 mult=3
 XRREP1 AVDD REPLICA_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRREP2 REPLICA_1 REPLICA_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRREP3 REPLICA_2 REPLICA_T AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XMREP REPLICA REPLICA REPLICA_T AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=16 mult=16
-XMREPN REPLICA PRESET REPLICA_S AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
-XMREPS REPLICA_S BIAS_N2 AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2  ; 1 uA, the floor
+XRREP3 REPLICA_2 REPLICA_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRREP4 REPLICA_3 REPLICA_4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRREP5 REPLICA_4 REPLICA_5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRREP6 REPLICA_5 REPLICA_T AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XMREP REPLICA REPLICA REPLICA_T AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=16 mult=16
+XMREPN REPLICA PRESET REPLICA_S AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=4 mult=4
+XMREPS REPLICA_S BIAS_N2 AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=4 mult=4  ; 2 uA, near the floor
 XMRSN SHARE PRESET REPLICA AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMRSP SHARE PRESET_N REPLICA AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 
 * SOURCE
-* Sixteen units at 0.56 uA a unit leave the gate 0.28 V above AVSS at 9 uA and
-* ss_cold, still inside the servo's range. Three units of degeneration (29.5
-* kOhm, 0.82 pA/rtHz at 85 C) are all that range allows.
+* Low-threshold units leave room for 59 kOhm of degeneration (0.58 pA/rtHz at
+* 85 C) and keep the gate 0.36 V above AVSS at 10 uA and ss_cold. They leak
+* with the gate at AVDD, so an NMOS switch opens the drain when the mode is
+* off.
 XRS1 AVDD SRC_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRS2 SRC_1 SRC_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRS3 SRC_2 SRC AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XMSRC VIN HOLD SRC AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=16 mult=16
+XRS3 SRC_2 SRC_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRS4 SRC_3 SRC_4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRS5 SRC_4 SRC_5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRS6 SRC_5 SRC AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XMSRC SRC_D HOLD SRC AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=16 mult=16
+XMSRCS VIN AMB_MODE SRC_D AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 
 * FLOOR
-* 1 uA always flows through the source in the mode, so its gm never falls to
-* zero in the dark and the loop gain varies by less than two over the range.
-XMFLOOR VIN BIAS_N2 AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
+* About 1.9 uA always flows through the source in the mode, so its gm never
+* falls to zero in the dark and the loop gain varies by less than 1.5 over the
+* range. A resistor sets it, because the flicker noise of a mirror sink here
+* came to 5 pA/rtHz at 10 kHz, against 0.29 pA/rtHz for 236 kOhm at 85 C.
+XMFLS VIN AMB_MODE FLOOR_T AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
+XRFL1 FLOOR_T FLOOR_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL2 FLOOR_1 FLOOR_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL3 FLOOR_2 FLOOR_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL4 FLOOR_3 FLOOR_4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL5 FLOOR_4 FLOOR_5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL6 FLOOR_5 FLOOR_6 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL7 FLOOR_6 FLOOR_7 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL8 FLOOR_7 FLOOR_8 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL9 FLOOR_8 FLOOR_9 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL10 FLOOR_9 FLOOR_10 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL11 FLOOR_10 FLOOR_11 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL12 FLOOR_11 FLOOR_12 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL13 FLOOR_12 FLOOR_13 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL14 FLOOR_13 FLOOR_14 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL15 FLOOR_14 FLOOR_15 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL16 FLOOR_15 FLOOR_16 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL17 FLOOR_16 FLOOR_17 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL18 FLOOR_17 FLOOR_18 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL19 FLOOR_18 FLOOR_19 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL20 FLOOR_19 FLOOR_20 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL21 FLOOR_20 FLOOR_21 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL22 FLOOR_21 FLOOR_22 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL23 FLOOR_22 FLOOR_23 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL24 FLOOR_23 AVSS AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 .ends JPT_AMB
