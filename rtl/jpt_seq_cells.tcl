@@ -3,7 +3,7 @@
 set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set routed build/seq/flow/results/sky130hd/jpt_seq/base/6_final.odb
 set output build/seq/jpt_seq_cells.sp
-set ports {AVDD AVSS PWRUP CLK READY FASTCHG PRECHG}
+set ports {AVDD AVSS PWRUP CLK AMB_EN READY FASTCHG PRECHG AMB_SAMPLE LED_ON AMB_MODE}
 
 # LOAD
 read_db $routed
@@ -51,23 +51,38 @@ foreach kind {Nets Insts} {
 write_cdl -masters $cells/spice/sky130_fd_sc_hd.spice $output.cdl
 
 # write_cdl sorts the ports by name, so the header is replaced to give the
-# project's port order and the subcircuit name of the d_cosim view.
+# project's port order and the subcircuit name of the d_cosim view. A long
+# header goes on over continuation lines, which are read into it.
 set source [open $output.cdl r]
 set text [read $source]
 close $source
 file delete $output.cdl
 
 set lines {}
+set header {}
 foreach line [split [string trimright $text] "\n"] {
   if {[regexp -nocase {^\.SUBCKT\s+jpt_seq\s+(.*)$} $line -> written]} {
-    if {[lsort $written] ne [lsort $ports]} {
-      error "routed ports are $written, expected $ports"
+    set header $written
+    continue
+  }
+  if {$header ne {}} {
+    if {[regexp {^\+\s*(.*)$} $line -> more]} {
+      append header " $more"
+      continue
     }
-    set line ".subckt JPT_SEQ $ports"
-  } elseif {[regexp -nocase {^\.ENDS} $line]} {
+    if {[lsort $header] ne [lsort $ports]} {
+      error "routed ports are $header, expected $ports"
+    }
+    lappend lines ".subckt JPT_SEQ $ports"
+    set header {}
+  }
+  if {[regexp -nocase {^\.ENDS} $line]} {
     set line ".ends JPT_SEQ"
   }
   lappend lines $line
+}
+if {[lsearch -regexp $lines {^\.subckt JPT_SEQ }] < 0} {
+  error "no subcircuit jpt_seq in [file tail $output].cdl"
 }
 set sink [open $output w]
 puts $sink [join $lines "\n"]
