@@ -18,7 +18,8 @@ VOFF GATE_OFF 0 {vdd}
 
 * DEVICE UNDER TEST
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP CLK VIN VCM VOUT READY JPT_IP
+VAMB_EN AMB_EN 0 0
+XDUT AVDD 0 IBP_1U PWRUP CLK AMB_EN VIN VCM VOUT READY LED_ON JPT_IP
 XPD VIN 0 BENCH_PD
 IPH VIN 0 0
 XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC

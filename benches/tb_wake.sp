@@ -32,7 +32,8 @@ VOFF GATE_OFF 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+2n} 0)
 * DEVICE UNDER TEST
 * IPH_MON carries the photocurrent in amperes as volts, for the measurement.
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
-XDUT AVDD 0 IBP_1U PWRUP CLK VIN VCM VOUT READY JPT_IP
+VAMB_EN AMB_EN 0 0
+XDUT AVDD 0 IBP_1U PWRUP CLK AMB_EN VIN VCM VOUT READY LED_ON JPT_IP
 XPD VIN 0 BENCH_PD
 VIPH IPH_MON 0 pwl(0 {i_dark} {t_wake} {i_dark} {t_wake+2n} {i_dark+i_step})
 BIPH VIN 0 I=v(IPH_MON)
