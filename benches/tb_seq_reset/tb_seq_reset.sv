@@ -3,10 +3,14 @@
 module tb_seq_reset;
 
   logic PWRUP;                   // unknown until the supply is up
+  logic AMB_EN;
   logic CLK = 1'b0;
   wire  READY;
   wire  FASTCHG;
   wire  PRECHG;
+  wire  AMB_SAMPLE;
+  wire  LED_ON;
+  wire  AMB_MODE;
 
   int   unknowns = 0;
   int   samples  = 0;
@@ -14,15 +18,21 @@ module tb_seq_reset;
   bit   saw_ready = 1'b0;
   bit   saw_fast_fall = 1'b0;
   bit   saw_pre_fall = 1'b0;
+  bit   saw_sample_fall = 1'b0;
+  bit   saw_led_rise = 1'b0;
 
   always #62.5 CLK = ~CLK;
 
   jpt_seq dut (
-    .PWRUP   (PWRUP),
-    .CLK     (CLK),
-    .READY   (READY),
-    .FASTCHG (FASTCHG),
-    .PRECHG  (PRECHG)
+    .PWRUP      (PWRUP),
+    .CLK        (CLK),
+    .AMB_EN     (AMB_EN),
+    .READY      (READY),
+    .FASTCHG    (FASTCHG),
+    .PRECHG     (PRECHG),
+    .AMB_SAMPLE (AMB_SAMPLE),
+    .LED_ON     (LED_ON),
+    .AMB_MODE   (AMB_MODE)
   );
 
   // SAMPLING
@@ -30,17 +40,18 @@ module tb_seq_reset;
     samples = samples + 1;
     // Each output is tested on its own because Icarus 13 reports any
     // concatenation of nets as unknown.
-    if ($isunknown(READY) || $isunknown(FASTCHG) || $isunknown(PRECHG)) begin
+    if ($isunknown(READY) || $isunknown(FASTCHG) || $isunknown(PRECHG) ||
+        $isunknown(AMB_SAMPLE) || $isunknown(LED_ON) || $isunknown(AMB_MODE)) begin
       unknowns = unknowns + 1;
       if (unknowns <= 10)
-        $display("unknown output at %0t: PWRUP %b READY %b FASTCHG %b PRECHG %b",
-                 $realtime, PWRUP, READY, FASTCHG, PRECHG);
+        $display("unknown output at %0t: PWRUP %b AMB_EN %b READY %b FASTCHG %b PRECHG %b AMB_SAMPLE %b LED_ON %b AMB_MODE %b",
+                 $realtime, PWRUP, AMB_EN, READY, FASTCHG, PRECHG, AMB_SAMPLE, LED_ON, AMB_MODE);
     end
   endtask
 
   always #1 if (sampling) sample();
 
-  always @(READY or FASTCHG or PRECHG) if (sampling) sample();
+  always @(READY or FASTCHG or PRECHG or AMB_SAMPLE or LED_ON or AMB_MODE) if (sampling) sample();
 
   always @(posedge READY) saw_ready = 1'b1;
 
@@ -48,11 +59,19 @@ module tb_seq_reset;
 
   always @(negedge PRECHG) if (PWRUP === 1'b1) saw_pre_fall = 1'b1;
 
+  always @(negedge AMB_SAMPLE) if (PWRUP === 1'b1) saw_sample_fall = 1'b1;
+
+  always @(posedge LED_ON) if (AMB_MODE === 1'b1) saw_led_rise = 1'b1;
+
   // WAKE-UPS
-  // The first starts in a high phase of CLK and the second in a low phase.
-  // The third ends during the count and the fourth in the precharge window.
+  // Without the mode, the first starts in a high phase of CLK and the second
+  // in a low phase. The third ends during the count and the fourth in the
+  // precharge window. With the mode, the fifth and sixth reach READY in
+  // either phase, with AMB_EN dropped during the sixth, and the seventh ends
+  // in the wait for LED_ON.
   initial begin
     #20 PWRUP = 1'b0;
+    AMB_EN = 1'b0;
 `ifdef CLOCK_GATE_START
     // The latch in the clock-gate cell has no reset, and the held clock keeps it
     // closed while PWRUP is low. The kit's model leaves it unknown, and a flop
@@ -75,10 +94,20 @@ module tb_seq_reset;
     #1200.4 PWRUP = 1'b0;
     #300    PWRUP = 1'b1;
     #200.3  PWRUP = 1'b0;
+    #100    AMB_EN = 1'b1;
+    #410.3  PWRUP = 1'b1;
+    #4500   PWRUP = 1'b0;
+    #397.9  PWRUP = 1'b1;
+    #1000.2 AMB_EN = 1'b0;
+    #3500   PWRUP = 1'b0;
+    #100    AMB_EN = 1'b1;
+    #200.7  PWRUP = 1'b1;
+    #3000.4 PWRUP = 1'b0;
     #1000;
 
     $display("samples = %0d", samples);
-    if (unknowns == 0 && (samples == 0 || !saw_ready || !saw_fast_fall || !saw_pre_fall))
+    if (unknowns == 0 && (samples == 0 || !saw_ready || !saw_fast_fall || !saw_pre_fall ||
+                          !saw_sample_fall || !saw_led_rise))
       $fatal(1, "the wake-up was not exercised");
     $display("unknowns = %0d", unknowns);
     $finish;
