@@ -18,7 +18,8 @@ deps: .deps-installed
 include rtl/seq.mk
 
 # DRAWN BLOCKS
-layout: build/layout/JPT_CORE.gds build/layout/JPT_FB.gds build/layout/JPT_VCM.gds build/layout/JPT_TOP.gds
+layout: build/layout/JPT_CORE.gds build/layout/JPT_FB.gds build/layout/JPT_VCM.gds build/layout/JPT_AMB.gds \
+	build/layout/JPT_TOP.gds
 
 build/layout/JPT_CORE.gds: .deps-installed layout/jpt_core_layout.py design/jpt_bias.sp design/jpt_ota.sp design/jpt_core.sp
 	$(PYTHON) layout/jpt_core_layout.py --out $@
@@ -31,9 +32,15 @@ build/layout/JPT_FB.gds: .deps-installed layout/jpt_fb_layout.py design/jpt_fb.s
 build/layout/JPT_VCM.gds: .deps-installed layout/jpt_vcm_layout.py design/jpt_vcm.sp layout/jpt_core_layout.py
 	$(PYTHON) layout/jpt_vcm_layout.py --out $@
 
+# DRAWN AMBIENT CANCELLATION
+build/layout/JPT_AMB.gds: .deps-installed layout/jpt_amb_layout.py design/jpt_amb.sp layout/jpt_core_layout.py \
+		layout/jpt_vcm_layout.py
+	$(PYTHON) layout/jpt_amb_layout.py --out $@
+
 # FLOORPLAN, LEF AND WIRE LOADS
 # design/jpt_top_wires.sp is written here and committed.
-build/layout/JPT_TOP.gds: layout/jpt_top_layout.py build/layout/JPT_CORE.gds build/layout/JPT_FB.gds build/layout/JPT_VCM.gds
+build/layout/JPT_TOP.gds: layout/jpt_top_layout.py build/layout/JPT_CORE.gds build/layout/JPT_FB.gds build/layout/JPT_VCM.gds \
+		build/layout/JPT_AMB.gds
 	$(PYTHON) layout/jpt_top_layout.py --out $@ --lef build/layout/JPT_TOP.lef --loads design/jpt_top_wires.sp
 
 # SIZING TABLES
