@@ -13,5 +13,5 @@ XAMB AVDD AVSS IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT JPT_AMB
 XFB VIN VOUT AVSS JPT_FB
 
 * WIRING BETWEEN THE BLOCKS
-XWIRES AVSS AVDD IBP_1U PWRUP PWRUP_N FASTCHG PRECHG VIN VCM VOUT JPT_TOP_WIRES
+XWIRES AVSS AVDD IBP_1U PWRUP PWRUP_N FASTCHG PRECHG AMB_MODE AMB_SAMPLE VIN VCM VOUT JPT_TOP_WIRES
 .ends JPT_TOP
