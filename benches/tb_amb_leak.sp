@@ -14,7 +14,7 @@ VFASTCHG FASTCHG 0 0
 * only the off source and the off floor sink remain on VIN.
 VVIN VIN 0 0.45
 VVOUT VOUT 0 0.45
-XDUT AVDD 0 IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT JPT_AMB
+XDUT AVDD 0 IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT HOLD JPT_AMB
 
 * The current into the positive node of VVIN is what the block pushes into
 * VIN. Its magnitude is judged, since a sink would disturb the TIA as much.

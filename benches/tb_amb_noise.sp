@@ -20,7 +20,7 @@ VOFF GATE_OFF 0 0
 * place here: noiseless, and at the gate drive that nulls the 8 uA.
 XIBP VBENCH 0 IBP_1U GATE_OFF BENCH_IBP
 XDUT AVDD 0 IBP_1U PWRUP 0 0 AMB_MODE AMB_SAMPLE VIN VCM VOUT JPT_TOP
-VHOLD AVDD XDUT.XAMB.HOLD 1.2
+VHOLD AVDD XDUT.AMB_HOLD 1.2
 XPD VIN 0 BENCH_PD
 IPH VIN 0 dc 8u ac 1
 XADC VOUT 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC

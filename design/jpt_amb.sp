@@ -1,4 +1,4 @@
-.subckt JPT_AMB AVDD AVSS IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT
+.subckt JPT_AMB AVDD AVSS IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT HOLD
 
 * MODE LOGIC
 XMMODEP MODE_N AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
@@ -127,13 +127,13 @@ XCH HOLD AVDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10  ; 2 pF, kT/C 1.
 XMHOFF HOLD AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * PRESET
-* C_H first shares its charge with 0.6 pF kept at AVSS, which puts the gate
-* near 0.77 AVDD at once, and a replica of the source at 2 uA then pulls it to
+* C_H first shares its charge with 1 pF kept at AVSS, which puts the gate
+* near 0.67 AVDD at once, and a replica of the source at 2 uA then pulls it to
 * the gate drive of the floor current within the fast-charge window.
 XMPSN HOLD PRESET SHARE AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSP HOLD PRESET_N SHARE AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSD SHARE PRESET_N AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
-XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=3 mult=3
+XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
 XRREP1 AVDD REPLICA_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRREP2 REPLICA_1 REPLICA_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRREP3 REPLICA_2 REPLICA_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1

@@ -7,7 +7,8 @@ XCORE AVDD AVSS IBP_1U PWRUP PWRUP_N VIN VCM VOUT JPT_CORE
 XVCM AVDD AVSS PWRUP PWRUP_N FASTCHG PRECHG IBP_1U VCM VIN JPT_VCM
 
 * AMBIENT CANCELLATION
-XAMB AVDD AVSS IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT JPT_AMB
+* AMB_HOLD is the held gate, a test point that only the noise bench drives
+XAMB AVDD AVSS IBP_1U AMB_MODE AMB_SAMPLE FASTCHG VIN VOUT AMB_HOLD JPT_AMB
 
 * FEEDBACK
 XFB VIN VOUT AVSS JPT_FB

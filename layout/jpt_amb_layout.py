@@ -12,14 +12,14 @@ from jpt_vcm_layout import COLUMN_GAP, Column, Slots, chain, column, label
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-PORTS = ("AVDD", "AVSS", "IBP_1U", "AMB_MODE", "AMB_SAMPLE", "FASTCHG", "VIN", "VOUT")
+PORTS = ("AVDD", "AVSS", "IBP_1U", "AMB_MODE", "AMB_SAMPLE", "FASTCHG", "VIN", "VOUT", "HOLD")
 NEAR_SPINES = ("SERVO", "HOLD")  # last spines, next to the rows
 LVTN = (125, 44)
 
 # Both strings of each matched pair centre on the dummy in the middle of their
 # array, which a linear gradient along the column then cannot unbalance.
-PAIR_ORDER = "ABBAABBAABBAA-BABBAABBABABA"  # RDA (A) and RDB (B)
-SOURCE_ORDER = "SRR-SSR"  # RS (S) and RREP (R)
+PAIR_ORDER = "ABBAAB-BAABBA"  # RDA (A) and RDB (B)
+SOURCE_ORDER = "SRRSSR-RSSRRS"  # RS (S) and RREP (R)
 CAP_COLUMNS = 4
 CAP_GAP = 3.0  # n-well to the bottom plates
 PLATE_SPACE = 3.0  # between the two bottom plates
@@ -64,7 +64,7 @@ def placement(devices):
         return [name for name in devices if name.startswith(logic) and devices[name]["model"].endswith(kind)]
 
     fold = units("MN2D")[:1] + abba("MSKA", "MSKB", 5) + units("MN2D")[1:] + units("MCPS", "MBN", "MN2O")
-    cascode = abba("MCNA", "MCNB", 3) + units("MCND", "MCNO", "MFLOOR", "MREPS", "MREPN", "MRSN", "MPSN", "MPSD",
+    cascode = abba("MCNA", "MCNB", 3) + units("MCND", "MCNO", "MFLS", "MSRCS", "MREPS", "MREPN", "MRSN", "MPSN", "MPSD",
                                             "MHN", "MHDN", "MNLN")
     nmos = [[logic_units("nfet_01v8") + units("MIBN", "MIBD")], [fold, cascode]]
 
@@ -73,7 +73,7 @@ def placement(devices):
     stack = abba("MCPA", "MCPB", 3) + logic_units("pfet_01v8") + units("MIBP")
     source = abba("MSRC", "MREP", 8)
     switches = units("MHP", "MHDP", "MHOFF", "MPSP", "MRSP", "MNLP", "MBP", "MBPU", "MN2S", "MCNS", "MCPD", "MCPO")
-    pmos = [[pair], [loads, stack], [source, switches]]
+    pmos = [[pair], [loads, stack], [source], [switches]]
 
     placed = [name for block in nmos + pmos for row in block for name in row]
     for name, device in devices.items():
@@ -126,13 +126,14 @@ def build(out):
 
     # RESISTOR COLUMNS
     # The servo pair's degeneration fills the first column, the source and its
-    # replica stand with the null path in the second, and the cascode bias
-    # chains share the third.
+    # replica stand with the null path in the second, the cascode bias chains
+    # share the third and the floor resistor fills the fourth.
     y0 = 1.0
     columns = [
         Column(column(matched(devices, PAIR_ORDER, {"A": "RDA", "B": "RDB"})), y0),
         Column(column(matched(devices, SOURCE_ORDER, {"S": "RS", "R": "RREP"}), chain(devices, "RN")[2]), y0),
         Column(column(chain(devices, "RCN")[2], chain(devices, "RCP")[2]), y0),
+        Column(column(chain(devices, "RFL")[2]), y0),
     ]
     placed = {slot[0] for col in columns for slot in col.slots if isinstance(slot, tuple)}
     missing = [name for name, d in devices.items() if "res_high_po" in d["model"] and name not in placed]
@@ -175,7 +176,8 @@ def build(out):
             region = regions[-1]
             region[2] = max(region[2], y + block.outer[1])
             region[3] = max([region[3]] + [len(names) for names in group])
-            block.draw(top, router, lvt if "MINA" in group[0] else cells, x0, y)
+            low_threshold = all(devices[name]["model"].endswith("_lvt") for name in group[0])
+            block.draw(top, router, lvt if low_threshold else cells, x0, y)
             cursor = y + block.high + ROW_GAP
     length = max(region[3] for region in regions)
     for well, bottom, upper, count in regions:
