@@ -72,21 +72,15 @@ XMCPO VCP AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.5
 
 * SERVO
 * Folded cascode from VOUT - VIN to the hold node. The pair is degenerated to
-* 12 uS, so the loop crosses below the TIA's poles at 10 uA, and 4 uA of tail
-* slews the 2 pF at 2 V/us.
+* 25 uS, so the loop crosses below the TIA's poles at 10 uA with 4 pF on the
+* hold node, and 4 uA of tail slews that at 1 V/us. The servo's gain is only
+* about 370, and its offset at the hold falls with C_H for a given crossover,
+* as does every coupling into the held gate, hence the large C_H.
 XMTAIL TAIL BIAS_P AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=8 mult=8
 XRDA1 TAIL DEG_A1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA2 DEG_A1 DEG_A2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA3 DEG_A2 DEG_A3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA4 DEG_A3 DEG_A4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA5 DEG_A4 DEG_A5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDA6 DEG_A5 DEG_A AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRDA2 DEG_A1 DEG_A AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRDB1 TAIL DEG_B1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB2 DEG_B1 DEG_B2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB3 DEG_B2 DEG_B3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB4 DEG_B3 DEG_B4 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB5 DEG_B4 DEG_B5 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRDB6 DEG_B5 DEG_B AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRDB2 DEG_B1 DEG_B AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 * Low-threshold pair, so its tail keeps 0.5 V at VIN = 0.43 V and 1.7 V
 XMINA FOLD_A VIN DEG_A AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMINB FOLD_B VOUT DEG_B AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
@@ -123,17 +117,17 @@ XMHP SERVO SERVO_OFF HOLD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0
 * switch leaves on the hold node.
 XMHDN HOLD SERVO_OFF HOLD AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 XMHDP HOLD SERVO_ON HOLD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
-XCH HOLD AVDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10  ; 2 pF, kT/C 1.4 nA at the source
+XCH HOLD AVDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=20 mult=20  ; 4 pF, kT/C 0.5 nA at the source
 XMHOFF HOLD AMB_MODE AVDD AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 
 * PRESET
-* C_H first shares its charge with 1 pF kept at AVSS, which puts the gate
+* C_H first shares its charge with 2 pF kept at AVSS, which puts the gate
 * near 0.67 AVDD at once, and a replica of the source at 2 uA then pulls it to
 * the gate drive of the floor current within the fast-charge window.
 XMPSN HOLD PRESET SHARE AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSP HOLD PRESET_N SHARE AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 XMPSD SHARE PRESET_N AVSS AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
-XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+XCSHARE SHARE AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 XRREP1 AVDD REPLICA_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRREP2 REPLICA_1 REPLICA_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRREP3 REPLICA_2 REPLICA_3 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1

@@ -13,12 +13,15 @@ from jpt_vcm_layout import COLUMN_GAP, Column, Slots, chain, column, label
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PORTS = ("AVDD", "AVSS", "IBP_1U", "AMB_MODE", "AMB_SAMPLE", "FASTCHG", "VIN", "VOUT", "HOLD")
-NEAR_SPINES = ("SERVO", "HOLD")  # last spines, next to the rows
+# HOLD runs last, beside the static VCP, because the servo output beside it
+# fell by up to 1.3 V after the hold and pulled the held gate through the
+# spines' coupling, by 7 mV at VOUT in the dark.
+NEAR_SPINES = ("VCP", "HOLD")  # last spines, next to the rows
 LVTN = (125, 44)
 
 # Both strings of each matched pair centre on the dummy in the middle of their
 # array, which a linear gradient along the column then cannot unbalance.
-PAIR_ORDER = "ABBAAB-BAABBA"  # RDA (A) and RDB (B)
+PAIR_ORDER = "----AB-BA----"  # RDA (A) and RDB (B)
 SOURCE_ORDER = "SRRSSR-RSSRRS"  # RS (S) and RREP (R)
 CAP_COLUMNS = 4
 CAP_GAP = 3.0  # n-well to the bottom plates
@@ -125,14 +128,15 @@ def build(out):
     x0 = router.right + 4.0
 
     # RESISTOR COLUMNS
-    # The servo pair's degeneration fills the first column, the source and its
-    # replica stand with the null path in the second, the cascode bias chains
-    # share the third and the floor resistor fills the fourth.
+    # The servo pair's degeneration stands with one cascode bias chain in the
+    # first column, the source and its replica with the null path in the
+    # second, the other cascode bias chain in the third and the floor resistor
+    # in the fourth.
     y0 = 1.0
     columns = [
-        Column(column(matched(devices, PAIR_ORDER, {"A": "RDA", "B": "RDB"})), y0),
+        Column(column(matched(devices, PAIR_ORDER, {"A": "RDA", "B": "RDB"}), chain(devices, "RCN")[2]), y0),
         Column(column(matched(devices, SOURCE_ORDER, {"S": "RS", "R": "RREP"}), chain(devices, "RN")[2]), y0),
-        Column(column(chain(devices, "RCN")[2], chain(devices, "RCP")[2]), y0),
+        Column(column(chain(devices, "RCP")[2]), y0),
         Column(column(chain(devices, "RFL")[2]), y0),
     ]
     placed = {slot[0] for col in columns for slot in col.slots if isinstance(slot, tuple)}

@@ -58,3 +58,16 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 - **Model bench timed out on a loaded machine.** Each deck of tb_model had a time limit of 8 minutes. In a CI run that shared the machine with other simulations, the VCM deck took longer at every corner and model_settle gave no value. The decks now run to the end, and only the bench's limit in the models configuration (20 minutes) stops a stuck run.
 - **Floating dummy poly.** The row-end dummies were left floating, which put 32 nodes with only a 1e15 Ohm path into the extracted netlist. Each dummy is now tied to its row's body through a poly contact to the tap strip.
 
+
+## Ambient source (JPT_AMB)
+
+Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB as a schematic and the sequencer's windows as sources) at the corners named, unless a note names tb_amb, which runs the whole IP with the blocks extracted.
+
+- **Cascode bias offsets a tenth of what was meant.** Five res_high_po units carried 0.5 uA, which is 25 mV and not the 0.25 V we had reckoned, and the servo's folding nodes sat at 50 mV with the sinks in triode. The HOLD node then slewed at 0.3 V/us instead of 2 V/us. Each cascode gate now takes 2 uA through eight units (0.16 V) and the folding nodes sit at 0.14 V (tt).
+- **Servo ringing at 8 uA.** With the pair degenerated to 14 uS and later 9 to 10 uS, the null at 8 uA rang with a period near 0.8 us and was still 36 mV off at the hold (tt). The loop crossed near the TIA's own poles, whose real part is about 4.6e6 1/s with the null path closed. The gm of the source varied by three between the floor and 8 uA, so the low end was slow once the high end was damped. A resistor floor and a low-threshold source with 59 kOhm brought that spread to 1.25, and the servo now runs at 12 uS.
+- **A 10 pF capacitor in the null path.** It was meant to raise the TIA's feedback factor and move its poles out. It made a slow real pole at 1/(R Cf') near 0.64 us instead, and the null rang for 2 us. It was removed.
+- **Preset not done within PRECHG.** The replica and the share capacitor needed longer than PRECHG's one count at ff_hot, so the source started the null from 3.7 uA in the dark and ended 4.1 mV off at the hold. The preset now lasts for FASTCHG (four counts), and the servo takes over when FASTCHG falls.
+- **Regular source out of range.** With 16 regular pfet units and 29.5 kOhm the gate sat 0.28 V above AVSS at 10 uA and ss_cold, at the servo's lower limit, and the source and its degeneration made 1.32 pA/rtHz at ss_hot_lowrc with the TIA. Low-threshold units leave room for 59 kOhm, and an NMOS switch in the drain stops their leakage with the mode off.
+- **Mirror floor noise.** A 1 uA floor from an NMOS mirror put 7.2 pA/rtHz at VIN at 10 kHz (tt), nearly all the flicker noise of the mirror chain from IBP_1U. A 236 kOhm resistor now sets the floor, and the noise row reads 0.90 pA/rtHz at tt and 1.07 at ss_hot_lowrc (`signoff sim ... tb_amb_noise`, extracted front end).
+- **Share capacitor shorted in the drawing.** With three units the share capacitor's array had one row, and its top-plate strap fell on the same track as the bottom plate's, so SHARE was tied to AVSS. LVS caught it (signoff/jaspulsetia_amb.toml). Five units give the array two rows.
+- **Held gate pulled by the servo output.** After the hold the servo output falls to AVSS while the LED settles, from 1.3 V in the dark and 0.6 V at 8 uA. Its spine ran beside HOLD's, and the coupling moved the held current enough to put the reading 3.2 mV low in the dark and 4.6 mV high at 8 uA (tb_amb at tt, extracted front end). HOLD's spine now runs beside the static VCP.
