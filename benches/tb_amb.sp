@@ -50,7 +50,7 @@ save v(VOUT) v(VCM) v(READY) v(PWRUP) v(LED_ON) v(XDUT.AMB_SAMPLE) v(AVDD) i(VAV
 alterparam amb_en=0
 alterparam i_amb=0
 reset
-tran 2n 5.6u 0 5n
+tran 2n 4u 0 5n
 wrdata amb_reference.txt v(VOUT) v(VCM) v(READY) v(PWRUP) v(LED_ON) v(XDUT.AMB_SAMPLE) v(AVDD) i(VAVDD)
 destroy all
 

@@ -155,10 +155,12 @@ XMSRC SRC_D HOLD SRC AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=2 ad=0.29 as=0.
 XMSRCS VIN AMB_MODE SRC_D AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=2 mult=2
 
 * FLOOR
-* About 1.9 uA always flows through the source in the mode, so its gm never
-* falls to zero in the dark and the loop gain varies by less than 1.5 over the
-* range. A resistor sets it, because the flicker noise of a mirror sink here
-* came to 5 pA/rtHz at 10 kHz, against 0.29 pA/rtHz for 236 kOhm at 85 C.
+* About 2.5 uA always flows through the source in the mode, so its gm never
+* falls to zero in the dark and the loop gain varies by less than 1.3 over the
+* range. It also keeps the dark gate drive 0.35 V below AVDD at ff_hot, inside
+* the servo's range. A resistor sets it, because the flicker noise of a mirror
+* sink here came to 5 pA/rtHz at 10 kHz, against 0.33 pA/rtHz for 177 kOhm at
+* 85 C.
 XMFLS VIN AMB_MODE FLOOR_T AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 XRFL1 FLOOR_T FLOOR_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRFL2 FLOOR_1 FLOOR_2 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
@@ -177,11 +179,5 @@ XRFL14 FLOOR_13 FLOOR_14 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRFL15 FLOOR_14 FLOOR_15 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRFL16 FLOOR_15 FLOOR_16 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 XRFL17 FLOOR_16 FLOOR_17 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL18 FLOOR_17 FLOOR_18 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL19 FLOOR_18 FLOOR_19 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL20 FLOOR_19 FLOOR_20 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL21 FLOOR_20 FLOOR_21 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL22 FLOOR_21 FLOOR_22 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL23 FLOOR_22 FLOOR_23 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
-XRFL24 FLOOR_23 AVSS AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
+XRFL18 FLOOR_17 AVSS AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
 .ends JPT_AMB

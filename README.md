@@ -2,7 +2,7 @@
 
 jaspulsetia is the photodiode transimpedance front end of the optical heart-rate channel of a wearable sensor chip on SKY130. It converts the photocurrent of an outside photodiode into VOUT = VCM + Iph * Rf with Rf near 100 kOhm, and drives the 2 pF sampling capacitor of an ADC. The channel sleeps between LED pulses, so its main figure is wake-up: from PWRUP to a reading settled within 4 mV in at most 5 us at every corner.
 
-The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose regular strings are typed out by design/jpt_vcm_netlist.py. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer counts clocks from the synchronised release of PWRUP and ends three windows: PRECHG after 1 count, FASTCHG after 4 and the wait for READY after 13, so READY rises 1.755 to 1.875 us after PWRUP. It acts in the ngspice run through d_cosim and Verilator. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds the bias reference at its final voltage, so the OTA comes up 0.24 to 0.38 us after PWRUP (tb_wake, extracted core with JPT_VCM as a schematic), about when the loop takes over. During FASTCHG the fast divider holds VCM. A res_high_po and MIM timeout ends both windows if the clock stops. Every analog block is drawn by a gdstk script: the bias and OTA core (JPT_CORE), the feedback network (JPT_FB) and the reference (JPT_VCM). Each is signed off in its own configuration with DRC, LVS and extraction, a floorplan script places them as they are integrated and extracts the wiring between them, and every row below simulates the extracted blocks with that wiring.
+The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose regular strings are typed out by design/jpt_vcm_netlist.py. Every device of a type is one unit (nfet_01v8 and pfet_01v8 at W = 2 um, L = 1 um, two fingers; res_high_po at w = 1.41 um, l = 41.5 um; cap_mim_m3_1 at 10 um x 10 um) and size comes only from multipliers. A SystemVerilog sequencer counts clocks from the synchronised release of PWRUP and ends three windows: PRECHG after 1 count, FASTCHG after 4 and the wait for READY after 13, so READY rises 1.755 to 1.875 us after PWRUP. It acts in the ngspice run through d_cosim and Verilator. During PRECHG a divider of its own takes VIN from its power-down clamp towards VCM and a replica diode holds the bias reference at its final voltage, so the OTA comes up 0.24 to 0.38 us after PWRUP (tb_wake, extracted core with JPT_VCM as a schematic), about when the loop takes over. During FASTCHG the fast divider holds VCM. A res_high_po and MIM timeout ends both windows if the clock stops. Every analog block is drawn by a gdstk script: the bias and OTA core (JPT_CORE), the feedback network (JPT_FB), the reference (JPT_VCM) and the ambient-light source (JPT_AMB). Each is signed off in its own configuration with DRC, LVS and extraction, a floorplan script places them as they are integrated and extracts the wiring between them, and every row below simulates the extracted blocks with that wiring.
 
 ```
   IBP_1U   PWRUP                                                      CLK
@@ -19,7 +19,7 @@ The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose re
                                      |   Rf || Cf
                   photodiode: Iph || 15 pF || 100 MOhm to AVSS
 
-  JPT_CORE = JPT_BIAS + JPT_OTA   JPT_TOP = JPT_CORE + JPT_VCM + JPT_FB   JPT_IP = JPT_TOP + jpt_seq
+  JPT_CORE = JPT_BIAS + JPT_OTA   JPT_TOP = JPT_CORE + JPT_VCM + JPT_AMB + JPT_FB   JPT_IP = JPT_TOP + jpt_seq
 ```
 
 ## Results
@@ -77,8 +77,14 @@ READY rises 1.755 to 1.875 us after PWRUP at every corner and both clock phases,
 | VOUT | output | VCM + Iph * Rf, held at AVSS while powered down |
 | VCM | output | AVDD/4 reference, at most 1 pF of outside load |
 | READY | output | high once VOUT is settled, cleared at once by PWRUP low; stays low if CLK stops, while the timeout ends the fast charge and the current falls to the awake figure |
+| AMB_EN | input | high selects the ambient-light mode; taken while PWRUP is low and held while it is high |
+| LED_ON | output | the LED driver's enable; follows PWRUP with AMB_EN low, and rises once the ambient is held in the mode |
 
 The ADC's sampling switch must close no later than PWRUP rises and may open to sample only after READY. Closing an empty 2 pF capacitor onto VOUT after READY would disturb the reading by far more than 4 mV.
+
+## Ambient-light mode
+
+With AMB_EN high, JPT_AMB measures the ambient light at every wake-up with the LED off and holds a current that cancels it at VIN. A servo nulls VOUT - VIN through a low-threshold PMOS source while a null path halves the TIA's feedback resistance, the gate is held on 4 pF when AMB_SAMPLE falls 23 counts after the release, LED_ON rises one count later and READY 13 counts after that, 4.755 to 4.874 us after PWRUP. With AMB_EN low the block is off, draws nothing, and every row above holds with it in place. doc/ambient.md describes the mode and gives its figures.
 
 ## Use
 
@@ -89,7 +95,7 @@ make sim      # the whole circuit at typical: wake-up, READY and the reading
 make check    # the tests and the sign-off of every configuration in signoff/
 ```
 
-Both install the Python packages of requirements.txt first (`make deps`). `make` builds the sequencer's d_cosim library, runs the kit's OpenROAD flow on it and writes the kit-cell netlist of the routed result, and builds the GDS of the three drawn blocks, the floorplan of the front end with its LEF (build/layout/JPT_TOP.gds and JPT_TOP.lef) and the sizing tables under build/. The floorplan step also rewrites design/jpt_top_wires.sp, the extracted wire loads between the blocks, which is committed. `make tables` writes only the tables, `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand, `make crossings` runs the benches at the crossings of the ranges outside CI and rewrites crossings/results.md, and `make plots` remakes the datasheet's plots. CI runs `.ci/run`, which checks the tools of the machine image and calls `make check`.
+Both install the Python packages of requirements.txt first (`make deps`). `make` builds the sequencer's d_cosim library, runs the kit's OpenROAD flow on it and writes the kit-cell netlist of the routed result, and builds the GDS of the four drawn blocks, the floorplan of the front end with its LEF (build/layout/JPT_TOP.gds and JPT_TOP.lef) and the sizing tables under build/. The floorplan step also rewrites design/jpt_top_wires.sp, the extracted wire loads between the blocks, which is committed. `make tables` writes only the tables, `make seq-bench`, `make seq-reset` and `make seq-flow` run the logic benches and the flow by hand, `make crossings` runs the benches at the crossings of the ranges outside CI and rewrites crossings/results.md, and `make plots` remakes the datasheet's plots. CI runs `.ci/run`, which checks the tools of the machine image and calls `make check`.
 
 ## Tools
 
@@ -103,6 +109,7 @@ The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, OpenRO
 - doc/vcm_fb.md: the common-mode reference, the precharge and hand-over, and the feedback network.
 - doc/sequencer.md: the wake-up sequencer, its views and its benches.
 - doc/model.md: the Python model and its agreement with the transistors.
-- doc/layout.md, doc/layout_fb.md, doc/layout_vcm.md: the drawn core, feedback network and reference.
+- doc/ambient.md: the ambient-light mode, its block, sequence and figures.
+- doc/layout.md, doc/layout_fb.md, doc/layout_vcm.md, doc/layout_amb.md: the drawn core, feedback network, reference and ambient source.
 - doc/floorplan.md: the placement of the blocks, the LEF and the wire loads between them.
 - doc/failures.md: design failures met on the way, with cause and fix.

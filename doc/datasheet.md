@@ -112,6 +112,22 @@ model/pulses.py plays long pulse trains through the model at the parameters that
 
 The noise is an estimate from the .noise figures, shaped by the transimpedance and integrated from the pulse rate up, with the kT/C of the sampling capacitor added. The band figure is what a filter over the heart-rate band (0.5 to 3 Hz) would leave.
 
+## Ambient-light mode
+
+With AMB_EN high the front end cancels up to 8 uA of ambient light at VIN before it asserts LED_ON, and READY rises 4.755 us after PWRUP (4.874 us at the late clock phase). doc/ambient.md describes the mode. The figures below are from tb_amb and tb_amb_noise on the extracted front end at the corners named there.
+
+| Figure | Worst | Limit |
+|---|---|---|
+| PWRUP to READY, 0 to 8 uA of ambient, both clock phases | 4.875 us | 5 us |
+| Reading at READY against I_LED Zt with the mode off, 0 to 8 uA | 4.89 mV (ff_hot, dark) | 4 mV |
+| VOUT - VCM at the fall of AMB_SAMPLE | 3.82 mV (ff_hot, dark) | 1 mV |
+| Reading with the ambient ramping at 5 nA/us | 3.18 mV (tt) | 4 mV |
+| Input-referred noise at 10 kHz, 8 uA held, its shot noise excluded | 1.07 pA/rtHz (ss_hot_lowrc) | 1.2 pA/rtHz |
+| AVDD current with 8 uA held, after READY | 103 to 113 uA | |
+| Current into VIN with the mode off | 0.043 nA (tt) | 1 nA |
+
+Above the range (12 uA), READY still rises at its count and the source cancels as much as its gate drive allows, so the rest appears at VOUT as photocurrent. At tt the whole 12 uA is still cancelled (within 0.06 uA).
+
 ## Power-down
 
 While PWRUP is low every current source is off and the sequencer's clock stops at its root gate, so no flop toggles. VOUT, VIN and VCM are held at AVSS, every divider of JPT_VCM rests at AVSS through its head and the timer is discharged. OUT_SRC and BP_SRC, the sources of the core's cascodes, are clamped to AVDD. The powered-down AVDD current includes the sequencer's routed netlist as kit-cell transistors with CLK running. At ff_hot, the worst corner, tb_pd reads:
@@ -132,7 +148,8 @@ Every analog block is drawn by its own gdstk script and signed off in its own co
 | JPT_CORE | 128.8 x 163.8 | signoff/jaspulsetia_core.toml | ota_gbw, ota_a0 | doc/layout.md |
 | JPT_FB | 110.6 x 38.8 | signoff/jaspulsetia_fb.toml | rf_1k | doc/layout_fb.md |
 | JPT_VCM | 261.1 x 267.9 | signoff/jaspulsetia_vcm.toml | vcm_ratio | doc/layout_vcm.md |
-| JPT_TOP | 286.1 x 510.5 | none, floorplan only | none | doc/floorplan.md |
+| JPT_AMB | 251.7 x 221.1 | signoff/jaspulsetia_amb.toml | amb_leak | doc/layout_amb.md |
+| JPT_TOP | 290.1 x 741.6 | none, floorplan only | none | doc/floorplan.md |
 
 ![JPT_CORE](layout_core.png)
 

@@ -1,0 +1,53 @@
+# Ambient-light mode
+
+With AMB_EN high, the front end measures the ambient light at every wake-up with the LED off, holds a current that cancels it at VIN, and only then asserts LED_ON. VOUT then carries the LED's photocurrent alone, so 8 uA of sunlight no longer pushes the reading out of the 8 uA linear range. With AMB_EN low the mode's block is off and the front end is the one of the specification.
+
+## Sequence
+
+jpt_seq takes AMB_EN while PWRUP is low and holds it while PWRUP is high. In the mode it asserts AMB_MODE with PWRUP, which powers JPT_AMB, and AMB_SAMPLE until the null is done.
+
+| Event | Counts after the release | Time after PWRUP, early / late clock phase |
+|---|---|---|
+| PRECHG falls | 1 | 0.255 / 0.374 us |
+| FASTCHG falls, preset ends, servo takes the hold node | 4 | 0.630 / 0.749 us |
+| AMB_SAMPLE falls, gate held | 23 | 3.005 / 3.124 us |
+| LED_ON rises | 24 | 3.130 / 3.249 us |
+| READY rises | 37 | 4.755 / 4.874 us |
+
+The counts are AMB_CYCLES = 23 and LED_CYCLES = 13, set with the other counts in rtl/jpt_seq.sv. Thirteen counts for the LED step are what the TIA needs to settle a 4 uA step to 4 mV at ss_cold, as in the wake-up without the mode.
+
+## JPT_AMB
+
+- **Source.** Sixteen low-threshold PMOS units from AVDD through 59 kOhm of res_high_po push the cancelling current into VIN. The degeneration sets the source's noise (0.58 pA/rtHz at 85 C) and makes the held current nearly independent of VIN. An NMOS switch in the drain opens when the mode is off, because low-threshold units leak with their gate at AVDD.
+- **Floor.** A 177 kOhm resistor from VIN to AVSS, switched on in the mode, keeps about 2.5 uA in the source. The source's gm_eff then stays within 1.3 over 0 to 8 uA of ambient, and never falls to zero in the dark.
+- **Servo and null path.** A folded cascode with a low-threshold pair senses VOUT - VIN and drives the gate through the hold switch. While it runs, a CMOS switch closes 98 kOhm beside Rf, which halves the feedback resistance and moves the TIA's poles out. The pair is degenerated to about 25 uS, which keeps the loop below the TIA's poles at 10 uA with 4 pF on the gate.
+- **Preset.** During FASTCHG the gate first shares its charge with 2 pF kept at AVSS, then a replica of the source at 2 uA pulls it to about the floor's gate drive.
+- **Hold.** C_H is 4 pF of MIM between the gate and AVDD, so supply ripple does not become current. The hold switch is a CMOS pair of two units with one-unit dummies on the hold side. The servo's gain is only about 370, and both its offset at the hold and the coupling of nearby nets into the gate fall with C_H for a given loop crossover, which is why C_H is large. The gate is brought out as HOLD, a test point that only the noise bench drives.
+- **Bias.** The servo's mirrors hang on IBP_1U only in the mode, through a CMOS switch with a pull-down, so the block adds no load to the core's bias with the mode off.
+
+The block is drawn by layout/jpt_amb_layout.py (doc/layout_amb.md) and passes its own configuration, signoff/jaspulsetia_amb.toml, with DRC, LVS and its row amb_leak. Every run of the models configuration simulates it extracted.
+
+## Figures
+
+The rows of the mode are judged by tb_amb at every corner, with 0, 0.25, 1, 4 and 8 uA of ambient on before PWRUP and a 4 uA LED step at LED_ON. Each reading is taken against I_LED Zt from a run of the same deck with the mode off. The table gives the runs `signoff sim signoff/jaspulsetia.toml tb_amb --corner C` on the extracted front end (tt, ss_cold and ff_hot, commit of this note's first version).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| PWRUP to READY, early / late phase (us) | 4.756 / 4.875 | 4.756 / 4.875 | 4.756 / 4.875 | 5 |
+| Reading error, worst of 0 to 8 uA (mV) | 4.18 (8 uA) | 2.39 (8 uA) | -4.89 (0 uA) | 4 |
+| VOUT - VCM at the hold, worst (mV) | -1.56 (0 uA) | 1.54 (8 uA) | -3.82 (0 uA) | 1 |
+| Step of VOUT across the hold, worst (mV) | 7.40 | 6.02 | 7.59 | printed |
+| Reading with a 5 nA/us ramp from 4 uA (mV) | 3.18 | 1.81 | 1.52 | 4 |
+| AVDD current with 8 uA held (uA) | 109.7 | 103.2 | 112.9 | |
+
+The reading error splits into twice the residual at the hold, because the null path halves the feedback resistance, and a nearly constant 3 mV from the hold step. The residual is the servo's offset at the gate voltage it must reach. It is largest in the dark at ff_hot, where the gate sits 0.3 V under AVDD near the top of the servo's range and the loop's last millivolts take longest.
+
+Input-referred noise at 10 kHz with 8 uA held, with the light's own shot noise left out, is 0.90 pA/rtHz at tt and 1.07 pA/rtHz at ss_hot_lowrc (tb_amb_noise, extracted front end). The bench lets the servo find the gate drive, then holds it with a noiseless source in place of C_H.
+
+With 12 uA of ambient, above the range, READY still comes at 4.756 us, and at tt the source still cancels the light to within 0.06 uA (VOUT - VCM 399.4 mV at READY, tb_amb at tt). The source runs out of drive where its gate reaches the servo's lower limit, and the ambient beyond that appears at VOUT as photocurrent, with READY at its count.
+
+With AMB_EN low, the block pushes at most 0.043 nA into VIN at any corner (row amb_leak of signoff/jaspulsetia_amb.toml), almost all of it the simulator's gmin across the drain junctions.
+
+## Open
+
+The hold residual misses its 1 mV row at every corner run, and the reading misses 4 mV at tt (8 uA) and ff_hot (dark). Both stand in signoff/pending with their best figures, as does the model of the mode if it is not yet built.
