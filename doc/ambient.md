@@ -29,25 +29,27 @@ The block is drawn by layout/jpt_amb_layout.py (doc/layout_amb.md) and passes it
 
 ## Figures
 
-The rows of the mode are judged by tb_amb at every corner, with 0, 0.25, 1, 4 and 8 uA of ambient on before PWRUP and a 4 uA LED step at LED_ON. Each reading is taken against I_LED Zt from a run of the same deck with the mode off. The table gives the runs `signoff sim signoff/jaspulsetia.toml tb_amb --corner C` on the extracted front end (tt, ss_cold and ff_hot, commit of this note's first version).
+The rows of the mode are judged by tb_amb at every corner, with 0, 0.25, 1, 4 and 8 uA of ambient on before PWRUP and a 4 uA LED step at LED_ON. Each reading is taken against I_LED Zt from a run of the same deck with the mode off. The table gives the runs `signoff sim signoff/jaspulsetia.toml tb_amb --corner C` on the extracted front end at commit 982541f, one for each corner.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| PWRUP to READY, early / late phase (us) | 4.756 / 4.875 | 4.756 / 4.875 | 4.756 / 4.875 | 5 |
-| Reading error, worst of 0 to 8 uA (mV) | 4.18 (8 uA) | 2.39 (8 uA) | -4.89 (0 uA) | 4 |
-| VOUT - VCM at the hold, worst (mV) | -1.56 (0 uA) | 1.54 (8 uA) | -3.82 (0 uA) | 1 |
-| Step of VOUT across the hold, worst (mV) | 7.40 | 6.02 | 7.59 | printed |
-| Reading with a 5 nA/us ramp from 4 uA (mV) | 3.18 | 1.81 | 1.52 | 4 |
-| AVDD current with 8 uA held (uA) | 109.7 | 103.2 | 112.9 | |
+| Figure | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| PWRUP to READY, early / late phase (us) | 4.756 / 4.875 | 4.756 / 4.875 | 4.756 / 4.875 | 4.756 / 4.875 | 4.756 / 4.875 | 5 |
+| Reading error, worst of 0 to 8 uA (mV) | 4.24 (8 uA) | 2.35 (8 uA) | 4.73 (8 uA) | 5.28 (8 uA) | -3.70 (0 uA) | 4 |
+| Reading error at the late phase, 8 uA (mV) | 4.26 | 2.28 | 4.77 | 5.29 | 0.42 | 4 |
+| VOUT - VCM at the hold, worst (mV) | -1.40 (0 uA) | 1.72 (8 uA) | 3.30 (8 uA) | -1.44 (0 uA) | -2.87 (0 uA) | 1 |
+| Step of VOUT across the hold, worst (mV) | 7.42 | 6.00 | 6.20 | 7.49 | 7.55 | printed |
+| Reading with a 5 nA/us ramp from 4 uA (mV) | 3.67 | 1.71 | 2.30 | 3.58 | 1.68 | 4 |
+| AVDD current with 8 uA held (uA) | 110.3 | 103.7 | 107.0 | 111.1 | 113.5 | |
+| Input-referred noise at 10 kHz, 8 uA held (pA/rtHz) | 0.93 | 0.84 | 0.93 | 1.12 | 0.91 | 1.2 |
 
-The reading error splits into twice the residual at the hold, because the null path halves the feedback resistance, and a nearly constant 3 mV from the hold step. The residual is the servo's offset at the gate voltage it must reach. It is largest in the dark at ff_hot, where the gate sits 0.3 V under AVDD near the top of the servo's range and the loop's last millivolts take longest.
+The reading error splits into twice the residual at the hold, because the null path halves the feedback resistance, and a nearly constant 3 mV from the hold step. The residual is the servo's offset at the gate voltage it must reach, because the servo's gain is only about 370. It is largest in the dark at ff_hot, where the gate sits 0.35 V under AVDD near the top of the servo's range, and at 8 uA at ss_hot, where it sits near the bottom.
 
-Input-referred noise at 10 kHz with 8 uA held, with the light's own shot noise left out, is 0.90 pA/rtHz at tt and 1.07 pA/rtHz at ss_hot_lowrc (tb_amb_noise, extracted front end). The bench lets the servo find the gate drive, then holds it with a noiseless source in place of C_H.
+The noise figures come from tb_amb_noise (`signoff sim ... tb_amb_noise --corner C`, extracted front end, same commit), which lets the servo find the gate drive with 8 uA on, then holds it with a noiseless source in place of C_H. The light's own shot noise is left out.
 
-With 12 uA of ambient, above the range, READY still comes at 4.756 us, and at tt the source still cancels the light to within 0.06 uA (VOUT - VCM 399.4 mV at READY, tb_amb at tt). The source runs out of drive where its gate reaches the servo's lower limit, and the ambient beyond that appears at VOUT as photocurrent, with READY at its count.
+With 12 uA of ambient, above the range, READY still comes at its count, 4.756 us after PWRUP. The source cancels as much as its gate drive allows and the rest appears at VOUT as photocurrent: nothing at tt, ss_hot_lowrc and ff_hot (within 0.1 uA), 0.78 uA at ss_hot and 1.52 uA at ss_cold, where VOUT - VCM reads 605 mV at READY with the 4 uA LED (tb_amb, same runs).
 
-With AMB_EN low, the block pushes at most 0.043 nA into VIN at any corner (row amb_leak of signoff/jaspulsetia_amb.toml), almost all of it the simulator's gmin across the drain junctions.
+With AMB_EN low, the block pushes at most 0.0049 nA into VIN at any corner (row amb_leak of signoff/jaspulsetia_amb.toml on the same drawing).
 
 ## Open
 
-The hold residual misses its 1 mV row at every corner run, and the reading misses 4 mV at tt (8 uA) and ff_hot (dark). Both stand in signoff/pending with their best figures, as does the model of the mode if it is not yet built.
+The hold residual misses its 1 mV row at every corner, and the reading misses 4 mV at 8 uA at tt, ss_hot and ss_hot_lowrc. Both stand in signoff/pending with their worst figures. The attempts behind them are in doc/failures.md: the servo's offset needs more gain without losing slew, and the constant part of the hold step needs the couplings into the held gate cut further.

@@ -114,19 +114,19 @@ The noise is an estimate from the .noise figures, shaped by the transimpedance a
 
 ## Ambient-light mode
 
-With AMB_EN high the front end cancels up to 8 uA of ambient light at VIN before it asserts LED_ON, and READY rises 4.755 us after PWRUP (4.874 us at the late clock phase). doc/ambient.md describes the mode. The figures below are from tb_amb and tb_amb_noise on the extracted front end at the corners named there.
+With AMB_EN high the front end cancels up to 8 uA of ambient light at VIN before it asserts LED_ON, and READY rises 4.755 us after PWRUP (4.874 us at the late clock phase). doc/ambient.md describes the mode. The figures below are the worst of tb_amb and tb_amb_noise at the five corners, on the extracted front end at commit 982541f.
 
 | Figure | Worst | Limit |
 |---|---|---|
 | PWRUP to READY, 0 to 8 uA of ambient, both clock phases | 4.875 us | 5 us |
-| Reading at READY against I_LED Zt with the mode off, 0 to 8 uA | 4.89 mV (ff_hot, dark) | 4 mV |
-| VOUT - VCM at the fall of AMB_SAMPLE | 3.82 mV (ff_hot, dark) | 1 mV |
-| Reading with the ambient ramping at 5 nA/us | 3.18 mV (tt) | 4 mV |
-| Input-referred noise at 10 kHz, 8 uA held, its shot noise excluded | 1.07 pA/rtHz (ss_hot_lowrc) | 1.2 pA/rtHz |
-| AVDD current with 8 uA held, after READY | 103 to 113 uA | |
-| Current into VIN with the mode off | 0.043 nA (tt) | 1 nA |
+| Reading at READY against I_LED Zt with the mode off, 0 to 8 uA | 5.29 mV (ss_hot_lowrc, 8 uA, late phase) | 4 mV |
+| VOUT - VCM at the fall of AMB_SAMPLE | 3.30 mV (ss_hot, 8 uA) | 1 mV |
+| Reading with the ambient ramping at 5 nA/us | 3.67 mV (tt) | 4 mV |
+| Input-referred noise at 10 kHz, 8 uA held, its shot noise excluded | 1.12 pA/rtHz (ss_hot_lowrc) | 1.2 pA/rtHz |
+| AVDD current with 8 uA held, after READY | 104 to 114 uA | |
+| Current into VIN with the mode off | 0.0049 nA | 1 nA |
 
-Above the range (12 uA), READY still rises at its count and the source cancels as much as its gate drive allows, so the rest appears at VOUT as photocurrent. At tt the whole 12 uA is still cancelled (within 0.06 uA).
+Above the range (12 uA), READY still rises at its count and the source cancels as much as its gate drive allows, so the rest appears at VOUT as photocurrent: up to 1.52 uA at ss_cold, none at tt.
 
 ## Power-down
 

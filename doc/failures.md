@@ -71,3 +71,4 @@ Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB
 - **Mirror floor noise.** A 1 uA floor from an NMOS mirror put 7.2 pA/rtHz at VIN at 10 kHz (tt), nearly all the flicker noise of the mirror chain from IBP_1U. A 236 kOhm resistor now sets the floor, and the noise row reads 0.90 pA/rtHz at tt and 1.07 at ss_hot_lowrc (`signoff sim ... tb_amb_noise`, extracted front end).
 - **Share capacitor shorted in the drawing.** With three units the share capacitor's array had one row, and its top-plate strap fell on the same track as the bottom plate's, so SHARE was tied to AVSS. LVS caught it (signoff/jaspulsetia_amb.toml). Five units give the array two rows.
 - **Held gate pulled by the servo output.** After the hold the servo output falls to AVSS while the LED settles, from 1.3 V in the dark and 0.6 V at 8 uA. Its spine ran beside HOLD's, and the coupling moved the held current enough to put the reading 3.2 mV low in the dark and 4.6 mV high at 8 uA (tb_amb at tt, extracted front end). HOLD's spine now runs beside the static VCP.
+- **Servo gain against slew.** The servo's gain is about 370 (tt), so its offset at the hold grows with the distance of the gate voltage from the servo's balance point, to -1.4 mV in the dark (tt) and -2.9 mV at ff_hot (tb_amb, extracted front end). Folded branches of 1 uA and sinks of 3 uA raised the gain to 1100 and brought the dark residual to -0.4 to -1.1 mV, but a starved branch then slews the 4 pF at 0.75 V/us only, and at 8 uA the null was 60 mV short at the hold (ss_cold) and 33 mV (ss_hot). The branches went back to 3 uA. The hold row stays open.

@@ -10,16 +10,17 @@ and the picture is rendered with `klayout -zz -r layout/render.py -rd gds=build/
 
 ## Floorplan
 
-The block is 195.6 um wide and 219.2 um high (42,867 um2). A column of met3 spines runs along the left edge, one for each net that meets a transistor or a MIM array or leaves a resistor column, with SERVO and HOLD nearest the rows. Three resistor columns fill the lower part of the block. The transistor rows stand above them, and the two MIM arrays beside the rows.
+The block is 251.7 um wide and 221.1 um high (55,660 um2). A column of met3 spines runs along the left edge, one for each net that meets a transistor or a MIM array or leaves a resistor column, with VCP and HOLD nearest the rows. HOLD has the static VCP beside it, because the servo output, which falls by up to 1.3 V after the hold, coupled into the held gate from the next spine (doc/failures.md). Four resistor columns fill the lower part of the block. The transistor rows stand above them, and the two MIM arrays beside the rows.
 
 | Place | Contents (units) |
 |---|---|
-| column 1 | degeneration of the servo pair, RDA and RDB (26), a dummy in the middle and at each end |
-| column 2 | degeneration of the source and of its replica, RS and RREP (6), a dummy in the middle and at each end, the null path RN (10) above with its end dummies |
-| column 3 | the cascode bias chains RCN (8) and RCP (8), each with its end dummies |
-| MIM arrays | XCH (10) on a bottom plate on AVDD, XCSHARE (15) above it on a plate on AVSS, four units a row |
+| column 1 | degeneration of the servo pair, RDA and RDB (4), padded by dummies, and the cascode bias chain RCN (8) |
+| column 2 | degeneration of the source and of its replica, RS and RREP (12), a dummy in the middle and at each end, the null path RN (10) above with its end dummies |
+| column 3 | the cascode bias chain RCP (8) with its end dummies |
+| column 4 | the floor RFL (18) with its end dummies |
+| MIM arrays | XCH (20) on a bottom plate on AVDD, XCSHARE (10) above it on a plate on AVSS, four units a row |
 | rows 1 to 3 | NMOS in the substrate |
-| rows 4 to 8 | PMOS in the AVDD n-well |
+| rows 4 to 9 | PMOS in the AVDD n-well |
 
 ## Resistor columns
 
@@ -29,10 +30,10 @@ The two matched pairs share their arrays unit by unit, and each array has a dumm
 
 | Array | Order from the bottom | Centroids |
 |---|---|---|
-| servo pair | ABBA ABBA ABBA A - B ABBA ABBA BABA (A = RDA, B = RDB) | both on the middle dummy |
-| source and replica | S R R - S S R (S = RS, R = RREP) | both on the middle dummy |
+| servo pair | - - - - A B - B A - - - - (A = RDA, B = RDB) | both on the middle dummy |
+| source and replica | S R R S S R - R S S R R S (S = RS, R = RREP) | both on the middle dummy |
 
-Thirteen or three units of each string cannot share a centroid without a dummy, because the places then add up to an odd number. With the dummy in the middle both centroids fall on it exactly, so a linear gradient of sheet resistance along the column changes both strings alike. A gradient along x changes every unit alike. The middle dummies and the end dummies have both ends on AVSS, so LVS drops them and they are not in the schematic.
+With the dummy in the middle both centroids fall on it exactly, so a linear gradient of sheet resistance along the column changes both strings alike. A gradient along x changes every unit alike. The middle dummies and the end dummies have both ends on AVSS, so LVS drops them and they are not in the schematic.
 
 ## Transistor rows
 
@@ -42,58 +43,39 @@ The units, dummy poly, tap strips and channels are those of the core. All gates 
 |---|---|---|
 | 1 | substrate | the NMOS of the mode, sample, servo and preset logic, MIBN, MIBD (12) |
 | 2 | substrate | MSKA and MSKB in ABBA groups (20) between the two units of MN2D, MCPS, MBN, MN2O (31) |
-| 3 | substrate | MCNA and MCNB in ABBA groups (12), MCND, MCNO, MFLOOR, the replica's and the preset's NMOS, the NMOS hold switch and its dummy, MNLN (32) |
+| 3 | substrate | MCNA and MCNB in ABBA groups (12), MCND, MCNO, the floor switch MFLS, the drain switch MSRCS, the replica's and the preset's NMOS, the NMOS hold switch and its dummy, MNLN |
 | 4 | AVDD, LVTN | the servo pair MINA and MINB, ABBA (4) |
 | 5 | AVDD | MTAIL (8) on both sides of MLPA and MLPB in ABBA groups (12) |
 | 6 | AVDD | MCPA and MCPB in ABBA groups (12), the PMOS of the logic, MIBP (24) |
-| 7 | AVDD | the source MSRC and its replica MREP in ABBA groups (32) |
-| 8 | AVDD | the PMOS hold switch and its dummy, MHOFF, the preset's PMOS, MNLP, the bias PMOS (23) |
+| 7 | AVDD, LVTN | the source MSRC and its replica MREP in ABBA groups (32) |
+| 8 | AVDD | the PMOS hold switch and its dummy, MHOFF, the preset's PMOS, MNLP, the bias PMOS |
 
-Rows 2 and 3, 5 and 6, and 7 and 8 face each other across one drain and gate channel. The source and the replica stand side by side in one row, so both see the same gradient and the same row ends. The pair is the only low-threshold device and has a row of its own, whose units carry the LVTN layer. The hold switch and its dummies sit in rows 3 and 8, next to the source whose gate they drive.
+Rows 2 and 3 and rows 5 and 6 face each other across one drain and gate channel. The source and the replica stand side by side in one row, so both see the same gradient and the same row ends. The pair, the source and the replica are low-threshold devices, and each of their rows carries the LVTN layer. The hold switch and its dummies sit in rows 3 and 8, next to the source whose gate they drive.
 
 Every PMOS diffusion is at least 3.000 um inside the n-well edge (102 units), and every NMOS diffusion is at least 9.64 um outside it (75 units). Both figures were measured in build/layout/JPT_AMB.gds as written by the script.
 
 ## MIM arrays
 
-The hold capacitor XCH has HOLD on its met4 top plates and AVDD on its met3 bottom plate, as the schematic lists them, so the plate under HOLD is the supply that its source is referred to. XCSHARE has SHARE on top and AVSS below. The two bottom plates are 3 um apart. Each array reaches the spines on two met4 straps over the rows, one from the top plates and one from a via3 column on the bottom plate. The rows use no met4, so the straps cross only their met2 tracks. Note that Magic extracts about 9.5 fF between the plates of each MIM unit beside the device itself (doc/layout.md), about 95 fF on HOLD.
+The hold capacitor XCH has HOLD on its met4 top plates and AVDD on its met3 bottom plate, as the schematic lists them, so the plate under HOLD is the supply that its source is referred to. XCSHARE has SHARE on top and AVSS below. The two bottom plates are 3 um apart. Each array reaches the spines on two met4 straps over the rows, one from the top plates and one from a via3 column on the bottom plate. The rows use no met4, so the straps cross only their met2 tracks. Note that Magic extracts about 9.5 fF between the plates of each MIM unit beside the device itself (doc/layout.md), about 190 fF on HOLD.
 
 ## Sign-off
 
-The results come from `signoff run signoff/jaspulsetia_amb.toml -j 2`, which ends SIGNOFF PASS. The bench benches/tb_amb_leak.sp holds AMB_MODE, AMB_SAMPLE and FASTCHG low, VIN and VOUT at 0.45 V and IBP_1U at 0.6 V, and prints the magnitude of the current into VIN from an operating point. The figures below are from the extracted block.
+The results come from `signoff run signoff/jaspulsetia_amb.toml` on the drawing of commit 982541f, which ends SIGNOFF PASS. The bench benches/tb_amb_leak.sp holds AMB_MODE, AMB_SAMPLE and FASTCHG low, VIN and VOUT at 0.45 V and IBP_1U at 0.6 V, and prints the magnitude of the current into VIN from an operating point. The figures below are from the extracted block.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS, Magic and netgen | 123 devices and 8 ports match (80 devices and 41 nets after the parallel units and series chains are merged) |
-| Extraction, C only | 2,989 fF of wiring, 449 devices (354 MOS fingers, 70 resistors with the 12 dummies, 25 MIM units) |
-| amb_leak, current into VIN with the mode off (at most 1 nA) | 0.0396 to 0.0432 nA, worst 0.0432 nA at tt |
+| LVS, Magic and netgen | 126 devices and 9 ports match |
+| Extraction, C only | 3,177 fF of wiring, 476 devices |
+| amb_leak, current into VIN with the mode off (at most 1 nA) | worst 0.0049 nA |
 | Planted fault layout_amb_standard_pair | caught by LVS |
 
-| Corner | amb_leak (nA) |
-|---|---|
-| tt | 0.0432 |
-| ss_cold | 0.0398 |
-| ss_hot | 0.0396 |
-| ss_hot_lowrc | 0.0396 |
-| ff_hot | 0.0426 |
-
-The leak barely moves with temperature because almost all of it is the simulator's gmin (1e-12 S) across the 32 drain junctions of MSRC, 1.25 to 1.35 V each. The same deck with gmin set to 1e-16 reads 0.38 pA at ss_hot, flowing out of VIN. The block therefore stays off with the mode off, and the row is met with a wide margin.
+With the NMOS switch in the source's drain open, what is left is mostly the simulator's gmin across the junctions on VIN.
 
 The planted fault (tests/faults/layout_amb_standard_pair.patch) leaves the LVTN layer out of the pair's unit. MINA and MINB are then standard-threshold devices, and LVS fails.
 
 ## Front end at tt
 
-With the extracted JPT_AMB in JPT_TOP (mode off) and the wire loads of the new floorplan, the locked rows at tt still hold. tb_ac comes from `signoff sim signoff/jaspulsetia.toml tb_ac --corner tt -j 1` and tb_wake from `signoff sim signoff/jaspulsetia.toml tb_wake --corner tt -j 2`, which covers every light case and both clock phases.
-
-| Figure | Value | Limit |
-|---|---|---|
-| zt_1k | 98.34 kOhm | 80 to 120 kOhm |
-| bw | 672 kHz | at least 200 kHz |
-| t_ready, 4 uA step | 1.756 us (1.875 us at the late clock phase) | at most 2 us |
-| err_ready, 4 uA step | 0.730 mV (worst over all cases 0.765 mV) | at most 4 mV |
-| t_settle, 4 uA step | 1.104 us | at most 5 us (stretch 2 us) |
-| zread_kohm | 98.54 kOhm | 95 to 105 kOhm |
-
-The energy of a reading at the late clock phase (0.439 nJ against 0.4 nJ) misses as before and stays on signoff/pending.
+The first drawing of the block (a standard-threshold source, before the changes of doc/failures.md) was run in the whole front end at tt with the mode off: zt_1k 98.34 kOhm, bw 672 kHz, and READY at 1.756 us with the reading 0.730 mV from its final value (tb_ac and tb_wake at tt, extracted front end). The rows of the drawing as it stands are those of `signoff run signoff/jaspulsetia.toml` in CI.
 
 Antenna rules and density are not checked on this block.
