@@ -218,3 +218,63 @@ def test_linearity_needs_the_whole_sweep():
     current = np.linspace(0, 4e-6, 401)
     with pytest.raises(measure.MeasureError):
         measure.linearity({"scale": current, "vout": 0.45 + 1e5 * current})
+
+
+# AMBIENT MODE
+
+def ambient_wave(offset, hold=None, t_ready=4.955e-6, end=5.6e-6):
+    """One tb_amb run: VOUT - VCM settles to `offset`, AMB_SAMPLE falls at 3.205 us if `hold` is given."""
+    time = np.arange(0, end + 1e-12, 5e-9)
+    step = lambda at: np.clip((time - at) / 2e-9, 0, 1)
+    vcm = np.full_like(time, 0.45)
+    vout = vcm + offset * step(3.33e-6)
+    columns = {
+        "time": time,
+        "v(VOUT)": vout,
+        "v(VCM)": vcm,
+        "v(READY)": 1.8 * step(t_ready),
+        "v(PWRUP)": 1.8 * step(0.2e-6),
+        "v(LED_ON)": 1.8 * step(3.33e-6 if hold is not None else 0.2e-6),
+        "v(XDUT.AMB_SAMPLE)": 1.8 * step(0.2e-6) * (1 - step(3.205e-6)) if hold is not None else 0 * time,
+        "v(AVDD)": np.full_like(time, 1.8),
+        "i(VAVDD)": np.full_like(time, -100e-6),
+    }
+    if hold is not None:
+        columns["v(VOUT)"] = columns["v(VOUT)"] + hold * (1 - step(3.33e-6))
+    return columns
+
+
+def ambient_folder(tmp_path, errors, hold=1e-3):
+    reference = 0.3934
+    write_table(tmp_path / "amb_reference.txt", ambient_wave(reference, t_ready=1.955e-6, end=4e-6))
+    for name, error in errors.items():
+        write_table(tmp_path / f"amb_{name}.txt", ambient_wave(reference + error, hold=hold))
+    return tmp_path
+
+
+def test_ambient_reads_every_level_against_the_reference(tmp_path):
+    errors = {"0": -1e-3, "0.25u": 0.5e-3, "1u": 2e-3, "4u": -3e-3, "8u": 4.5e-3,
+              "ramp": 1e-3, "late": 2.5e-3, "over": 50e-3}
+    figures = measure.ambient(str(ambient_folder(tmp_path, errors)))
+    assert figures["amb_read_mv"] == pytest.approx(4.5, abs=0.01)
+    assert figures["amb_read_4u_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["amb_hold_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["amb_ready_us"] == pytest.approx(4.755, abs=0.002)
+    assert figures["amb_ramp_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["amb_read_late_mv"] == pytest.approx(2.5, abs=0.01)
+    assert figures["amb_over_excess_ua"] == pytest.approx(0.5, abs=0.01)
+    assert figures["amb_idd_8u_ua"] == pytest.approx(100, abs=0.1)
+
+
+def test_ambient_fails_without_a_level(tmp_path):
+    errors = {"0": 0, "0.25u": 0, "1u": 0, "4u": 0, "ramp": 0, "late": 0, "over": 0}
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.ambient(str(ambient_folder(tmp_path, errors)))
+
+
+def test_ambient_fails_when_the_mode_never_holds(tmp_path):
+    errors = {"0": 0, "0.25u": 0, "1u": 0, "4u": 0, "8u": 0, "ramp": 0, "late": 0, "over": 0}
+    folder = ambient_folder(tmp_path, errors)
+    write_table(folder / "amb_1u.txt", ambient_wave(0.3934))
+    with pytest.raises(measure.MeasureError, match="never falls at 1uA"):
+        measure.ambient(str(folder))
