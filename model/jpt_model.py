@@ -33,6 +33,12 @@ def rtl_parameter(name, path=os.path.join(ROOT, "rtl", "jpt_seq.sv")):
 PRE_CYCLES = rtl_parameter("PRE_CYCLES")
 FAST_CYCLES = rtl_parameter("FAST_CYCLES")
 READY_CYCLES = rtl_parameter("READY_CYCLES")
+AMB_CYCLES = rtl_parameter("AMB_CYCLES")
+LED_CYCLES = rtl_parameter("LED_CYCLES")
+
+# AMBIENT-LIGHT MODE
+AMBIENT_FULL = 8e-6        # top of the mode's ambient range
+T_STOP_AMBIENT = 6e-6      # end of the transistor run of the mode
 
 
 class ModelError(Exception):
@@ -40,6 +46,57 @@ class ModelError(Exception):
 
 
 # PARAMETERS
+
+def checked_numbers(cls, values):
+    """Field values of cls from a table of names and numbers, with every field without a default."""
+    if not isinstance(values, dict):
+        raise ModelError("parameters must be a table of names and numbers")
+    fields = {field.name: field for field in dataclasses.fields(cls)}
+    unknown = sorted(set(values) - set(fields))
+    if unknown:
+        raise ModelError(f"unknown parameters {unknown}")
+    missing = sorted(name for name, field in fields.items()
+                     if name not in values and field.default is dataclasses.MISSING)
+    if missing:
+        raise ModelError(f"missing parameters {missing}")
+    taken = {}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not a finite number: {value!r}")
+        taken[name] = value
+    return taken
+
+
+@dataclasses.dataclass
+class Ambient:
+    gm_servo: float        # S, from VOUT - VIN to the current the servo draws from the hold node
+    v_offset: float        # V, VOUT - VIN at which the servo draws nothing
+    i_pull: float          # A, most the servo draws from the hold node
+    i_push: float          # A, most it gives the hold node
+    c_hold: float          # F, hold node
+    gm_floor: float        # S, of the source at the floor current alone
+    gm_full: float         # S, of the source at the floor current and AMBIENT_FULL
+    r_floor: float         # ohm, VIN to AVSS in the mode
+    r_null: float          # ohm, null path beside Rf
+    i_preset: float        # A, source current as FASTCHG falls
+    q_hold: float          # C, change of the hold node's charge from the opening of its switch to READY
+    q_null: float          # C, put on VIN by the null path as it opens
+    c_vin: float           # F, the block's load on VIN in the mode
+
+    @classmethod
+    def from_dict(cls, values):
+        ambient = cls(**checked_numbers(cls, values))
+        ambient.check()
+        return ambient
+
+    def check(self):
+        for name in ["gm_servo", "i_pull", "i_push", "c_hold", "gm_floor", "gm_full", "r_floor", "r_null"]:
+            if not getattr(self, name) > 0:
+                raise ModelError(f"ambient parameter {name} must be positive, not {getattr(self, name)}")
+        for name in ["i_preset", "c_vin"]:
+            if getattr(self, name) < 0:
+                raise ModelError(f"ambient parameter {name} must not be negative")
+
 
 @dataclasses.dataclass
 class Params:
@@ -88,25 +145,18 @@ class Params:
     pre_cycles: int = PRE_CYCLES
     fast_cycles: int = FAST_CYCLES
     ready_cycles: int = READY_CYCLES
+    amb_cycles: int = AMB_CYCLES
+    led_cycles: int = LED_CYCLES
+    ambient: Ambient = None  # the mode, when tb_model measured it
 
     @classmethod
     def from_dict(cls, values):
-        if not isinstance(values, dict):
-            raise ModelError("parameters must be a table of names and numbers")
-        fields = {field.name: field for field in dataclasses.fields(cls)}
-        unknown = sorted(set(values) - set(fields))
-        if unknown:
-            raise ModelError(f"unknown parameters {unknown}")
-        missing = sorted(name for name, field in fields.items()
-                         if name not in values and field.default is dataclasses.MISSING)
-        if missing:
-            raise ModelError(f"missing parameters {missing}")
-        taken = {}
-        for name, value in values.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"parameter {name} is not a finite number: {value!r}")
-            taken[name] = value
-        params = cls(**taken)
+        if isinstance(values, dict) and "ambient" in values:
+            values = dict(values)
+            ambient = Ambient.from_dict(values.pop("ambient"))
+        else:
+            ambient = None
+        params = cls(**checked_numbers(cls, values), ambient=ambient) if ambient else cls(**checked_numbers(cls, values))
         params.check()
         return params
 
@@ -126,6 +176,8 @@ class Params:
             raise ModelError("the output stage must wake before it lands and before the first stage follows")
         if not 1 <= self.pre_cycles <= self.fast_cycles <= self.ready_cycles:
             raise ModelError("the sequencer needs 1 <= pre_cycles <= fast_cycles <= ready_cycles")
+        if not (self.fast_cycles <= self.amb_cycles and self.led_cycles >= 1):
+            raise ModelError("the sequencer needs fast_cycles <= amb_cycles and led_cycles >= 1")
 
     @property
     def t_prechg(self):
@@ -138,6 +190,19 @@ class Params:
     @property
     def t_ready(self):
         return sequencer_time(self.ready_cycles, self.first_edge, self.clock_period)
+
+    @property
+    def t_sample(self):
+        """PWRUP to the fall of AMB_SAMPLE, which holds the null."""
+        return sequencer_time(self.amb_cycles, self.first_edge, self.clock_period)
+
+    @property
+    def t_led(self):
+        return sequencer_time(self.amb_cycles + 1, self.first_edge, self.clock_period)
+
+    @property
+    def t_ready_ambient(self):
+        return sequencer_time(self.amb_cycles + 1 + self.led_cycles, self.first_edge, self.clock_period)
 
 
 def sequencer_time(cycles, first_edge=FIRST_EDGE, clock_period=CLOCK_PERIOD):
@@ -166,8 +231,11 @@ def load(path):
 
 
 def save(params, path):
+    values = dataclasses.asdict(params)
+    if values["ambient"] is None:
+        del values["ambient"]
     with open(path, "w") as handle:
-        json.dump(dataclasses.asdict(params), handle, indent=2)
+        json.dump(values, handle, indent=2)
         handle.write("\n")
 
 
@@ -264,7 +332,8 @@ def reference_step(params, vcm, into, fast, dt):
     return level + (vcm + into / params.c_vcm - level) * math.exp(-dt * conductance / params.c_vcm)
 
 
-def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, light=0.0, every=1):
+def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, light=0.0, every=1, ramp=0.0,
+         mode=False):
     """VOUT, VIN and VCM from PWRUP at t_wake, with the photocurrent stepping by i_step light later.
 
     i_step and i_dark may be arrays, one wake-up each, and every n-th step is kept. VIN, VOUT
@@ -276,9 +345,20 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     stage lifts VOUT at slew_wake to v_start, from which it relaxes by v_relax. From
     t_start on the first stage is an integrator limited by the slew rate, which winds past the
     rails by as much as t_recover takes to undo. The effective second pole follows it.
+
+    The dark current rises by ramp (A/s) from PWRUP on. In the ambient-light mode the block
+    of params.ambient adds its floor and source at VIN, and its null as the text of
+    ambient_step gives it.
     """
     i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
     i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
+    ramp = np.broadcast_to(np.asarray(ramp, dtype=float), i_step.shape)
+    ramping = bool(np.any(ramp != 0))
+    ambient = params.ambient if mode else None
+    if mode and ambient is None:
+        raise ModelError("the parameters hold no ambient-light mode")
+    cin = params.cin + ambient.c_vin if ambient else params.cin
+    source = np.full_like(i_step, ambient.i_preset) if ambient else None
     dt = step_time(params)
     count = int(math.ceil(t_stop / dt)) + 1
     time = np.arange(count) * dt
@@ -287,6 +367,7 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     t_following = t_wake + params.t_start
     t_precharged = t_wake + params.t_prechg
     t_charged = t_wake + params.t_fastchg
+    t_held = t_wake + params.t_sample
 
     tau1 = params.a0 / (2 * np.pi * params.gbw)
     decay1 = -math.expm1(-dt / tau1)
@@ -294,10 +375,10 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     rise, fall = params.slew_up * dt, params.slew_down * dt
     lowest = params.vout_low - params.slew_up * params.t_recover
     highest = params.vout_high + params.slew_down * params.t_recover
-    c_node = params.cin + params.cf
+    c_node = cin + params.cf
 
     # floating output: capacitance matrix of VOUT and VIN, inverted
-    c_series = params.cf * params.cin / c_node
+    c_series = params.cf * cin / c_node
     determinant = (params.c_hold + params.cf) * c_node - params.cf ** 2
     inverse = np.array([[c_node, params.cf], [params.cf, params.c_hold + params.cf]]) / determinant
 
@@ -322,12 +403,21 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
         current = i_dark + i_step * min(max((now - t_wake - light) / edge, 0.0), 1.0)
         through_rf = (vout - vin) / params.rf
         since = now - t_wake
+        if ramping:
+            current = current + ramp * since
         gate_vin = params.q_wake * (arrived(since + dt, params.t_charge, params.charge_span)
                                     - arrived(since, params.t_charge, params.charge_span))
         gate_vcm = params.q_wake_vcm * (arrived(since + dt, params.t_charge_vcm, params.charge_span_vcm)
                                         - arrived(since, params.t_charge_vcm, params.charge_span_vcm))
         into_vin = gate_vin + params.q_release_vin * (now - dt < t_precharged <= now)
         into_vcm = gate_vcm + params.q_release_vcm * (now - dt < t_charged <= now)
+
+        # AMBIENT-LIGHT MODE
+        if ambient:
+            held = now - dt < t_held <= now
+            pushed, source = ambient_step(params, source, vin, vout, t_charged <= now < t_held, held, dt)
+            current = current - pushed
+            into_vin = into_vin + ambient.q_null * held
 
         # REFERENCE
         vcm = reference_step(params, vcm, into_vcm, now < t_charged, dt)
@@ -381,6 +471,100 @@ def settle(time, vout, t_pwrup, band=4e-3, final_window=1e-6):
 def t_settle(params, i_step=4e-6, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9):
     time, wave, _, _ = wake(params, i_step, i_dark, t_wake, t_stop, edge)
     return settle(time, wave[:, 0], t_wake + edge / 2)[0]
+
+
+# AMBIENT-LIGHT MODE
+
+def source_gm(params, current):
+    """gm_eff of the degenerated source at its current, on a line from the floor to the top of the range."""
+    ambient = params.ambient
+    share = np.clip((np.asarray(current) - floor_current(params)) / AMBIENT_FULL, 0.0, 1.5)
+    return ambient.gm_floor + (ambient.gm_full - ambient.gm_floor) * share
+
+
+def floor_current(params):
+    return params.vcm / params.ambient.r_floor
+
+
+def null_resistance(params):
+    """Rf beside the null path, which the servo sees while it runs."""
+    return params.rf * params.ambient.r_null / (params.rf + params.ambient.r_null)
+
+
+def null_time_constant(params, i_ambient):
+    """Time constant of the null, an integrator on C_H around the source and the TIA:
+    tau = C_H / (Gm gm_eff (Rf || R_null))."""
+    ambient = params.ambient
+    gm = source_gm(params, i_ambient + floor_current(params))
+    return ambient.c_hold / (ambient.gm_servo * gm * null_resistance(params))
+
+
+def ambient_step(params, source, vin, vout, nulling, held, dt):
+    """Current that the block pushes into VIN, and the source current a step dt later.
+
+    The source pushes its current and the floor takes VIN / r_floor. While the servo runs, the
+    null path carries (VOUT - VIN) / r_null, and the servo draws
+    clip(Gm (VOUT - VIN - v_offset), -i_push, i_pull) from C_H, so the source's current
+    rises at gm_eff times that over C_H. As AMB_SAMPLE falls the hold's charge q_hold
+    lowers it by gm_eff q_hold / C_H.
+    """
+    ambient = params.ambient
+    if held:
+        source = source - source_gm(params, source) * ambient.q_hold / ambient.c_hold
+    pushed = source - vin / ambient.r_floor
+    if nulling:
+        pushed = pushed + (vout - vin) / ambient.r_null
+        pull = np.clip(ambient.gm_servo * (vout - vin - ambient.v_offset), -ambient.i_push, ambient.i_pull)
+        source = np.maximum(source + source_gm(params, source) * pull * dt / ambient.c_hold, 0.0)
+    return pushed, source
+
+
+def ambient_wake(params, i_led, i_ambient, ramp=0.0, t_wake=0.2e-6, t_stop=T_STOP_AMBIENT, edge=1e-9, every=1):
+    """VOUT, VIN and VCM in the mode, with i_ambient from before PWRUP and i_led from LED_ON."""
+    return wake(params, i_led, i_ambient, t_wake, t_stop, edge, light=params.t_led, every=every, ramp=ramp,
+                mode=True)
+
+
+def reading_error(params, i_ambient, i_led=4e-6, ramp=0.0):
+    """The parts of the current error of a reading at READY in the mode, in A, each as it reaches
+    VOUT through Rf.
+
+    residual: VOUT - VIN is v_offset at the hold, so that much over Rf || R_null stays
+        unnulled and reaches VOUT through Rf alone.
+    unfinished: what is left at the hold of the start, the ambient and the floor less the
+        preset, as exp(-(t_sample - t_fastchg) / tau), without the slew.
+    lag: an integrator lags a ramp by ramp tau.
+    hold: gm_eff q_hold / C_H.
+    drift: the ambient's change from the hold to READY.
+    led: the LED step's own tail, first order in Rf Cf.
+    kt_c: gm_eff sqrt(kT / C_H), an rms figure, frozen in each reading.
+    """
+    ambient = params.ambient
+    if ambient is None:
+        raise ModelError("the parameters hold no ambient-light mode")
+    tau = null_time_constant(params, i_ambient)
+    gm = source_gm(params, i_ambient + floor_current(params))
+    start = i_ambient + floor_current(params) - ambient.i_preset
+    return {
+        "residual": ambient.v_offset / null_resistance(params),
+        "unfinished": start * math.exp(-(params.t_sample - params.t_fastchg) / tau),
+        "lag": ramp * tau,
+        "hold": gm * ambient.q_hold / ambient.c_hold,
+        "drift": ramp * (params.t_ready_ambient - params.t_sample),
+        "led": -i_led * math.exp(-(params.t_ready_ambient - params.t_led) / (params.rf * params.cf)),
+        "kt_c": float(gm * math.sqrt(BOLTZMANN * (params.temp + KELVIN) / ambient.c_hold)),
+    }
+
+
+def ambient_figures(params, i_ambient, i_led, t_wake=0.2e-6, t_stop=T_STOP_AMBIENT):
+    """t_settle of the mode from PWRUP, and VOUT - VCM at the hold and at the end, in us and mV."""
+    time, wave, _, reference = ambient_wake(params, i_led, i_ambient, t_wake=t_wake, t_stop=t_stop)
+    t_pwrup = t_wake + 1e-9
+    settled, _ = settle(time, wave[:, 0], t_pwrup)
+    difference = wave[:, 0] - reference[:, 0]
+    return {"t_settle_us": settled * 1e6,
+            "hold_mv": float(np.interp(t_pwrup + params.t_sample, time, difference)) * 1e3,
+            "final_mv": measure.window_mean(time, difference, time[-1] - 1e-6) * 1e3}
 
 
 # SUMMARY

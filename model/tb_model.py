@@ -32,6 +32,13 @@ FIT_STARTS = 0.5e-6         # latest start on the grid
 FIT_SPANS = 0.4e-6          # longest span on the grid
 LATE_EDGE = -1e-9           # first CLK edge of the late phase of tb_wake
 WAKE_BENCH = "benches/tb_wake.sp"
+AMBIENT_BENCH = "benches/tb_amb.sp"
+AMBIENT = 4e-6              # ambient of the mode's runs
+LED = 4e-6                  # LED step of the mode's runs
+SERVO_SPAN = 20e-3          # VOUT - VIN over which the servo's gain is fitted
+NULL_SPAN = 50e-3           # and the null path's
+AMBIENT_DRIVE = ["VPWRUP", "RPWRUP", "VCLK", "RCLK", "VAMB_EN", "VSAMPLE", "VSAMPLE_N", "VOFF", "XIBP", "XDUT",
+                 "XPD", "BAMB", "BLED", "XADC", "CVCM_LOAD"]
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
                     r"^Undefined parameter|^Too (few|many) parameters for subcircuit|is not a valid .* line, ignored",
@@ -145,14 +152,16 @@ def table(folder, filename, names):
 # DECKS
 
 CORNER_FILE = "model_corner.sp"   # written into the run folder, included by every deck of model/decks
-MODEL_DECKS = ["vcm", "step", "core", "passive", "divider"]
+MODEL_DECKS = ["vcm", "step", "core", "passive", "divider", "amb", "amb_loop", "amb_wake"]
 
 
-def corner_file(folder, t_prechg, t_fastchg):
+def corner_file(folder, t_prechg, t_fastchg, t_sample, t_led, t_ready_ambient):
     """Write the .param lines that the model decks take from tb_model: the drive values that the
     extraction also uses, the sequencer windows and the wire loads of design/jpt_top_wires.sp."""
     values = {"t_wake": T_WAKE, "t_prechg": t_prechg, "t_fastchg": t_fastchg, "t_fastchg_long": LONG_FAST_CHARGE,
-              "overdrive": OVERDRIVE, "unbalance": UNBALANCE, "load_current": LOAD_CURRENT}
+              "overdrive": OVERDRIVE, "unbalance": UNBALANCE, "load_current": LOAD_CURRENT,
+              "t_sample": t_sample, "t_led": t_led, "t_ready_amb": t_ready_ambient,
+              "i_amb": AMBIENT, "i_led": LED, "ramp": 0.0, "amb_en": 1, "t_edge": jpt_model.FIRST_EDGE}
     lines = [f"* {os.environ.get('SIGNOFF_CORNER', 'one corner')}, written by tb_model"]
     lines += [f".param {name}={value!r}" for name, value in values.items()]
     lines += [f".param c_wire_{net.lower()}={wire_load(net)}" for net in ["VCM", "PWRUP_N", "VIN", "VOUT"]]
@@ -162,7 +171,31 @@ def corner_file(folder, t_prechg, t_fastchg):
 
 def model_deck(name):
     """A deck of model/decks with its repository includes written out."""
-    return inline(f"model/decks/{name}.sp")
+    return with_cells(inline(f"model/decks/{name}.sp"))
+
+
+def with_cells(text):
+    """A deck with $ROOT set and the kit cell that the sequencer's view needs placed after its title."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
+    if "sky130_fd_sc_hd__buf_2" in text:
+        title, _, body = text.partition("\n")
+        text = f"{title}\n{kit_cell('sky130_fd_sc_hd__buf_2')}\n{body}"
+    return text
+
+
+def element_lines(deck, names):
+    """The lines of the named elements of a deck, one each."""
+    lines = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].upper() in names:
+            if words[0].upper() in lines:
+                raise BenchError(f"{words[0]} is placed twice")
+            lines[words[0].upper()] = " ".join(words)
+    missing = sorted(set(names) - set(lines))
+    if missing:
+        raise BenchError(f"no line for {missing}")
+    return lines
 
 
 def sample_drive(deck):
@@ -187,10 +220,7 @@ def bench_deck(path, name, values=None):
         if found != 1:
             raise BenchError(f"{path} sets .param {parameter} {found} times, not once")
     text = re.sub(r"(?im)^(\s*wrdata\s+)(\S+)", lambda match: f"{match[1]}{name}_{match[2]}", text)
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, text)
-    if "sky130_fd_sc_hd__buf_2" in text:
-        text = kit_cell("sky130_fd_sc_hd__buf_2") + "\n" + text
-    return f"{title}\n{text}"
+    return with_cells(f"{title}\n{text}")
 
 
 def run_length(path):
@@ -467,19 +497,125 @@ def release_charge(columns, c_vcm):
     return {"q_release_vin": steps["vin_pre"] * PHOTODIODE, "q_release_vcm": steps["vcm"] * c_vcm}
 
 
+def source_curve(columns, i_floor, vdd):
+    """gm_eff of the degenerated source at the floor current and at the floor current and the top
+    of the ambient range, from its current against its gate with VIN at VCM.
+
+    The port current is the source's less the floor's, and the gate is read up to AVDD only.
+    """
+    keep = columns["hold"] <= vdd + 1e-6
+    hold, current = columns["hold"][keep], columns["port"][keep] + i_floor
+    if len(hold) < 10 or np.any(np.diff(current) >= 0):
+        raise BenchError("the source's current does not fall steadily as its gate rises")
+    slope = -np.gradient(current, hold)
+    values = {}
+    for name, level in [("gm_floor", i_floor), ("gm_full", i_floor + jpt_model.AMBIENT_FULL)]:
+        if not current[-1] < level < current[0]:
+            raise BenchError(f"the gate sweep does not reach {level * 1e6:.3g} uA of source current")
+        values[name] = float(np.interp(level, current[::-1], slope[::-1]))
+    return values
+
+
+def servo_gain(columns):
+    """The servo's transconductance, offset and output limits, and the null path, from VOUT - VIN.
+
+    The servo draws current from the hold node (pull) when VOUT is above VIN. Its gain and
+    offset are a line through SERVO_SPAN either side of zero, and the null path's resistance
+    a line through NULL_SPAN. Its limits are the most it draws and gives over the sweep.
+    """
+    difference, pull, null = columns["diff"], -columns["servo"], -columns["null"]
+    near = np.abs(difference) <= SERVO_SPAN
+    if np.count_nonzero(near) < 3:
+        raise BenchError("too few servo points near zero")
+    gain, at_zero = np.polyfit(difference[near], pull[near], 1)
+    conductance = np.polyfit(difference[np.abs(difference) <= NULL_SPAN], null[np.abs(difference) <= NULL_SPAN], 1)[0]
+    if gain <= 0 or conductance <= 0:
+        raise BenchError(f"the servo gives {gain:.3g} S and the null path {conductance:.3g} S")
+    if not np.max(pull) > 0 > np.min(pull):
+        raise BenchError("the servo output does not change sign over the sweep")
+    return {"gm_servo": float(gain), "v_offset": float(-at_zero / gain), "i_pull": float(np.max(pull)),
+            "i_push": float(-np.min(pull)), "r_null": float(1 / conductance)}
+
+
+def null_and_hold(columns, i_floor, c_hold, t_ready):
+    """Source current as FASTCHG falls, and the charges of the hold and the null path.
+
+    The port current is what the block takes from VIN: the floor's less the source's while the
+    null path is open. The hold node is taken from the 20 ns before AMB_SAMPLE falls to the
+    20 ns before READY (t_ready after PWRUP), so q_hold holds the switch charge and what the
+    servo's swing feeds through to LED_ON and after. The null path's charge is the pulse of the
+    port current across the fall against its levels before and after.
+    """
+    time, port, hold = columns["time"], columns["port"], columns["hold"]
+    half = 0.5 * np.max(columns["fast"])
+    t_fast = crossing(time, columns["fast"], half, T_PWRUP + 50e-9, rising=False)
+    t_open = crossing(time, columns["sample"], half, t_fast, rising=False)
+    t_end = T_PWRUP + t_ready
+    if time[-1] < t_end:
+        raise BenchError("the null run ends before READY")
+    i_preset = i_floor - plateau(time, port, t_fast - 20e-9, t_fast - 2e-9)
+    before = plateau(time, port, t_open - 20e-9, t_open - 2e-9)
+    after = plateau(time, port, t_open + 40e-9, t_open + 100e-9)
+    pulse = (time >= t_open - 2e-9) & (time <= t_open + 40e-9)
+    baseline = np.where(time[pulse] < t_open, before, after)
+    q_null = -np.trapezoid(port[pulse] - baseline, time[pulse])
+    step = plateau(time, hold, t_end - 20e-9, t_end) - plateau(time, hold, t_open - 20e-9, t_open - 2e-9)
+    return {"i_preset": i_preset, "q_hold": step * c_hold, "q_null": float(q_null)}
+
+
+def ambient_parameters(folder, log):
+    printed = parse_values(log, ["floor_a", "c_hold_farad", "c_vin_farad"])
+    vdd = float(setting("SIGNOFF_VDD"))
+    i_floor, c_hold, c_vin = -printed["floor_a"], -printed["c_hold_farad"], -printed["c_vin_farad"]
+    if i_floor <= 0 or c_hold <= 0 or c_vin < 0:
+        raise BenchError(f"the floor draws {i_floor:.3g} A, the hold node holds {c_hold:.3g} F and VIN "
+                         f"{c_vin:.3g} F")
+    t_ready = jpt_model.sequencer_time(jpt_model.AMB_CYCLES + 1 + jpt_model.LED_CYCLES)
+    values = {"r_floor": vdd / 4 / i_floor, "c_hold": c_hold, "c_vin": c_vin,
+              **source_curve(table(folder, "amb_source.txt", ["hold", "port"]), i_floor, vdd),
+              **servo_gain(table(folder, "amb_servo.txt", ["diff", "servo", "null"])),
+              **null_and_hold(table(folder, "amb_loop.txt", ["time", "hold", "sample", "fast", "port"]),
+                              i_floor, c_hold, t_ready)}
+    return jpt_model.Ambient(**values)
+
+
+def ambient_settle(columns, band=4e-3, final_window=1e-6):
+    """t_settle of the transistor run of the mode, and VOUT - VCM at AMB_SAMPLE's fall and at the end."""
+    time, vout, half = columns["time"], columns["vout"], columns["avdd"] / 2
+    t_pwrup = measure.rising_edge(time, columns["pwrup"], half)
+    if t_pwrup is None:
+        raise BenchError("PWRUP never rises in the mode's run")
+    t_hold = measure.falling_edge(time, columns["sample"], half, t_pwrup)
+    t_led = measure.rising_edge(time, columns["led_on"], half, t_pwrup)
+    t_ready = measure.rising_edge(time, columns["ready"], half, t_pwrup)
+    if t_hold is None or t_led is None or t_ready is None or not t_hold < t_led < t_ready:
+        raise BenchError("AMB_SAMPLE, LED_ON and READY do not follow in turn in the mode's run")
+    final = measure.window_mean(time, vout, time[-1] - final_window)
+    difference = vout - columns["vcm"]
+    return {"t_settle_us": (measure.settle_time(time, vout, final, band) - t_pwrup) * 1e6,
+            "hold_mv": float(np.interp(t_hold, time, difference)) * 1e3,
+            "final_mv": measure.window_mean(time, difference, time[-1] - final_window) * 1e3,
+            "t_led_us": (t_led - t_pwrup) * 1e6, "t_ready_us": (t_ready - t_pwrup) * 1e6}
+
+
 # COMPARISON
 
 def extract(folder, pool):
-    corner_file(folder, jpt_model.sequencer_time(jpt_model.PRE_CYCLES), jpt_model.sequencer_time(jpt_model.FAST_CYCLES))
+    corner_file(folder, *(jpt_model.sequencer_time(count) for count in
+                          [jpt_model.PRE_CYCLES, jpt_model.FAST_CYCLES, jpt_model.AMB_CYCLES, jpt_model.AMB_CYCLES + 1,
+                           jpt_model.AMB_CYCLES + 1 + jpt_model.LED_CYCLES]))
     model = {name: model_deck(name) for name in MODEL_DECKS}
     if sample_drive(model["passive"]) != sample_drive(repository_text(WAKE_BENCH)):
         raise BenchError(f"model/decks/passive.sp must drive SAMPLE and SAMPLE_N as {WAKE_BENCH} does")
-    decks = [("vcm", model["vcm"]),
+    if element_lines(model["amb_wake"], AMBIENT_DRIVE) != element_lines(repository_text(AMBIENT_BENCH), AMBIENT_DRIVE):
+        raise BenchError(f"model/decks/amb_wake.sp must drive and light the circuit as {AMBIENT_BENCH} does")
+    decks = [("amb_wake", model["amb_wake"]), ("vcm", model["vcm"]),
              ("wake", bench_deck(WAKE_BENCH, "wake")),
              ("wake_lit", bench_deck(WAKE_BENCH, "wake_lit", {"i_dark": "8u", "i_step": "0"})),
              ("wake_late", bench_deck(WAKE_BENCH, "wake_late", {"t_edge": "-1n"})),
              ("step", model["step"]), ("core", model["core"]), ("noise", bench_deck("benches/tb_noise.sp", "noise")),
-             ("ac", bench_deck("benches/tb_ac.sp", "ac")), ("passive", model["passive"]), ("divider", model["divider"])]
+             ("ac", bench_deck("benches/tb_ac.sp", "ac")), ("passive", model["passive"]), ("divider", model["divider"]),
+             ("amb_loop", model["amb_loop"]), ("amb", model["amb"])]
 
     # longest first, two at a time
     jobs = {name: pool.submit(run, folder, name, body) for name, body in decks}
@@ -507,7 +643,7 @@ def extract(folder, pool):
         **vcm_wake_charge(vcm_columns, network),
         **network, **release_charge(vcm_columns, network["c_vcm"] - loop["c_ota"]),
         en_white=noise["en_white"], f_flicker=noise["f_flicker"], en_vcm=vcm_noise,
-        temp=float(setting("SIGNOFF_TEMP")))
+        temp=float(setting("SIGNOFF_TEMP")), ambient=ambient_parameters(folder, logs["amb"]))
     try:
         params.check()
     except jpt_model.ModelError as error:
@@ -518,6 +654,8 @@ def extract(folder, pool):
         "ac": parse_values(logs["ac"], ["zt_1k_kohm", "bw_khz"]),
         "noise": parse_values(logs["noise"], ["in_10k_pa"]),
         **{name: measure.wake(table(folder, f"{name}_wake.txt", names)) for name in ["wake", "wake_lit", "wake_late"]},
+        "amb_wake": ambient_settle(table(folder, "amb_wake.txt", ["time", "vout", "vcm", "ready", "pwrup", "led_on",
+                                                                  "sample", "avdd"])),
     }
     return params, transistor, loop
 
@@ -540,17 +678,23 @@ def main():
             "wake_lit": jpt_model.t_settle(params, i_step=0.0, i_dark=8e-6, t_stop=stop) * 1e6,
             "wake_late": jpt_model.t_settle(late, t_stop=stop) * 1e6,
         }
+        mode = jpt_model.ambient_figures(params, AMBIENT, LED)
     except (BenchError, measure.MeasureError, jpt_model.ModelError, OSError) as error:
         print(f"tb_model: {error}", file=sys.stderr)
         return 1
 
     for name, value in dataclasses.asdict(params).items():
-        print(f"{name}: {value:.6g}", file=sys.stderr)
+        if name != "ambient":
+            print(f"{name}: {value:.6g}", file=sys.stderr)
+    for name, value in dataclasses.asdict(params.ambient).items():
+        print(f"ambient {name}: {value:.6g}", file=sys.stderr)
     print(f"loop crossover: {loop['crossover'] / 1e6:.3g} MHz", file=sys.stderr)
 
-    # The first figure is the locked row. The rest compare runs that gave the model nothing.
+    # The first figure is the locked row and the second the row of the mode. The rest compare
+    # runs that gave the model nothing.
     comparisons = [
         ("settle", "t_settle", "us", t_model["wake"], transistor["wake"]["t_settle_us"]),
+        ("amb_settle", "t_settle_amb", "us", mode["t_settle_us"], transistor["amb_wake"]["t_settle_us"]),
         ("settle_lit", "t_settle_lit", "us", t_model["wake_lit"], transistor["wake_lit"]["t_settle_us"]),
         ("settle_late", "t_settle_late", "us", t_model["wake_late"], transistor["wake_late"]["t_settle_us"]),
         ("zt", "zt_1k", "kohm", model["zt_1k_model_kohm"], transistor["ac"]["zt_1k_kohm"]),
@@ -562,6 +706,9 @@ def main():
         figures[f"{prefix}_err_pct"] = error_pct(modelled, measured)
         figures[f"{stem}_model_{unit}"] = modelled
         figures[f"{stem}_tran_{unit}"] = measured
+    for name in ["hold_mv", "final_mv"]:
+        figures[f"amb_{name.replace('_mv', '')}_model_mv"] = mode[name]
+        figures[f"amb_{name.replace('_mv', '')}_tran_mv"] = transistor["amb_wake"][name]
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"tb_model: {name} is not finite", file=sys.stderr)

@@ -34,7 +34,7 @@ def ideal_params(**changes):
 
 def precharge_params(**changes):
     """As ideal_params, with VIN held to a stiff PRE_MID through the precharge switch for 5.1 us."""
-    values = dict(r_precharge=1e3, pre_cycles=40, fast_cycles=40, ready_cycles=60)
+    values = dict(r_precharge=1e3, pre_cycles=40, fast_cycles=40, ready_cycles=60, amb_cycles=60)
     values.update(changes)
     return ideal_params(**values)
 
