@@ -10,6 +10,15 @@ import jpt_model
 T_WAKE = 0.2e-6
 EDGE = 2e-9
 CARDIAC_BAND = (0.5, 3.0)   # Hz
+CHARGE = 1.602176634e-19
+
+# MAINS CASES
+AMBIENT_PEAK = 8e-6          # full-depth flicker from 0 to the top of the mode's range
+FLICKERS = [100.0, 120.0]    # Hz, of 50 and 60 Hz mains
+PULSE_RATES = [100.0, 99.0, 25.0, 24.3]  # Hz, on and beside submultiples of both flickers
+RECORD = 30.0                # s of readings a case
+DARK_DELAY = 10e-6           # PWRUP of the lit reading to PWRUP of the dark one, mode off
+INPUT_RANGE = 8e-6           # linear photocurrent range of the datasheet
 
 
 def photocurrents(count, period, i_led, modulation, heart_rate):
@@ -60,6 +69,118 @@ def play(params, currents, period, width, lead=0.0, i_dark=0.0, seed=1):
         "noise_rms": noise,
         "duty": (lead + width) / period,
     }
+
+
+# AMBIENT
+
+def ambient_light(moments, peak, flicker):
+    """Ambient at each moment and its slope, flickering at full depth between 0 and peak."""
+    phase = 2 * math.pi * flicker * np.asarray(moments, dtype=float)
+    return 0.5 * peak * (1 - np.cos(phase)), 0.5 * peak * 2 * math.pi * flicker * np.sin(phase)
+
+
+def zt_power(params, low, high=None):
+    """Integral of |Zt|^2 from low to high, in ohm^2 Hz, which turns a white current density into VOUT."""
+    high = high or 100 * jpt_model.bandwidth(params)
+    frequency = np.logspace(math.log10(low), math.log10(high), 4001)
+    return float(np.trapezoid(np.abs(jpt_model.transimpedance(params, frequency)) ** 2, frequency))
+
+
+def read_at(time, wave, moment):
+    return np.array([np.interp(moment, time, wave[:, pulse]) for pulse in range(wave.shape[1])])
+
+
+def play_ambient(params, currents, period, peak, flicker, mode, seed=1, dark_delay=DARK_DELAY):
+    """Readings of a pulse train under flickering ambient, with the mode on or off.
+
+    With the mode on the block holds the ambient of each wake-up, and VOUT is read at the
+    mode's READY. With it off the reading at READY carries the ambient, and a second wake-up
+    dark_delay later with the LED off gives the dark reading that is subtracted. A lit reading
+    above the linear range (INPUT_RANGE) counts as outside, although the model stays linear
+    up to the output's high limit and plays it as if it were inside. Each reading
+    carries the TIA's noise, the shot noise of its light and, with the mode on, the floor's and
+    the source's thermal noise (taken as 4kT gm_eff) and the kT/C of the hold.
+    """
+    count = len(currents)
+    moments = np.arange(count) * period
+    level, slope = ambient_light(moments, peak, flicker)
+    kelvin = params.temp + jpt_model.KELVIN
+    power = zt_power(params, 1 / period)
+    tia = jpt_model.output_noise_rms(params, low=1 / period)
+    rng = np.random.default_rng(seed)
+    t_pwrup = T_WAKE + EDGE / 2
+    if mode:
+        every = max(1, round(10e-9 / jpt_model.step_time(params)))
+        t_stop = T_WAKE + params.t_ready_ambient + 0.1e-6
+        time, wave, _, _ = jpt_model.ambient_wake(params, currents, level, slope, T_WAKE, t_stop, every=every)
+        reading = read_at(time, wave, t_pwrup + params.t_ready_ambient)
+        ambient = params.ambient
+        gm = jpt_model.source_gm(params, level + jpt_model.floor_current(params))
+        density = 2 * CHARGE * (level + currents) + 4 * jpt_model.BOLTZMANN * kelvin * (gm + 1 / ambient.r_floor)
+        held = gm * math.sqrt(jpt_model.BOLTZMANN * kelvin / ambient.c_hold) * params.rf
+        noise = np.sqrt(tia ** 2 + density * power + held ** 2)
+        outside = np.zeros(count, dtype=bool)
+    else:
+        every = max(1, round(10e-9 / jpt_model.step_time(params)))
+        t_stop = T_WAKE + params.t_ready + 0.1e-6
+        dark_level, dark_slope = ambient_light(moments + dark_delay, peak, flicker)
+        time, wave, _, _ = jpt_model.wake(params, np.concatenate([currents, np.zeros(count)]),
+                                          np.concatenate([level, dark_level]), T_WAKE, t_stop, EDGE, every=every,
+                                          ramp=np.concatenate([slope, dark_slope]))
+        both = read_at(time, wave, t_pwrup + params.t_ready)
+        reading = both[:count] - both[count:]
+        lit = level + slope * params.t_ready + currents
+        density = 2 * CHARGE * (lit + dark_level)
+        noise = np.sqrt(2 * tia ** 2 + density * power)
+        outside = (lit > INPUT_RANGE) | (params.vcm + lit * params.rf > params.vout_high)
+    return {"reading": reading + rng.normal(0.0, 1.0, count) * noise, "noise_rms": float(np.median(noise)),
+            "outside_pct": 100 * float(np.mean(outside))}
+
+
+def mains_cases(params, record=RECORD, current=4e-6, modulation=0.01, heart_rate=1.2, seed=1):
+    """Cardiac SNR at every pulse rate and flicker, with the mode on and off, and with no ambient."""
+    rows = []
+    for rate in PULSE_RATES:
+        period = 1 / rate
+        count = int(round(record * rate))
+        currents = photocurrents(count, period, current, modulation, heart_rate)
+        for flicker in [0.0] + FLICKERS:
+            peak = AMBIENT_PEAK if flicker else 0.0
+            for mode in [False, True]:
+                played = play_ambient(params, currents, period, peak, flicker, mode, seed)
+                heart = cardiac(played["reading"], period)
+                alias = abs(flicker - rate * round(flicker / rate))
+                rows.append({"rate_hz": rate, "flicker_hz": flicker, "mode": int(mode), "alias_hz": alias,
+                             "noise_rms_uv": played["noise_rms"] * 1e6, "outside_pct": played["outside_pct"],
+                             "cardiac_rate_hz": heart["rate_hz"], "cardiac_amplitude_uv": heart["amplitude"] * 1e6,
+                             "cardiac_snr_db": heart["snr_db"], "cardiac_snr_band_db": heart["snr_band_db"]})
+    return rows
+
+
+def plot_cases(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rates = sorted({row["rate_hz"] for row in rows}, reverse=True)
+    groups = [(0.0, 1, "no ambient"), (100.0, 0, "100 Hz, mode off"), (100.0, 1, "100 Hz, mode on"),
+              (120.0, 0, "120 Hz, mode off"), (120.0, 1, "120 Hz, mode on")]
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=90)
+    width = 0.8 / len(groups)
+    for index, (flicker, mode, label) in enumerate(groups):
+        values = [next(row["cardiac_snr_band_db"] for row in rows
+                       if row["rate_hz"] == rate and row["flicker_hz"] == flicker and row["mode"] == mode)
+                  for rate in rates]
+        axes.bar(np.arange(len(rates)) + (index - 2) * width, values, width, label=label)
+    axes.set_xticks(np.arange(len(rates)), [f"{rate:g} Hz" for rate in rates])
+    axes.set_xlabel("pulse rate")
+    axes.set_ylabel("cardiac SNR, 0.5 to 3 Hz (dB)")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def cardiac(readings, period, band=CARDIAC_BAND):
@@ -142,7 +263,24 @@ def main(argv=None):
     parser.add_argument("--modulation", type=float, default=0.01, help="cardiac share of the LED photocurrent")
     parser.add_argument("--heart-rate", type=float, default=1.2, help="Hz")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mains", action="store_true",
+                        help="play 8 uA of flickering ambient at every pulse rate and flicker, mode on and off")
+    parser.add_argument("--plot", help="PNG of the cardiac SNR of the mains cases")
     args = parser.parse_args(argv)
+    if args.mains:
+        try:
+            rows = mains_cases(jpt_model.load(args.params), current=args.current, modulation=args.modulation,
+                               heart_rate=args.heart_rate, seed=args.seed)
+        except jpt_model.ModelError as error:
+            print(f"pulses: {error}", file=sys.stderr)
+            return 1
+        print("noise is an estimate from .noise figures, not from the transient", file=sys.stderr)
+        print(" ".join(rows[0]))
+        for row in rows:
+            print(" ".join(f"{value:.6g}" for value in row.values()))
+        if args.plot:
+            plot_cases(rows, args.plot)
+        return 0
     try:
         if args.pulses < 1:
             raise jpt_model.ModelError("at least one pulse is needed")

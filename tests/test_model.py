@@ -216,6 +216,119 @@ def test_switch_charges_step_vin_at_prechg_and_vcm_at_fastchg():
     assert stepped[after, 0] - vcm[after, 0] == pytest.approx(-6e-15 / 12e-12, rel=0.01)
 
 
+# AMBIENT-LIGHT MODE
+
+def ambient_values(**changes):
+    """A servo far from its limits, a source of one gm, no floor, no preset error and a clean hold."""
+    values = dict(gm_servo=20e-6, v_offset=0.0, i_pull=1e-3, i_push=1e-3, c_hold=2e-12, gm_floor=10e-6,
+                  gm_full=10e-6, r_floor=1e15, r_null=50e3, i_preset=2e-6, q_hold=0.0, q_null=0.0, c_vin=0.0)
+    values.update(changes)
+    return values
+
+
+def mode_params(**changes):
+    """An ideal front end with a short sequence: the null from 0.63 us, the hold at 1.38 us, LED_ON
+    at 1.505 us and READY at 2.255 us. The loop around Cf is fast against the null."""
+    params = ideal_params(cf=0.5e-12, gbw=10e6, f2=40e6, amb_cycles=10, led_cycles=6)
+    return dataclasses.replace(params, ambient=jpt_model.Ambient.from_dict(ambient_values(**changes)))
+
+
+def reading(params, i_ambient, i_led=0.0, ramp=0.0, at=None, t_stop=3e-6):
+    time, vout, _, vcm = jpt_model.ambient_wake(params, i_led, i_ambient, ramp, t_stop=t_stop)
+    return float(np.interp(0.2e-6 + (at or params.t_ready_ambient), time, vout[:, 0] - vcm[:, 0]))
+
+
+def test_null_decays_with_its_time_constant():
+    params = mode_params(i_preset=0.0)
+    time, vout, vin, _ = jpt_model.ambient_wake(params, 0.0, 2e-6, t_stop=1.5e-6)
+    tau = jpt_model.null_time_constant(params, 2e-6)
+    assert tau == pytest.approx(2e-12 / (20e-6 * 10e-6 * 25e3))
+    start = 0.2e-6 + params.t_fastchg
+    early, late = (np.interp(start + since, time, vout[:, 0] - vin[:, 0]) for since in (0.2e-6, 0.6e-6))
+    assert math.log(early / late) / 0.4e-6 == pytest.approx(1 / tau, rel=0.05)
+
+
+def test_servo_offset_stays_as_a_residual_through_rf():
+    params = mode_params(gm_servo=80e-6, v_offset=2e-3)
+    expected = jpt_model.reading_error(params, 2e-6)["residual"] * params.rf
+    assert expected == pytest.approx(2e-3 * (1 + params.rf / 50e3))
+    assert reading(params, 2e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_hold_charge_lowers_the_source_by_gm_over_c_hold():
+    params = mode_params(gm_servo=80e-6, q_hold=10e-15)
+    assert jpt_model.reading_error(params, 2e-6)["hold"] == pytest.approx(50e-9)
+    assert reading(params, 2e-6) == pytest.approx(50e-9 * params.rf, rel=0.02)
+
+
+def test_ramp_is_lagged_by_the_null_and_drifts_after_the_hold():
+    params = mode_params(gm_servo=80e-6)
+    error = jpt_model.reading_error(params, 2e-6, ramp=20e-3)
+    assert error["lag"] == pytest.approx(20e-3 * jpt_model.null_time_constant(params, 2e-6))
+    assert error["drift"] == pytest.approx(20e-3 * (2.255e-6 - 1.38e-6))
+    expected = (error["lag"] + error["drift"]) * params.rf
+    assert reading(params, 2e-6, ramp=20e-3) == pytest.approx(expected, rel=0.1)
+
+
+def test_preset_far_off_is_left_unfinished_at_the_hold():
+    params = mode_params(gm_servo=5e-6, i_preset=0.0)
+    error = jpt_model.reading_error(params, 2e-6)["unfinished"]
+    tau = jpt_model.null_time_constant(params, 2e-6)
+    assert error == pytest.approx(2e-6 * math.exp(-(1.38e-6 - 0.63e-6) / tau))
+    assert reading(params, 2e-6) == pytest.approx(error * params.rf, rel=0.15)
+
+
+def test_led_step_settles_from_led_on_with_rf_cf():
+    params = mode_params(gm_servo=80e-6)
+    figures = jpt_model.ambient_figures(params, 2e-6, 4e-6, t_stop=3.5e-6)
+    expected = params.t_led + params.rf * params.cf * math.log(4e-6 * params.rf / 4e-3)
+    assert figures["t_settle_us"] == pytest.approx(expected * 1e6, rel=0.02)
+    assert figures["final_mv"] == pytest.approx(4e-6 * params.rf * 1e3, rel=1e-3)
+
+
+def test_floor_and_preset_start_the_null_from_their_difference():
+    params = mode_params(r_floor=225e3, i_preset=1e-6, gm_servo=1e-12)
+    before = reading(params, 0.0, at=params.t_fastchg - 10e-9)
+    assert before == pytest.approx((params.vcm / 225e3 - 1e-6) * params.rf, rel=0.02)
+
+
+def test_source_gm_follows_its_current_between_floor_and_full():
+    params = mode_params(gm_floor=9e-6, gm_full=13e-6, r_floor=225e3)
+    floor = jpt_model.floor_current(params)
+    assert jpt_model.source_gm(params, floor) == pytest.approx(9e-6)
+    assert jpt_model.source_gm(params, floor + 4e-6) == pytest.approx(11e-6)
+    assert jpt_model.source_gm(params, floor + 8e-6) == pytest.approx(13e-6)
+    assert jpt_model.source_gm(params, 0.0) == pytest.approx(9e-6)
+
+
+def test_mode_without_its_parameters_fails():
+    params = ideal_params()
+    with pytest.raises(jpt_model.ModelError):
+        jpt_model.ambient_wake(params, 4e-6, 4e-6)
+    with pytest.raises(jpt_model.ModelError):
+        jpt_model.reading_error(params, 4e-6)
+
+
+def test_mode_parameters_load_and_fail():
+    values = dataclasses.asdict(ideal_params())
+    del values["ambient"]
+    values["ambient"] = ambient_values()
+    assert jpt_model.Params.from_dict(values).ambient.gm_servo == pytest.approx(20e-6)
+    for changed in [dict(ambient_values(), c_hold=-1e-12), dict(ambient_values(), extra=1.0),
+                    {name: value for name, value in ambient_values().items() if name != "q_hold"},
+                    dict(ambient_values(), gm_servo="fast"), dict(ambient_values(), gm_full=float("nan"))]:
+        with pytest.raises(jpt_model.ModelError):
+            jpt_model.Params.from_dict(dict(values, ambient=changed))
+
+
+def test_mode_parameters_survive_a_save(tmp_path):
+    params = mode_params()
+    jpt_model.save(params, tmp_path / "params.json")
+    assert jpt_model.load(tmp_path / "params.json") == params
+    jpt_model.save(ideal_params(), tmp_path / "plain.json")
+    assert "ambient" not in json.loads((tmp_path / "plain.json").read_text())
+
+
 # SEQUENCER
 
 @pytest.mark.parametrize("first_edge, t_prechg, t_fastchg, t_ready",
@@ -243,6 +356,29 @@ def test_sequencer_counts_come_from_the_rtl(tmp_path):
 def test_counts_out_of_order_fail():
     with pytest.raises(jpt_model.ModelError):
         ideal_params(pre_cycles=5, fast_cycles=4)
+    with pytest.raises(jpt_model.ModelError):
+        ideal_params(fast_cycles=4, amb_cycles=3)
+    with pytest.raises(jpt_model.ModelError):
+        ideal_params(led_cycles=0)
+
+
+@pytest.mark.parametrize("first_edge, t_sample, t_led, t_ready", [(5e-9, 3.005e-6, 3.130e-6, 4.755e-6),
+                                                                  (-1e-9, 3.124e-6, 3.249e-6, 4.874e-6)])
+def test_sequencer_times_of_the_mode(first_edge, t_sample, t_led, t_ready):
+    params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
+    params = dataclasses.replace(params, first_edge=first_edge, amb_cycles=23, led_cycles=13)
+    assert params.t_sample == pytest.approx(t_sample)
+    assert params.t_led == pytest.approx(t_led)
+    assert params.t_ready_ambient == pytest.approx(t_ready)
+
+
+def test_counts_of_the_mode_come_from_the_rtl(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(\n  parameter int AMB_CYCLES   = 23,\n  parameter int LED_CYCLES   = 13\n) ();\nendmodule\n")
+    assert jpt_model.rtl_parameter("AMB_CYCLES", str(rtl)) == 23
+    assert jpt_model.rtl_parameter("LED_CYCLES", str(rtl)) == 13
+    assert (jpt_model.AMB_CYCLES, jpt_model.LED_CYCLES) == (jpt_model.rtl_parameter("AMB_CYCLES"),
+                                                            jpt_model.rtl_parameter("LED_CYCLES"))
 
 
 # SMALL SIGNAL
@@ -525,7 +661,7 @@ def test_release_charge_is_the_step_of_each_node_as_its_switch_opens():
 # DECKS
 
 def corner_values(folder):
-    tb_model.corner_file(str(folder), 0.255e-6, 0.63e-6)
+    tb_model.corner_file(str(folder), 0.255e-6, 0.63e-6, 3.005e-6, 3.13e-6, 4.755e-6)
     with open(os.path.join(folder, tb_model.CORNER_FILE)) as handle:
         lines = handle.read().splitlines()
     values = {}
@@ -555,7 +691,7 @@ def test_model_decks_are_whole_and_use_only_given_parameters(name, tmp_path):
     assert [line for line in deck.splitlines() if line.lower().startswith(".include")] == lines[1:2]
     given = set(corner_values(tmp_path)) | {"vdd"}
     used = {word for expression in re.findall(r"\{([^}]*)\}", deck)
-            for word in re.findall(r"[A-Za-z_]\w*", expression)} - {"n"}
+            for word in re.findall(r"[A-Za-z_]\w*", expression)} - {"n", "max", "time", "tanh", "v", "LED_ON"}
     assert used <= given
 
 
@@ -637,3 +773,171 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tb_model.main() == 1
     assert capsys.readouterr().out == ""
+
+
+# EXTRACTION OF THE MODE
+
+def test_source_gm_is_read_at_the_floor_and_at_full_range():
+    hold = np.arange(0.2, 1.9, 0.005)
+    current = 20e-6 * np.exp(-(hold - 0.2) / 0.5)
+    found = tb_model.source_curve({"hold": hold, "port": current - 2e-6}, 2e-6, 1.8)
+    assert found["gm_floor"] == pytest.approx(2e-6 / 0.5, rel=0.01)
+    assert found["gm_full"] == pytest.approx(10e-6 / 0.5, rel=0.01)
+    with pytest.raises(tb_model.BenchError):
+        tb_model.source_curve({"hold": hold, "port": np.abs(current - 10e-6)}, 2e-6, 1.8)
+    with pytest.raises(tb_model.BenchError):
+        tb_model.source_curve({"hold": hold, "port": current / 4 - 2e-6}, 2e-6, 1.8)
+
+
+def test_servo_gain_offset_limits_and_null_path():
+    difference = np.arange(-0.4, 0.9001, 0.005)
+    pull = np.clip(8.5e-6 * (difference + 0.3e-3), -2.5e-6, 2.4e-6)
+    found = tb_model.servo_gain({"diff": difference, "servo": -pull, "null": -difference / 100e3})
+    assert found["gm_servo"] == pytest.approx(8.5e-6, rel=1e-6)
+    assert found["v_offset"] == pytest.approx(-0.3e-3, rel=1e-3)
+    assert (found["i_pull"], found["i_push"]) == (pytest.approx(2.4e-6), pytest.approx(2.5e-6))
+    assert found["r_null"] == pytest.approx(100e3)
+    with pytest.raises(tb_model.BenchError):
+        tb_model.servo_gain({"diff": difference, "servo": pull, "null": -difference / 100e3})
+    with pytest.raises(tb_model.BenchError):
+        tb_model.servo_gain({"diff": difference, "servo": -np.abs(pull) - 1e-9, "null": -difference / 100e3})
+
+
+def synthetic_null_run(q_null, step, i_preset=1e-6, i_floor=1.9e-6):
+    time = np.arange(0, 5.2e-6, 0.5e-9)
+    t_fast, t_open = tb_model.T_PWRUP + 0.63e-6, tb_model.T_PWRUP + 3.005e-6
+    fast = np.where((time > tb_model.T_PWRUP) & (time < t_fast), 1.8, 0.0)
+    sample = np.where((time > tb_model.T_PWRUP) & (time < t_open), 1.8, 0.0)
+    port = np.where(time < t_fast, i_floor - i_preset, -4e-6) + np.where(time > t_open, 20e-9, 0.0)
+    width = 3e-9
+    port = port - q_null * np.exp(-0.5 * ((time - t_open - 10e-9) / width) ** 2) / (width * math.sqrt(2 * math.pi))
+    hold = 0.93 + np.where(time > t_open + 1e-9, step, 0.0)
+    return {"time": time, "fast": fast, "sample": sample, "port": port, "hold": hold}
+
+
+@pytest.mark.parametrize("q_null, step", [(5e-15, 2e-3), (-8e-15, -1e-3)])
+def test_hold_and_null_charges_of_a_synthetic_run(q_null, step):
+    found = tb_model.null_and_hold(synthetic_null_run(q_null, step), 1.9e-6, 2.4e-12, 4.755e-6)
+    assert found["i_preset"] == pytest.approx(1e-6, rel=1e-6)
+    assert found["q_hold"] == pytest.approx(step * 2.4e-12, rel=1e-6)
+    assert found["q_null"] == pytest.approx(q_null, rel=0.02)
+
+
+def test_null_run_that_ends_before_ready_fails():
+    columns = synthetic_null_run(5e-15, 2e-3)
+    short = {name: values[columns["time"] < 4e-6] for name, values in columns.items()}
+    with pytest.raises(tb_model.BenchError):
+        tb_model.null_and_hold(short, 1.9e-6, 2.4e-12, 4.755e-6)
+
+
+def synthetic_mode_run(t_led=3.13e-6, tau=0.2e-6):
+    time = np.arange(0, 6e-6, 1e-9)
+    since = time - tb_model.T_PWRUP
+    rise = lambda moment: np.where(since > moment, 1.8, 0.0)  # noqa: E731
+    vout = 0.45 + np.where(since > t_led, 0.4 * (1 - np.exp(-(since - t_led) / tau)), 0.0)
+    return {"time": time, "vout": vout, "vcm": np.full_like(time, 0.45), "pwrup": rise(0.0),
+            "ready": rise(4.755e-6), "led_on": rise(t_led), "sample": 1.8 - rise(3.005e-6) + 0 * rise(0.0),
+            "avdd": np.full_like(time, 1.8)}
+
+
+def test_settle_of_the_mode_from_a_synthetic_run():
+    found = tb_model.ambient_settle(synthetic_mode_run())
+    assert found["t_settle_us"] == pytest.approx((3.13e-6 + 0.2e-6 * math.log(0.4 / 4e-3)) * 1e6, abs=2e-3)
+    assert found["final_mv"] == pytest.approx(400.0, abs=0.05)
+    assert found["t_led_us"] == pytest.approx(3.13, abs=2e-3)
+    columns = synthetic_mode_run()
+    columns["led_on"] = np.zeros_like(columns["time"])
+    with pytest.raises(tb_model.BenchError):
+        tb_model.ambient_settle(columns)
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def test_mode_decks_that_print_too_little_or_garbage_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    log = "floor_a = -1.9e-06\nc_hold_farad = -2.38e-12\nc_vin_farad = -9.4e-14\n"
+    hold = np.arange(0.2, 1.9, 0.005)
+    current = 20e-6 * np.exp(-(hold - 0.2) / 0.5)
+    write_columns(tmp_path / "amb_source.txt", {"v-sweep": hold, "hold": hold, "port": current - 1.9e-6})
+    difference = np.arange(-0.4, 0.9001, 0.005)
+    pull = np.clip(8.5e-6 * difference, -2.5e-6, 2.4e-6)
+    write_columns(tmp_path / "amb_servo.txt", {"v-sweep": difference, "diff": difference, "servo": -pull,
+                                               "null": -difference / 100e3})
+    write_columns(tmp_path / "amb_loop.txt", synthetic_null_run(5e-15, 2e-3))
+    ambient = tb_model.ambient_parameters(str(tmp_path), log)
+    assert ambient.r_floor == pytest.approx(0.45 / 1.9e-6)
+    assert ambient.c_hold == pytest.approx(2.38e-12)
+
+    with pytest.raises(tb_model.BenchError, match="c_vin_farad"):
+        tb_model.ambient_parameters(str(tmp_path), log.replace("c_vin_farad", "c_vin"))
+    with pytest.raises(tb_model.BenchError):
+        tb_model.ambient_parameters(str(tmp_path), log.replace("-2.38e-12", "nan"))
+    text = (tmp_path / "amb_servo.txt").read_text().splitlines()
+    (tmp_path / "amb_servo.txt").write_text("\n".join(text[:40] + ["0.1 0.1 garbage 1e-6"] + text[40:]) + "\n")
+    with pytest.raises(tb_model.BenchError):
+        tb_model.ambient_parameters(str(tmp_path), log)
+    (tmp_path / "amb_servo.txt").unlink()
+    with pytest.raises(tb_model.BenchError, match="no such file"):
+        tb_model.ambient_parameters(str(tmp_path), log)
+
+
+def test_mode_deck_is_driven_and_lit_as_the_mode_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = tb_model.model_deck("amb_wake")
+    bench = tb_model.repository_text(tb_model.AMBIENT_BENCH)
+    assert tb_model.element_lines(deck, tb_model.AMBIENT_DRIVE) == tb_model.element_lines(bench, tb_model.AMBIENT_DRIVE)
+    assert "$ROOT" not in deck and ".subckt sky130_fd_sc_hd__buf_2" in deck
+    with pytest.raises(tb_model.BenchError):
+        tb_model.element_lines(deck.replace("BLED ", "* BLED "), tb_model.AMBIENT_DRIVE)
+
+    shipped = tb_model.model_deck
+    dimmed = deck.replace("I={i_led*0.5*", "I={0.5*i_led*0.5*")
+    monkeypatch.setattr(tb_model, "model_deck", lambda name: dimmed if name == "amb_wake" else shipped(name))
+    with pytest.raises(tb_model.BenchError, match="tb_amb"):
+        tb_model.extract(str(tmp_path), pool=None)
+
+
+def test_corner_file_gives_the_windows_of_the_mode(tmp_path):
+    values = corner_values(tmp_path)
+    assert float(values["t_sample"]) == pytest.approx(3.005e-6) and float(values["t_led"]) == pytest.approx(3.13e-6)
+    assert float(values["t_ready_amb"]) == pytest.approx(4.755e-6)
+    assert float(values["i_amb"]) == tb_model.AMBIENT and float(values["i_led"]) == tb_model.LED
+
+
+# PULSED OPERATION WITH AMBIENT
+
+def test_ambient_flickers_at_full_depth():
+    level, slope = pulses.ambient_light([0.0, 1 / 400, 1 / 200], 8e-6, 100.0)
+    assert level == pytest.approx([0.0, 4e-6, 8e-6], abs=1e-15)
+    assert slope == pytest.approx([0.0, 4e-6 * 2 * math.pi * 100, 0.0], abs=1e-12)
+
+
+def test_mode_off_leaves_the_range_where_ambient_and_led_pass_8_ua():
+    params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
+    period = 1 / 24.3
+    currents = np.full(40, 4e-6)
+    played = pulses.play_ambient(params, currents, period, 8e-6, 100.0, mode=False)
+    level, slope = pulses.ambient_light(np.arange(40) * period, 8e-6, 100.0)
+    lit = level + slope * params.t_ready + 4e-6
+    assert played["outside_pct"] == pytest.approx(100 * np.mean(lit > 8e-6))
+    assert 0 < played["outside_pct"] < 100
+    with pytest.raises(jpt_model.ModelError):
+        pulses.play_ambient(params, currents, period, 8e-6, 100.0, mode=True)
+
+
+def test_mode_off_subtracts_a_steady_ambient():
+    params = jpt_model.load(os.path.join(CASES, "model_params_tt.json"))
+    played = pulses.play_ambient(params, np.full(4, 4e-6), 1 / 25, 2e-6, 0.0, mode=False)
+    plain = pulses.play_ambient(params, np.full(4, 4e-6), 1 / 25, 0.0, 0.0, mode=False)
+    assert played["reading"] == pytest.approx(plain["reading"], abs=1e-3)
+
+
+def test_plot_of_the_mains_cases(tmp_path):
+    rows = [{"rate_hz": rate, "flicker_hz": flicker, "mode": mode, "cardiac_snr_band_db": 30.0 - mode}
+            for rate in [100.0, 25.0] for flicker in [0.0, 100.0, 120.0] for mode in [0, 1]]
+    pulses.plot_cases(rows, tmp_path / "cases.png")
+    assert 1e3 < (tmp_path / "cases.png").stat().st_size < 60e3

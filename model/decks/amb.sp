@@ -48,7 +48,7 @@ set wr_vecnames
 op
 let floor_a = i(VVIN_CAP)
 print floor_a
-dc VHOLD_SRC 0.2 1.9 5m
+dc VHOLD_SRC 0.2 1.9 2m
 let hold = v(HOLD_SRC)
 let port = i(VVIN_SRC)
 wrdata amb_source.txt hold port
@@ -56,7 +56,7 @@ meas dc hold_null_v find v(HOLD_SRC) when i(VVIN_SRC)=$&port_null
 alter VHOLD_SRC dc = hold_null_v
 alter VHOLD_CAP dc = hold_null_v
 alter VHOLD_SERVO dc = hold_null_v
-dc VDIFF -400m 900m 5m
+dc VDIFF -300m 300m 1m
 let diff = v(VOUT_SERVO) - v(VIN_SERVO)
 let servo = i(VHOLD_SERVO)
 let null = i(VDIFF)
