@@ -501,10 +501,13 @@ def source_curve(columns, i_floor, vdd):
     """gm_eff of the degenerated source at the floor current and at the floor current and the top
     of the ambient range, from its current against its gate with VIN at VCM.
 
-    The port current is the source's less the floor's, and the gate is read up to AVDD only.
+    The port current is the source's less the floor's. Only the part of the ramp below AVDD
+    where the source gives at least half the floor current is read.
     """
-    keep = columns["hold"] <= vdd + 1e-6
-    hold, current = columns["hold"][keep], columns["port"][keep] + i_floor
+    hold, first = np.unique(columns["hold"], return_index=True)
+    current = columns["port"][first] + i_floor
+    keep = (hold <= vdd) & (current >= 0.5 * i_floor)
+    hold, current = hold[keep], current[keep]
     if len(hold) < 10 or np.any(np.diff(current) >= 0):
         raise BenchError("the source's current does not fall steadily as its gate rises")
     slope = -np.gradient(current, hold)
@@ -523,7 +526,7 @@ def servo_gain(columns):
     offset are a line through SERVO_SPAN either side of zero, and the null path's resistance
     a line through NULL_SPAN. Its limits are the most it draws and gives over the sweep.
     """
-    difference, pull, null = columns["diff"], -columns["servo"], -columns["null"]
+    difference, pull, null = columns["diff"], columns["pull"], columns["null"]
     near = np.abs(difference) <= SERVO_SPAN
     if np.count_nonzero(near) < 3:
         raise BenchError("too few servo points near zero")
@@ -573,7 +576,7 @@ def ambient_parameters(folder, log):
     t_ready = jpt_model.sequencer_time(jpt_model.AMB_CYCLES + 1 + jpt_model.LED_CYCLES)
     values = {"r_floor": vdd / 4 / i_floor, "c_hold": c_hold, "c_vin": c_vin,
               **source_curve(table(folder, "amb_source.txt", ["hold", "port"]), i_floor, vdd),
-              **servo_gain(table(folder, "amb_servo.txt", ["diff", "servo", "null"])),
+              **servo_gain(table(folder, "amb_servo.txt", ["diff", "pull", "null"])),
               **null_and_hold(table(folder, "amb_loop.txt", ["time", "hold", "sample", "fast", "port"]),
                               i_floor, c_hold, t_ready)}
     return jpt_model.Ambient(**values)

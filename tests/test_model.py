@@ -792,15 +792,15 @@ def test_source_gm_is_read_at_the_floor_and_at_full_range():
 def test_servo_gain_offset_limits_and_null_path():
     difference = np.arange(-0.4, 0.9001, 0.005)
     pull = np.clip(8.5e-6 * (difference + 0.3e-3), -2.5e-6, 2.4e-6)
-    found = tb_model.servo_gain({"diff": difference, "servo": -pull, "null": -difference / 100e3})
+    found = tb_model.servo_gain({"diff": difference, "pull": pull, "null": difference / 100e3})
     assert found["gm_servo"] == pytest.approx(8.5e-6, rel=1e-6)
     assert found["v_offset"] == pytest.approx(-0.3e-3, rel=1e-3)
     assert (found["i_pull"], found["i_push"]) == (pytest.approx(2.4e-6), pytest.approx(2.5e-6))
     assert found["r_null"] == pytest.approx(100e3)
     with pytest.raises(tb_model.BenchError):
-        tb_model.servo_gain({"diff": difference, "servo": pull, "null": -difference / 100e3})
+        tb_model.servo_gain({"diff": difference, "pull": -pull, "null": difference / 100e3})
     with pytest.raises(tb_model.BenchError):
-        tb_model.servo_gain({"diff": difference, "servo": -np.abs(pull) - 1e-9, "null": -difference / 100e3})
+        tb_model.servo_gain({"diff": difference, "pull": np.abs(pull) + 1e-9, "null": difference / 100e3})
 
 
 def synthetic_null_run(q_null, step, i_preset=1e-6, i_floor=1.9e-6):
@@ -862,11 +862,11 @@ def test_mode_decks_that_print_too_little_or_garbage_fail(tmp_path, monkeypatch)
     log = "floor_a = -1.9e-06\nc_hold_farad = -2.38e-12\nc_vin_farad = -9.4e-14\n"
     hold = np.arange(0.2, 1.9, 0.005)
     current = 20e-6 * np.exp(-(hold - 0.2) / 0.5)
-    write_columns(tmp_path / "amb_source.txt", {"v-sweep": hold, "hold": hold, "port": current - 1.9e-6})
+    write_columns(tmp_path / "amb_source.txt", {"time": hold, "hold": hold, "port": current - 1.9e-6})
     difference = np.arange(-0.4, 0.9001, 0.005)
     pull = np.clip(8.5e-6 * difference, -2.5e-6, 2.4e-6)
-    write_columns(tmp_path / "amb_servo.txt", {"v-sweep": difference, "diff": difference, "servo": -pull,
-                                               "null": -difference / 100e3})
+    write_columns(tmp_path / "amb_servo.txt", {"time": difference + 1, "diff": difference, "pull": pull,
+                                               "null": difference / 100e3})
     write_columns(tmp_path / "amb_loop.txt", synthetic_null_run(5e-15, 2e-3))
     ambient = tb_model.ambient_parameters(str(tmp_path), log)
     assert ambient.r_floor == pytest.approx(0.45 / 1.9e-6)

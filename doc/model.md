@@ -37,9 +37,38 @@ On the extracted core the output stage lands between 0.24 us (ff_hot) and 0.38 u
 
 t_settle is taken with the testbench's own functions from benches/measure.py. It is the last exit of VOUT from a 4 mV band around the mean of the last 1 us, searched back from the end of the run (4 us, read from the tran line of tb_wake) and measured from the middle of the PWRUP edge.
 
+## Ambient-light mode
+
+In the mode, JPT_AMB nulls the ambient while VIN is pinned and then holds a current that cancels it, and the sequencer adds AMB_SAMPLE and LED_ON. The model runs the same wake-up with the block's currents added at VIN:
+
+- From PWRUP the floor resistor takes VIN / r_floor and the source pushes i_preset, the current that the replica preset has reached when FASTCHG falls. The preset itself is not followed in time.
+- From the FASTCHG fall to the AMB_SAMPLE fall the null runs. The null path puts r_null beside Rf, and the servo draws Gm (VOUT - VIN - v_offset), clipped to i_pull and i_push, from C_H. The source's current I then rises at gm_eff(I) times that current over C_H. gm_eff is taken on a line in I, from gm_floor at the floor current to gm_full at 8 uA more.
+- As AMB_SAMPLE falls, I drops by gm_eff q_hold / C_H, and the null path opens and puts q_null on VIN. q_hold holds the switch charge and also what the servo's swing feeds through the open switch up to READY, so it is placed whole at the hold.
+- LED_ON steps the photocurrent by I_LED. The ambient may ramp from PWRUP.
+
+AMB_SAMPLE falls after AMB_CYCLES counts, LED_ON one count later and READY LED_CYCLES counts after LED_ON. The counts are read from the parameter defaults of rtl/jpt_seq.sv like the others, which with 23 and 13 counts gives 3.005, 3.130 and 4.755 us for first_edge = 5 ns.
+
+While the servo runs, an error current e at VIN shows as VOUT - VIN = e (Rf || r_null) once the TIA's own poles have passed, so the null is an integrator on C_H with
+
+    tau = C_H / (Gm gm_eff (Rf || r_null))
+
+The error of a reading at READY, as a current that reaches VOUT through Rf, has these parts (reading_error):
+
+| Part | Current at READY |
+|---|---|
+| Servo offset | v_offset / (Rf \|\| r_null) |
+| Unfinished null | (I_amb + I_floor - i_preset) exp(-(t_sample - t_fastchg) / tau) |
+| Lag behind a ramp | ramp tau |
+| Hold | gm_eff q_hold / C_H |
+| Drift from the hold to READY | ramp (t_ready - t_sample) |
+| Tail of the LED step | -I_LED exp(-(t_ready - t_led) / (Rf Cf)) |
+| kT/C of the hold, rms | gm_eff sqrt(kT / C_H) |
+
+The time-domain model holds every part but kT/C, together with the servo's limits and the TIA's poles, so the closed forms serve for budgets and for the tests. The servo offset reaches VOUT as v_offset (1 + Rf / r_null), about twice itself.
+
 ## Parameters
 
-tb_model runs ten decks in its run folder, two at a time and the longest first. Five are block runs, and every parameter comes from them. They are plain ngspice decks in model/decks, one a file:
+tb_model runs thirteen decks in its run folder, two at a time and the longest first. Seven are block runs, and every parameter comes from them. They are plain ngspice decks in model/decks, one a file:
 
 | Deck | Circuit |
 |---|---|
@@ -48,6 +77,8 @@ tb_model runs ten decks in its run folder, two at a time and the longest first. 
 | model/decks/step.sp | JPT_CORE waking with its input stepped around VCM, transient |
 | model/decks/divider.sp | JPT_VCM awake, and two copies with both charge windows open, .op, .ac, .noise and transient |
 | model/decks/vcm.sp | JPT_VCM alone, a balanced core and a core with its input below VCM, each on its own JPT_VCM, waking on the sequencer's windows |
+| model/decks/amb.sp | JPT_AMB in the mode with its hold node driven: source and floor, hold node and servo, .op, .dc and .ac |
+| model/decks/amb_loop.sp | JPT_AMB on the sequencer's windows around an ideal TIA, transient |
 
 Each deck is written into the run folder with the corner header and the cells that signoff gives included after its title line, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists, and with its repository includes written out. Every deck then includes model_corner.sp, which tb_model writes into the run folder at each corner. It holds the values that the decks share with the extraction, as .param lines:
 
@@ -59,6 +90,8 @@ Each deck is written into the run folder with the corner header and the cells th
 | overdrive | input overdrive of the core and step decks, 0.2 V |
 | unbalance | VCM - VIN of the lower core, 40 mV |
 | load_current | current drawn from the loaded dividers, 2 uA |
+| t_sample, t_led, t_ready_amb | AMB_SAMPLE fall, LED_ON and READY in the mode, with the counts of rtl/jpt_seq.sv, 3.005, 3.130 and 4.755 us |
+| i_amb, i_led, ramp, amb_en, t_edge | light and drive of the mode's runs, as tb_amb sets them: 4 uA, 4 uA, 0, 1 and 5 ns |
 | c_wire_vcm, c_wire_pwrup_n, c_wire_vin, c_wire_vout | every capacitance that design/jpt_top_wires.sp gives the net, lumped to AVSS |
 
 The decks that wake a core or the reference put the wire loads on VCM, PWRUP_N, VIN and VOUT. The passive deck drives the ADC switch with the two sources of tb_wake, copied, and tb_model refuses to run when they differ from those of benches/tb_wake.sp. The parameters come from the decks as follows:
@@ -82,6 +115,16 @@ The decks that wake a core or the reference put the wire loads on VCM, PWRUP_N, 
 | t_start | first stage takes over | vcm.sp, core with VIN 40 mV below VCM, against the balanced core |
 | q_wake, t_charge, charge_span | charge that the waking input pair gives VIN | vcm.sp, balanced core, follower current plus c_ota VCM |
 | q_wake_vcm, t_charge_vcm, charge_span_vcm | charge that the waking input pair gives VCM | vcm.sp, balanced core's VCM, fitted |
+| r_floor | floor resistor with its switch | amb.sp, .op with the source's gate at AVDD and VIN at VDD/4 |
+| gm_floor, gm_full | gm_eff of the source at the floor current and at 8 uA more | amb.sp, .dc of the gate with VIN at VDD/4, slope of the current |
+| c_hold | hold node, C_H and the source's gate | amb.sp, .ac at 100 kHz with the gate where the source gives the floor and 4 uA |
+| c_vin | the block's load on VIN in the mode | amb.sp, .ac at 100 kHz of VIN at the same gate |
+| gm_servo, v_offset | servo gain and offset | amb.sp, .dc of VOUT - VIN with the hold switch closed on a driven gate, line through +/-20 mV |
+| i_pull, i_push | servo limits | the same sweep, its current at +0.3 and -0.3 V |
+| r_null | null path | the same sweep, current of VOUT through +/-50 mV |
+| i_preset | source current as FASTCHG falls | amb_loop.sp, VIN current of the block in the 20 ns before, plus the floor's |
+| q_hold | hold charge to READY | amb_loop.sp, hold node from the 20 ns before the AMB_SAMPLE fall to the 20 ns before READY, times c_hold |
+| q_null | null path's charge on VIN | amb_loop.sp, pulse of the VIN current across the fall against its levels before and after |
 
 The dividers are measured in a transient because the RC timeout of JPT_VCM ends both windows in any steady state, so an .op sees them off. The window ends well before the earliest timeout (1.3 us). The solution uses the string alone for r_string, VCM with FASTCHG high for r_fast in parallel with it, and VIN for r_precharge, which VIN sees alone.
 
@@ -91,11 +134,13 @@ VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
-The parameters are written to model_params.json in the run folder. The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
+In amb_loop.sp VIN is held at VDD/4 and VOUT is VDD/4 plus 100 kOhm times the current that VIN needs, a TIA without poles, with 4 uA of ambient from the start and 4 uA more at LED_ON. Its core is there only for the bias diode on IBP_1U. The servo keeps running after the hold, so its output swings to a rail as VOUT - VIN grows at the hold and again at LED_ON, and the off hold switch passes some of that swing to C_H. At tt the hold node rose 1 mV as the switch opened, 4 mV more in the next 40 ns and came back to 1.5 mV above its held level after LED_ON. q_hold is that net change, so it is only right for an LED step near 4 uA. The servo's sweep ends at +/-0.3 V, beyond which the operating points of the sweeps needed gmin stepping at nearly every point, and the deck had not finished after 7 minutes. The servo is still nearly linear there, so i_pull and i_push are lower bounds and the model's null can only start more slowly than the block's.
+
+The parameters are written to model_params.json in the run folder, those of the mode in its table "ambient". The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
 
 ## Comparison
 
-The other five decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac and tb_noise. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. Only settle_err_pct is a row (model_settle, at most 10 %).
+The other six decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac, tb_noise and model/decks/amb_wake.sp (amb_wake). amb_wake is JPT_IP in the mode with 4 uA of ambient before PWRUP and a 4 uA LED step at LED_ON, one run of tb_amb, which runs nine. tb_model refuses it unless its drive, light and loads are the lines of benches/tb_amb.sp. It runs to 6 us, so that its final value is the mean of the last 1 us as in tb_wake. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. settle_err_pct is a locked row (model_settle, at most 10 %), and amb_settle_err_pct the project's row of the mode (model_amb_settle, at most 10 %). t_settle in the mode runs from PWRUP, so it holds the 3.13 us to LED_ON that the sequencer fixes, and the 10 % leaves the LED step's own settling about 0.4 us of room.
 
 The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim. The full `signoff run` of the same commit gave the same settle_err_pct at every corner.
 
@@ -150,5 +195,7 @@ With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2
 ## Tests
 
 tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+
+For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
