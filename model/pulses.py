@@ -19,6 +19,7 @@ PULSE_RATES = [100.0, 99.0, 25.0, 24.3]  # Hz, on and beside submultiples of bot
 RECORD = 30.0                # s of readings a case
 DARK_DELAY = 10e-6           # PWRUP of the lit reading to PWRUP of the dark one, mode off
 INPUT_RANGE = 8e-6           # linear photocurrent range of the datasheet
+FLICKER_PHASE = 0.25         # cycles of flicker at the first pulse, mid-level and rising fastest
 
 
 def photocurrents(count, period, i_led, modulation, heart_rate):
@@ -73,9 +74,10 @@ def play(params, currents, period, width, lead=0.0, i_dark=0.0, seed=1):
 
 # AMBIENT
 
-def ambient_light(moments, peak, flicker):
-    """Ambient at each moment and its slope, flickering at full depth between 0 and peak."""
-    phase = 2 * math.pi * flicker * np.asarray(moments, dtype=float)
+def ambient_light(moments, peak, flicker, start=0.0):
+    """Ambient at each moment and its slope, flickering at full depth between 0 and peak, start
+    cycles into its period at moment 0."""
+    phase = 2 * math.pi * (flicker * np.asarray(moments, dtype=float) + start)
     return 0.5 * peak * (1 - np.cos(phase)), 0.5 * peak * 2 * math.pi * flicker * np.sin(phase)
 
 
@@ -90,7 +92,7 @@ def read_at(time, wave, moment):
     return np.array([np.interp(moment, time, wave[:, pulse]) for pulse in range(wave.shape[1])])
 
 
-def play_ambient(params, currents, period, peak, flicker, mode, seed=1, dark_delay=DARK_DELAY):
+def play_ambient(params, currents, period, peak, flicker, mode, seed=1, dark_delay=DARK_DELAY, start=FLICKER_PHASE):
     """Readings of a pulse train under flickering ambient, with the mode on or off.
 
     With the mode on the block holds the ambient of each wake-up, and VOUT is read at the
@@ -103,7 +105,7 @@ def play_ambient(params, currents, period, peak, flicker, mode, seed=1, dark_del
     """
     count = len(currents)
     moments = np.arange(count) * period
-    level, slope = ambient_light(moments, peak, flicker)
+    level, slope = ambient_light(moments, peak, flicker, start)
     kelvin = params.temp + jpt_model.KELVIN
     power = zt_power(params, 1 / period)
     tia = jpt_model.output_noise_rms(params, low=1 / period)
@@ -123,7 +125,7 @@ def play_ambient(params, currents, period, peak, flicker, mode, seed=1, dark_del
     else:
         every = max(1, round(10e-9 / jpt_model.step_time(params)))
         t_stop = T_WAKE + params.t_ready + 0.1e-6
-        dark_level, dark_slope = ambient_light(moments + dark_delay, peak, flicker)
+        dark_level, dark_slope = ambient_light(moments + dark_delay, peak, flicker, start)
         time, wave, _, _ = jpt_model.wake(params, np.concatenate([currents, np.zeros(count)]),
                                           np.concatenate([level, dark_level]), T_WAKE, t_stop, EDGE, every=every,
                                           ramp=np.concatenate([slope, dark_slope]))
@@ -175,8 +177,8 @@ def plot_cases(rows, path):
     axes.set_xticks(np.arange(len(rates)), [f"{rate:g} Hz" for rate in rates])
     axes.set_xlabel("pulse rate")
     axes.set_ylabel("cardiac SNR, 0.5 to 3 Hz (dB)")
-    axes.axhline(0, color="black", linewidth=0.5)
-    axes.legend(fontsize=7, ncol=2)
+    axes.set_ylim(0, 45)
+    axes.legend(fontsize=7, ncol=3, loc="upper center")
     axes.grid(axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

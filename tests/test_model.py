@@ -914,6 +914,8 @@ def test_ambient_flickers_at_full_depth():
     level, slope = pulses.ambient_light([0.0, 1 / 400, 1 / 200], 8e-6, 100.0)
     assert level == pytest.approx([0.0, 4e-6, 8e-6], abs=1e-15)
     assert slope == pytest.approx([0.0, 4e-6 * 2 * math.pi * 100, 0.0], abs=1e-12)
+    level, slope = pulses.ambient_light([0.0], 8e-6, 100.0, start=0.25)
+    assert (level[0], slope[0]) == (pytest.approx(4e-6), pytest.approx(4e-6 * 2 * math.pi * 100))
 
 
 def test_mode_off_leaves_the_range_where_ambient_and_led_pass_8_ua():
@@ -921,7 +923,7 @@ def test_mode_off_leaves_the_range_where_ambient_and_led_pass_8_ua():
     period = 1 / 24.3
     currents = np.full(40, 4e-6)
     played = pulses.play_ambient(params, currents, period, 8e-6, 100.0, mode=False)
-    level, slope = pulses.ambient_light(np.arange(40) * period, 8e-6, 100.0)
+    level, slope = pulses.ambient_light(np.arange(40) * period, 8e-6, 100.0, pulses.FLICKER_PHASE)
     lit = level + slope * params.t_ready + 4e-6
     assert played["outside_pct"] == pytest.approx(100 * np.mean(lit > 8e-6))
     assert 0 < played["outside_pct"] < 100

@@ -112,6 +112,34 @@ model/pulses.py plays long pulse trains through the model at the parameters that
 
 The noise is an estimate from the .noise figures, shaped by the transimpedance and integrated from the pulse rate up, with the kT/C of the sampling capacitor added. The band figure is what a filter over the heart-rate band (0.5 to 3 Hz) would leave.
 
+### Ambient light
+
+Mains-lit ambient adds a photocurrent that flickers at 100 or 120 Hz. The figures below come from the model, not from transistor runs. They were made by `python3 model/pulses.py RUN/spec/tb_model/tt/model_params.json --mains --plot doc/pulsed_ambient.png`, where RUN is the folder of `signoff sim signoff/jaspulsetia.toml tb_model --corner tt -j 2` on commit 800e857. Each case plays 30 s of 4 uA LED pulses with a 1 % cardiac component at 1.2 Hz under an ambient that flickers at full depth between 0 and 8 uA. The flicker is a quarter period into its cycle at the first pulse, so a pulse rate locked to it reads the ambient at 4 uA and on its steepest slope.
+
+- With the mode off, the reading at READY carries the ambient and must be corrected digitally. Here a second wake-up 10 us later with the LED off gives a dark reading, which is subtracted. With 8 uA of ambient the lit reading leaves the 8 uA range for about half the pulses. The model stays linear up to the output's high limit (1.78 V at tt), so the SNR below is what such a reading would give if the range held, and the real figure is worse.
+- With the mode on, the block holds the ambient of each wake-up, and what is left is its change between the AMB_SAMPLE fall and READY (1.75 us) and the null's lag.
+
+What the flicker leaves in a reading repeats at the flicker frequency folded about the pulse rate. It lands in the cardiac band (0.5 to 3 Hz) when the pulse rate sits just beside a submultiple of the flicker frequency, and near 0 Hz when it sits on one.
+
+| Pulse rate (Hz) | Flicker (Hz) | Alias (Hz) | Mode off: outside the range (%) | Mode off: SNR each reading / 0.5 to 3 Hz (dB) | Mode on: SNR each reading / 0.5 to 3 Hz (dB) |
+|---|---|---|---|---|---|
+| 100 | none | | 0 | 17.7 / 30.9 | 20.3 / 33.4 |
+| 100 | 100 | 0 | 54 | 17.1 / 30.3 | 19.7 / 32.8 |
+| 100 | 120 | 20 | 51 | 2.3 / 30.3 | 14.7 / 32.8 |
+| 99 | 100 | 1 | 50 | 3.8 / 4.0 | 15.4 / 17.3 |
+| 99 | 120 | 21 | 50 | 2.3 / 30.4 | 14.3 / 33.0 |
+| 25 | none | | 0 | 17.9 / 25.1 | 20.4 / 27.6 |
+| 25 | 100 | 0 | 54 | 17.3 / 24.5 | 19.8 / 27.1 |
+| 25 | 120 | 5 | 51 | 2.4 / 24.5 | 14.5 / 27.0 |
+| 24.3 | 100 | 2.8 | 50 | 3.9 / 4.1 | 15.2 / 16.7 |
+| 24.3 | 120 | 1.5 | 51 | 2.3 / 2.4 | 14.5 / 15.7 |
+
+![Cardiac SNR from 0.5 to 3 Hz at each pulse rate, from the model at tt](pulsed_ambient.png)
+
+The cardiac component is 3.9 mV at VOUT in every case, and the fit found it at 1.2 Hz in every case. Each reading carries the TIA's noise as above, the shot noise of its light, and with the mode on the thermal noise of the floor and the source (taken as 4kT gm_eff) and the kT/C of the hold, 0.27 to 0.29 mV rms in all. With the mode off the dark reading doubles the TIA's share, which gives 0.36 to 0.39 mV. A phase-locked rate (100 and 25 Hz against 100 Hz flicker) reads the same ambient at every pulse, which is why its lit current sits at the edge of the range and about half the pulses, those with the cardiac component above its mean, count as outside.
+
+At the rates beside a submultiple, the mode gives 12 to 13 dB more SNR in the band than the mode off, because the ambient moves for 1.75 us between the hold and READY against 10 us between the two readings. The flicker still costs 11 to 16 dB of the band's SNR there against the same rate without ambient, so the pulse rate should be kept on a submultiple of the flicker frequency or well away from one.
+
 ## Power-down
 
 While PWRUP is low every current source is off and the sequencer's clock stops at its root gate, so no flop toggles. VOUT, VIN and VCM are held at AVSS, every divider of JPT_VCM rests at AVSS through its head and the timer is discharged. OUT_SRC and BP_SRC, the sources of the core's cascodes, are clamped to AVDD. The powered-down AVDD current includes the sequencer's routed netlist as kit-cell transistors with CLK running. At ff_hot, the worst corner, tb_pd reads:

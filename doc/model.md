@@ -77,7 +77,7 @@ tb_model runs thirteen decks in its run folder, two at a time and the longest fi
 | model/decks/step.sp | JPT_CORE waking with its input stepped around VCM, transient |
 | model/decks/divider.sp | JPT_VCM awake, and two copies with both charge windows open, .op, .ac, .noise and transient |
 | model/decks/vcm.sp | JPT_VCM alone, a balanced core and a core with its input below VCM, each on its own JPT_VCM, waking on the sequencer's windows |
-| model/decks/amb.sp | JPT_AMB in the mode with its hold node driven: source and floor, hold node and servo, .op, .dc and .ac |
+| model/decks/amb.sp | JPT_AMB in the mode with its hold node driven: source and floor, hold node and servo, .op, slow ramps in a transient, and .ac |
 | model/decks/amb_loop.sp | JPT_AMB on the sequencer's windows around an ideal TIA, transient |
 
 Each deck is written into the run folder with the corner header and the cells that signoff gives included after its title line, so JPT_CORE, JPT_FB and JPT_VCM are their extracted netlists, and with its repository includes written out. Every deck then includes model_corner.sp, which tb_model writes into the run folder at each corner. It holds the values that the decks share with the extraction, as .param lines:
@@ -116,12 +116,12 @@ The decks that wake a core or the reference put the wire loads on VCM, PWRUP_N, 
 | q_wake, t_charge, charge_span | charge that the waking input pair gives VIN | vcm.sp, balanced core, follower current plus c_ota VCM |
 | q_wake_vcm, t_charge_vcm, charge_span_vcm | charge that the waking input pair gives VCM | vcm.sp, balanced core's VCM, fitted |
 | r_floor | floor resistor with its switch | amb.sp, .op with the source's gate at AVDD and VIN at VDD/4 |
-| gm_floor, gm_full | gm_eff of the source at the floor current and at 8 uA more | amb.sp, .dc of the gate with VIN at VDD/4, slope of the current |
+| gm_floor, gm_full | gm_eff of the source at the floor current and at 8 uA more | amb.sp, gate ramped from 1.9 to 0.2 V with VIN at VDD/4, slope of the current |
 | c_hold | hold node, C_H and the source's gate | amb.sp, .ac at 100 kHz with the gate where the source gives the floor and 4 uA |
 | c_vin | the block's load on VIN in the mode | amb.sp, .ac at 100 kHz of VIN at the same gate |
-| gm_servo, v_offset | servo gain and offset | amb.sp, .dc of VOUT - VIN with the hold switch closed on a driven gate, line through +/-20 mV |
-| i_pull, i_push | servo limits | the same sweep, its current at +0.3 and -0.3 V |
-| r_null | null path | the same sweep, current of VOUT through +/-50 mV |
+| gm_servo, v_offset | servo gain and offset | amb.sp, VOUT - VIN ramped from -0.3 to 0.3 V with the hold switch closed on a driven gate, line through +/-20 mV |
+| i_pull, i_push | servo limits | the same ramp, its current at +0.3 and -0.3 V |
+| r_null | null path | the same ramp, current of VOUT through +/-50 mV |
 | i_preset | source current as FASTCHG falls | amb_loop.sp, VIN current of the block in the 20 ns before, plus the floor's |
 | q_hold | hold charge to READY | amb_loop.sp, hold node from the 20 ns before the AMB_SAMPLE fall to the 20 ns before READY, times c_hold |
 | q_null | null path's charge on VIN | amb_loop.sp, pulse of the VIN current across the fall against its levels before and after |
@@ -134,7 +134,9 @@ VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
-In amb_loop.sp VIN is held at VDD/4 and VOUT is VDD/4 plus 100 kOhm times the current that VIN needs, a TIA without poles, with 4 uA of ambient from the start and 4 uA more at LED_ON. Its core is there only for the bias diode on IBP_1U. The servo keeps running after the hold, so its output swings to a rail as VOUT - VIN grows at the hold and again at LED_ON, and the off hold switch passes some of that swing to C_H. At tt the hold node rose 1 mV as the switch opened, 4 mV more in the next 40 ns and came back to 1.5 mV above its held level after LED_ON. q_hold is that net change, so it is only right for an LED step near 4 uA. The servo's sweep ends at +/-0.3 V, beyond which the operating points of the sweeps needed gmin stepping at nearly every point, and the deck had not finished after 7 minutes. The servo is still nearly linear there, so i_pull and i_push are lower bounds and the model's null can only start more slowly than the block's.
+In amb_loop.sp VIN is held at VDD/4 and VOUT is VDD/4 plus 100 kOhm times the current that VIN needs, a TIA without poles, with 4 uA of ambient from the start and 4 uA more at LED_ON. Its core is there only for the bias diode on IBP_1U. The servo keeps running after the hold, so its output swings to a rail as VOUT - VIN grows at the hold and again at LED_ON, and the off hold switch passes some of that swing to C_H. At tt the hold node rose 1 mV as the switch opened, 4 mV more in the next 40 ns and came back to 1.5 mV above its held level after LED_ON. q_hold is that net change, so it is only right for an LED step near 4 uA.
+
+The two sweeps of amb.sp are slow ramps over 100 us in a transient, because with the ngbehavior=hsa of signoff's .spiceinit every point of a .dc sweep of this deck needed gmin stepping, and 31 points took 2 minutes. The ramps move the gate and VOUT slowly enough that the charge currents they cause stay under 1 nA. The servo's ramp ends at +/-0.3 V, where the servo is still nearly linear, so i_pull and i_push are lower bounds and the model's null can only start more slowly than the block's. The hold node and VIN are each driven for the .ac in a copy of their own, with the gate where the source gives the floor and 4 uA.
 
 The parameters are written to model_params.json in the run folder, those of the mode in its table "ambient". The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
 
@@ -192,10 +194,16 @@ With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz
 
 With white noise, the band figure is the per-reading one plus 10 log10(50 Hz / 2.5 Hz) = 13 dB. 3000 pulses put 75 periodogram bins in the band, which leaves the band figure about 0.5 dB of scatter from the draw.
 
+### Ambient light
+
+`python3 model/pulses.py PARAMS --mains --plot PNG` plays the mains cases of the datasheet: 30 s of pulses at 100, 99, 25 and 24.3 Hz, under no ambient and under an ambient that flickers at full depth between 0 and 8 uA at 100 or 120 Hz, each with the mode off and on. It prints a line for each case and draws the in-band cardiac SNR. The ambient of each wake-up is taken as a level and a slope at its PWRUP, which is exact to 0.02 nA over the 5 us of a wake-up. The flicker starts a quarter period into its cycle, at mid-level and rising fastest.
+
+With the mode on, every pulse is a wake-up of ambient_wake with its own level, slope and LED current, read at the mode's READY. With the mode off, every pulse is a lit wake-up read at READY less a dark wake-up 10 us later, and a lit photocurrent above 8 uA counts as outside the range. The model stays linear up to vout_high there, so the mode-off SNR is an upper bound. Each reading carries a seeded Gaussian draw of the TIA's noise as above, the shot noise of its light (2 q I, shaped by |Zt|^2 like the TIA's white part), and with the mode on the thermal noise of the floor and of the source, taken as 4kT (1 / r_floor + gm_eff), and gm_eff sqrt(kT / C_H) Rf for the hold. The dark reading doubles the TIA's share with the mode off. The table of the tt run is in the datasheet, under Pulsed operation.
+
 ## Tests
 
 tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
 
-For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
+For the mains cases it checks the level and slope of the flicker at known phases, the share of lit readings outside the range against its closed form, a steady ambient that the dark reading removes, the refusal of the mode without its parameters and the plot. For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
