@@ -151,12 +151,11 @@ class Params:
 
     @classmethod
     def from_dict(cls, values):
+        ambient = None
         if isinstance(values, dict) and "ambient" in values:
             values = dict(values)
             ambient = Ambient.from_dict(values.pop("ambient"))
-        else:
-            ambient = None
-        params = cls(**checked_numbers(cls, values), ambient=ambient) if ambient else cls(**checked_numbers(cls, values))
+        params = cls(**checked_numbers(cls, values), ambient=ambient)
         params.check()
         return params
 
@@ -346,9 +345,9 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     t_start on the first stage is an integrator limited by the slew rate, which winds past the
     rails by as much as t_recover takes to undo. The effective second pole follows it.
 
-    The dark current rises by ramp (A/s) from PWRUP on. In the ambient-light mode the block
-    of params.ambient adds its floor and source at VIN, and its null as the text of
-    ambient_step gives it.
+    The dark current rises by ramp (A/s) from PWRUP on. In the ambient-light mode (mode) the
+    block of params.ambient adds its floor and source at VIN, and runs the null and the hold
+    as ambient_step describes.
     """
     i_step = np.atleast_1d(np.asarray(i_step, dtype=float))
     i_dark = np.broadcast_to(np.asarray(i_dark, dtype=float), i_step.shape)
