@@ -38,11 +38,11 @@ In the mode, AMB_MODE and AMB_SAMPLE rise with PWRUP through gates and LED_ON st
 
 | Parameter | Value | Event | Edge | Time after PWRUP |
 |---|---|---|---|---|
-| AMB_CYCLES | 16 | AMB_SAMPLE falls | 18 | 2.131 to 2.250 us |
-| | | LED_ON rises | 19 | 2.256 to 2.375 us |
-| LED_CYCLES | 10 | READY rises | 29 | 3.506 to 3.625 us |
+| AMB_CYCLES | 23 | AMB_SAMPLE falls | 25 | 3.006 to 3.125 us |
+| | | LED_ON rises | 26 | 3.131 to 3.250 us |
+| LED_CYCLES | 13 | READY rises | 39 | 4.756 to 4.875 us |
 
-The times come from the standalone runs in Results. At the late clock phase READY in the mode leaves 1.37 us of the 5 us target of the mode.
+The counts give the null the time it needs at every corner and the LED step its 13 counts, and tb_amb reads READY at 4.756 and 4.875 us at every corner (doc/ambient.md). The standalone runs in Results were made with the first counts, 16 and 10, before the analog block set them.
 
 The parameter defaults in rtl/jpt_seq.sv are the shipped counts, and model/jpt_model.py reads them from there. Elaboration stops unless 1 <= PRE_CYCLES <= FAST_CYCLES <= READY_CYCLES, FAST_CYCLES <= AMB_CYCLES and LED_CYCLES >= 1. The counter covers the longer of the two sequences, $clog2(max(READY_CYCLES, AMB_CYCLES + 1 + LED_CYCLES) + 1) bits, 5 bits for the shipped counts. Without the mode the counter stops at READY_CYCLES as before, so the two extra flags (the ends of the sample and of the LED wait) never set with the shipped counts.
 
@@ -126,13 +126,13 @@ Both logic benches were checked against broken copies of the RTL (scratch copies
 | AMB_MODE not gated by PWRUP | 8142 | 0 |
 | counter sized for READY_CYCLES only | 24488 | stops, no wake-up |
 
-A changed default count is not one of them, because the reference model follows the instance. PRE_CYCLES, FAST_CYCLES and READY_CYCLES are held by the rows on the wake-up times. AMB_CYCLES and LED_CYCLES have no row yet.
+A changed default count is not one of them, because the reference model follows the instance. PRE_CYCLES, FAST_CYCLES and READY_CYCLES are held by the rows on the wake-up times. AMB_CYCLES and LED_CYCLES are held by the rows amb_ready and amb_ready_late of tb_amb.
 
 With the kit's unknown initial latch state left in place, the routed run of tb_seq_reset gave 5866 unknowns, all after the first wake-up.
 
 ## Results
 
-The logic benches were run with `signoff sim signoff/jaspulsetia.toml BENCH -j 1` on the build of `make seq` with the shipped counts 1/4/13/16/10.
+The logic benches were run with `signoff sim signoff/jaspulsetia.toml BENCH -j 1` on the build of `make seq` with the counts 1/4/13/16/10 of the first cut. The mode's counts are now 23 and 13, and the CI run of the shipped counts gives the same verdicts.
 
 | Logic bench | Figure |
 |---|---|
@@ -142,7 +142,7 @@ The logic benches were run with `signoff sim signoff/jaspulsetia.toml BENCH -j 1
 
 The flow reports three max-slew warnings on the input nets of CLK, PWRUP and AMB_EN. They come from the 2 ns input transition in the SDC, which matches the benches and is beyond the 1.5 ns limit of the Liberty. The transistor runs below use those edges. The flow also reports one unclocked latch pin, the gate of the mode latch. Its data path starts at AMB_EN, which is a false path, and no flop reads its output earlier than two clocks after PWRUP closes it.
 
-The transistor figures below come from standalone ngspice transients of each view on the kit models, outside sign-off, with the same shipped counts and the cell view of the same `make seq`. PWRUP, CLK and AMB_EN came through 1 kOhm with 2 ns edges, the first CLK rise was 5 ns after PWRUP, PWRUP fell at 5 us, and each output carried 20 fF. Times are taken at 0.9 V. The ff_hot column is ff at 1.9 V and 85 C with high passives.
+The transistor figures below come from standalone ngspice transients of each view on the kit models, outside sign-off, with the counts of the first cut (16 and 10) and the cell view of the same `make seq`. PWRUP, CLK and AMB_EN came through 1 kOhm with 2 ns edges, the first CLK rise was 5 ns after PWRUP, PWRUP fell at 5 us, and each output carried 20 fF. Times are taken at 0.9 V. The ff_hot column is ff at 1.9 V and 85 C with high passives.
 
 | Figure | d_cosim, tt | cells, tt | cells, ff_hot |
 |---|---|---|---|
