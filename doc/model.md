@@ -144,33 +144,45 @@ The parameters are written to model_params.json in the run folder, those of the 
 
 The other six decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac, tb_noise and model/decks/amb_wake.sp (amb_wake). amb_wake is JPT_IP in the mode with 4 uA of ambient before PWRUP and a 4 uA LED step at LED_ON, one run of tb_amb, which runs nine. tb_model refuses it unless its drive, light and loads are the lines of benches/tb_amb.sp. It runs to 6 us, so that its final value is the mean of the last 1 us as in tb_wake. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. settle_err_pct is a locked row (model_settle, at most 10 %), and amb_settle_err_pct the project's row of the mode (model_amb_settle, at most 10 %). t_settle in the mode runs from PWRUP, so it holds the 3.13 us to LED_ON that the sequencer fixes, and the 10 % leaves the LED step's own settling about 0.4 us of room.
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model`, on the extracted JPT_CORE, JPT_FB and JPT_VCM with the wiring between them, and the sequencer in d_cosim. The full `signoff run` of the same commit gave the same settle_err_pct at every corner.
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 2`, one corner at a time, on the extracted JPT_CORE, JPT_FB, JPT_VCM and JPT_AMB with the wiring between them, and the sequencer in d_cosim. The runs were made on commit 800e857 and the commits after it that change only model/pulses.py, the tests, the notes and the form of Params.from_dict.
 
-| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct |
-|---|---|---|---|
-| tt | 1.128 | 1.133 | 0.44 |
-| ss_cold | 1.547 | 1.542 | 0.37 |
-| ss_hot | 1.238 | 1.201 | 2.96 |
-| ss_hot_lowrc | 1.140 | 1.132 | 0.69 |
-| ff_hot | 0.993 | 1.071 | 7.91 |
+| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | t_settle in the mode, transistors (us) | t_settle in the mode, model (us) | amb_settle_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.104 | 1.133 | 2.62 | 4.111 | 4.125 | 0.35 |
+| ss_cold | 1.506 | 1.541 | 2.34 | 4.577 | 4.576 | 0.02 |
+| ss_hot | 1.168 | 1.202 | 2.85 | 4.578 | 4.582 | 0.08 |
+| ss_hot_lowrc | 1.186 | 1.132 | 4.52 | 4.179 | 4.176 | 0.07 |
+| ff_hot | 0.968 | 1.073 | 10.77 | 4.643 | 4.643 | 0.01 |
 
-The row is met at every corner. The least margin is at ff_hot, where the model approaches the band more slowly after PRECHG falls.
+model_amb_settle is met at every corner. model_settle is missed at ff_hot. The model's figure there is the same as before JPT_AMB was connected (1.073 us, and the model of 6992f11 gives 1.0727 us from the same parameters), while the transistors' fell from 0.993 to 0.968 us when JPT_AMB joined the front end with the mode off. None of the model decks holds JPT_AMB in the front end, so its loads on VIN, VOUT and IBP_1U with the mode off are missing from the wake-up parameters. The held-out lit case moved the same way, and at tt the run of 6992f11 before the mode's model gave the same settle_err_pct (2.6186) and settle_lit_err_pct (9.0191) as these runs.
+
+In the mode, t_settle is set by LED_ON and the LED step, and the model follows the transistors to 15 ns at every corner. VOUT - VCM at the AMB_SAMPLE fall and its final value are held out:
+
+| Corner | At the hold, transistors (mV) | At the hold, model (mV) | Final, transistors (mV) | Final, model (mV) |
+|---|---|---|---|---|
+| tt | -1.08 | -0.03 | 394.54 | 394.66 |
+| ss_cold | -0.70 | 0.50 | 441.17 | 441.22 |
+| ss_hot | -0.72 | 1.54 | 460.39 | 461.53 |
+| ss_hot_lowrc | -0.99 | -0.02 | 344.30 | 345.02 |
+| ff_hot | -1.53 | 0.49 | 463.08 | 464.48 |
+
+The final values agree within 1.4 mV. At the hold the transistors sit 1 to 2.3 mV below the model at every corner, which the model does not explain yet. The OTA's offset is not in the model.
 
 We checked the decks of model/decks against the decks that tb_model used to write out from its own text, with `signoff sim signoff/jaspulsetia.toml tb_model` at tt and at ss_hot on each. Every figure that the bench prints, from the model and from the transistors, came out the same to the digits printed (at tt, t_settle 1.133 us from the model and 1.1281 us from the transistors, settle_err_pct 0.43867; at ss_hot, 1.2014 us, 1.2381 us and 2.962). The fitted parameters agreed to within two parts in a billion.
 
-The held-out figures come from the same runs:
+The held-out figures of the mode-off runs come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 6.04 | 2.20 | below 0.001 | 1.05 | 1.07 |
-| ss_cold | 3.87 | 0.99 | below 0.001 | 0.87 | 0.90 |
-| ss_hot | 7.70 | 4.06 | below 0.001 | 0.89 | 0.90 |
-| ss_hot_lowrc | 0.89 | 2.57 | below 0.001 | 0.98 | 1.57 |
-| ff_hot | 7.63 | 1.38 | below 0.001 | 0.82 | 0.74 |
+| tt | 9.02 | 5.83 | below 0.001 | 0.99 | 1.07 |
+| ss_cold | 11.80 | 0.76 | below 0.001 | 0.80 | 0.89 |
+| ss_hot | 13.72 | 3.24 | below 0.001 | 0.84 | 0.89 |
+| ss_hot_lowrc | 0.47 | 12.70 | below 0.001 | 0.94 | 1.57 |
+| ff_hot | 10.27 | 4.13 | below 0.001 | 0.75 | 0.74 |
 
 These held-out figures gate nothing.
 
-At every corner the model's bandwidth is 0.8 to 1.1 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
+At every corner the model's bandwidth is 0.7 to 1.0 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
 
 Note that t_settle is not a smooth function of the parameters. It jumps when an overshoot grazes the 4 mV band, and elsewhere it is set by a slow exponential crossing the band edge. On the schematic core, during development, leaving the relaxation out moved settle_err_pct at tt by about 20 points, so a change in the core can move the figure by several percent. The late case uses the start-up of the balanced core with PRECHG at its default fall, although the bias kick lasts 119 ns longer there.
 
