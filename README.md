@@ -24,46 +24,55 @@ The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose re
 
 ## Results
 
-The table below is the output of `signoff run signoff/jaspulsetia.toml`, whose verdict is SIGNOFF OPEN. Every row of the circuit is met at every corner. Open, and listed in signoff/pending, is the energy of a reading at the late clock phase. The planted fault rf_short_unit is caught by the drawing script of JPT_FB, which refuses the broken string. The three drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows, worst GBW 5.42 MHz at ss_hot against 5 MHz), signoff/jaspulsetia_fb.toml (Rf at 1 kHz) and signoff/jaspulsetia_vcm.toml (VCM / AVDD).
+The table below is the output of `signoff run signoff/jaspulsetia.toml` in the clean-clone CI run of commit 96d3aa1 (.ci/run with an empty HOME, 8 cores, 39.8 minutes), whose verdict is SIGNOFF OPEN. Every row of the specification is met at every corner except the model's settling time at ff_hot (10.76 % against 10 %). Open, and listed in signoff/pending with their figures, are that row, the energy of a reading at the late clock phase, and three rows of the ambient-light mode: the residual at the hold, and the reading at 8 uA at tt, ss_hot and ss_hot_lowrc. The four planted faults of this configuration are caught, rf_short_unit by the drawing script of JPT_FB, which refuses the broken string. The four drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS in the same run): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows), signoff/jaspulsetia_fb.toml (Rf at 1 kHz), signoff/jaspulsetia_vcm.toml (VCM / AVDD) and signoff/jaspulsetia_amb.toml (the source's leakage into VIN with the mode off).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 1 kHz, extracted core | at least 80, at most 120 | 116.51 | kOhm | ff_hot | 85.942 | 116.51 | met |
-| -3 dB bandwidth with the 15 pF photodiode, extracted core | at least 200 | 475.88 | kHz | ff_hot | 475.88 | 933.84 | met |
+| -3 dB bandwidth with the 15 pF photodiode, extracted core | at least 200 | 475.55 | kHz | ff_hot | 475.55 | 933.45 | met |
 | Loop phase margin, extracted core | at least 50 | 58.962 | deg | ss_hot_lowrc | 58.962 | 70.725 | met |
-| Input-referred current noise at 10 kHz, from .noise | at most 0.8 | 0.65931 | pA/rtHz | ss_hot_lowrc | 0.48313 | 0.65931 | met |
-| PWRUP to VOUT within 4 mV of final, 4 uA step, extracted core | at most 5 | 1.5472 | us | ss_cold | 0.99291 | 1.5472 | met on the schematic |
-| Active AVDD current | at most 160 | 88.946 | uA | tt | 88.946 | 88.946 | met on the schematic |
-| Powered-down AVDD current, IBP_1U gated | at most 0.5 | 0.0080432 | uA | ff_hot | 0.001461 | 0.0080432 | met on the schematic |
-| Stretch: PWRUP to VOUT within 4 mV of final | at most 2 | 1.5472 | us | ss_cold | 0.99291 | 1.5472 | met on the schematic (stretch) |
-| Stretch: untrimmed output offset at zero input, 3 sigma of mismatch | at least -10, at most 10 | 2.7852 | mV | tt, 3sigma of 30 samples | -2.5637 | 2.7852 | met (stretch) |
-| Whole circuit with the sequencer: VOUT - VCM at READY over the 4 uA input | at least 95, at most 105 | 98.545 | kOhm | tt | 98.545 | 98.545 | met on the schematic |
+| Input-referred current noise at 10 kHz, from .noise | at most 0.8 | 0.65933 | pA/rtHz | ss_hot_lowrc | 0.48315 | 0.65933 | met |
+| PWRUP to VOUT within 4 mV of final, 4 uA step, extracted core | at most 5 | 1.5055 | us | ss_cold | 0.96849 | 1.5055 | met on the schematic |
+| Active AVDD current | at most 160 | 88.947 | uA | tt | 88.947 | 88.947 | met on the schematic |
+| Powered-down AVDD current, IBP_1U gated | at most 0.5 | 0.011769 | uA | ff_hot | 0.0019272 | 0.011769 | met on the schematic |
+| Stretch: PWRUP to VOUT within 4 mV of final | at most 2 | 1.5055 | us | ss_cold | 0.96849 | 1.5055 | met on the schematic (stretch) |
+| Stretch: untrimmed output offset at zero input, 3 sigma of mismatch | at least -10, at most 10 | 2.7847 | mV | tt, 3sigma of 30 samples | -2.5629 | 2.7847 | met (stretch) |
+| Whole circuit with the sequencer: VOUT - VCM at READY over the 4 uA input | at least 95, at most 105 | 98.544 | kOhm | tt | 98.544 | 98.544 | met on the schematic |
 | PWRUP to READY | at most 5 | 1.7558 | us | ss_cold | 1.7558 | 1.7558 | met on the schematic |
-| VOUT at READY within 4 mV of final | at most 4 | 1.718 | mV | ss_cold | 0.17543 | 1.718 | met on the schematic |
-| Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.00033829 | % | ss_hot_lowrc | 0.00015425 | 0.00033829 | met |
-| Model settling time against the transistors at the same corner | at most 10 | 7.9058 | % | ff_hot | 0.36666 | 7.9058 | met |
+| VOUT at READY within 4 mV of final | at most 4 | 1.4725 | mV | ss_cold | 0.10934 | 1.4725 | met on the schematic |
+| Deviation from a straight line over 0 to 8 uA, share of the 8 uA swing | at most 0.5 | 0.0003383 | % | ss_hot_lowrc | 0.00015426 | 0.0003383 | met |
+| Model settling time against the transistors at the same corner | at most 10 | 10.759 | % | ff_hot | 2.3471 | 10.759 | missed |
 | Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.96 | ns | tt | 121.96 | 121.96 | met |
-| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.204 | ns | tt | 0.204 | 0.204 | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 121.48 | ns | tt | 121.48 | 121.48 | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.205 | ns | tt | 0.205 | 0.205 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| PWRUP to VOUT within 4 mV of final, light on before PWRUP | at most 5 | 1.8278 | us | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.94182 | 1.8278 | met on the schematic |
-| VOUT from READY on within 4 mV of final, light on before PWRUP | at most 4 | 3.2971 | mV | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.072858 | 3.2971 | met on the schematic |
+| PWRUP to VOUT within 4 mV of final, light on before PWRUP | at most 5 | 1.8268 | us | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.92032 | 1.8268 | met on the schematic |
+| VOUT from READY on within 4 mV of final, light on before PWRUP | at most 4 | 3.2865 | mV | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.072787 | 3.2865 | met on the schematic |
 | PWRUP to READY, light steps of 1, 4 and 8 uA, both clock phases | at most 2 | 1.8747 | us | ss_cold i_dark=0 i_step=1u t_edge=-1n | 1.7558 | 1.8747 | met on the schematic |
 | PWRUP to READY, light on before PWRUP, both clock phases | at most 2 | 1.8747 | us | ss_cold i_dark=4u i_step=0 t_edge=-1n | 1.7558 | 1.8747 | met on the schematic |
-| VOUT from READY on within 4 mV of final, light steps of 1, 4 and 8 uA, both clock phases | at most 4 | 3.4042 | mV | ss_cold i_dark=0 i_step=8u t_edge=-1n | 0.06992 | 3.4042 | met on the schematic |
-| VOUT - VCM from READY on within 4 mV of final, light steps of 1, 4 and 8 uA, both clock phases | at most 4 | 3.4106 | mV | ss_cold i_dark=0 i_step=8u t_edge=-1n | 0.069461 | 3.4106 | met on the schematic |
-| VOUT - VCM from READY on within 4 mV of final, light on before PWRUP, both clock phases | at most 4 | 3.3026 | mV | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.072805 | 3.3026 | met on the schematic |
+| VOUT from READY on within 4 mV of final, light steps of 1, 4 and 8 uA, both clock phases | at most 4 | 3.3953 | mV | ss_cold i_dark=0 i_step=8u t_edge=-1n | 0.070381 | 3.3953 | met on the schematic |
+| VOUT - VCM from READY on within 4 mV of final, light steps of 1, 4 and 8 uA, both clock phases | at most 4 | 3.4057 | mV | ss_cold i_dark=0 i_step=8u t_edge=-1n | 0.068951 | 3.4057 | met on the schematic |
+| VOUT - VCM from READY on within 4 mV of final, light on before PWRUP, both clock phases | at most 4 | 3.296 | mV | ss_cold i_dark=8u i_step=0 t_edge=-1n | 0.071587 | 3.296 | met on the schematic |
 | PWRUP to READY, window of READY_CYCLES = 13 | at least 1.7, at most 1.9 | 1.8747 | us | ss_cold t_edge=-1n | 1.7558 | 1.8747 | met on the schematic |
-| PWRUP to the fall of FASTCHG, window of FAST_CYCLES = 4 | at least 0.6, at most 0.8 | 0.6309 | us | ff_hot t_edge=5n | 0.6309 | 0.75008 | met on the schematic |
-| PWRUP to the fall of PRECHG, window of PRE_CYCLES = 1 | at least 0.25, at most 0.378 | 0.37506 | us | ss_cold t_edge=-1n | 0.25589 | 0.37506 | met on the schematic |
-| AVDD energy from PWRUP to READY, 4 uA step, both clock phases | at most 0.4 | 0.43964 | nJ | tt t_edge=-1n | 0.38868 | 0.43964 | missed on the schematic |
+| PWRUP to the fall of FASTCHG, window of FAST_CYCLES = 4 | at least 0.6, at most 0.8 | 0.63107 | us | ff_hot t_edge=5n | 0.63107 | 0.75034 | met on the schematic |
+| PWRUP to the fall of PRECHG, window of PRE_CYCLES = 1 | at least 0.25, at most 0.378 | 0.37507 | us | ss_cold t_edge=-1n | 0.25589 | 0.37507 | met on the schematic |
+| AVDD energy from PWRUP to READY, 4 uA step, both clock phases | at most 0.4 | 0.43887 | nJ | tt t_edge=-1n | 0.38792 | 0.43887 | missed on the schematic |
 | AVDD current with PWRUP high and CLK held low or high | at most 160 | 93.605 | uA | ff_hot clk_level=0 | 83.419 | 93.605 | met on the schematic |
 | READY with PWRUP high and CLK held low or high | at most 0.2 | 8.7617e-08 | V | ff_hot clk_level=0 | 3.6134e-09 | 8.7617e-08 | met on the schematic |
 | PWRUP to the end of the fast charge by the timeout, after the counted window | at least 0.8 | 1.4944 | us | ss_hot_lowrc clk_level=0 | 1.4944 | 2.4821 | met on the schematic |
-| Rejection of AVDD ripple in VOUT - VCM at 100 kHz, limit 0.36 dB under the worst figure reached (11.36 dB, ss_hot) | at least 11 | 11.362 | dB | ss_hot | 11.362 | 13.401 | met |
+| Rejection of AVDD ripple in VOUT - VCM at 100 kHz, limit 0.36 dB under the worst figure reached (11.36 dB, ss_hot) | at least 11 | 11.352 | dB | ss_hot | 11.352 | 13.39 | met |
+| PWRUP to READY in the mode, 0 to 8 uA of ambient, first CLK edge 5 ns after PWRUP | at most 5 | 4.7557 | us | ss_cold | 4.7557 | 4.7557 | met on the schematic |
+| PWRUP to READY in the mode, 8 uA of ambient, first CLK edge 1 ns before PWRUP | at most 5 | 4.8747 | us | ss_cold | 4.8747 | 4.8747 | met on the schematic |
+| VOUT - VCM at READY against I_LED Zt of the run with the mode off, 0 to 8 uA of ambient, 4 uA LED | at most 4 | 5.2842 | mV | ss_hot_lowrc | 2.3498 | 5.2842 | missed on the schematic |
+| The same reading at the late clock phase, 8 uA of ambient | at most 4 | 5.2869 | mV | ss_hot_lowrc | 0.41546 | 5.2869 | missed on the schematic |
+| VOUT - VCM at the fall of AMB_SAMPLE, 0 to 8 uA of ambient | at most 1 | 3.2953 | mV | ss_hot | 1.3979 | 3.2953 | missed on the schematic |
+| The reading with the ambient ramping at 5 nA/us from 4 uA | at most 4 | 3.6701 | mV | tt | 1.6824 | 3.6701 | met on the schematic |
+| PWRUP to READY with 12 uA of ambient, above the range | at most 5 | 4.7557 | us | ss_cold | 4.7557 | 4.7557 | met on the schematic |
+| Input-referred noise at 10 kHz with 8 uA of ambient held, its shot noise excluded | at most 1.2 | 1.1226 | pA/rtHz | ss_hot_lowrc | 0.83618 | 1.1226 | met |
+| Model settling time in the ambient-light mode against the transistors at the same corner, 4 uA of ambient and a 4 uA LED step | at most 10 | 0.13538 | % | ff_hot | 0.029224 | 0.13538 | met |
 
-READY rises 1.755 to 1.875 us after PWRUP at every corner and both clock phases, with VOUT and VOUT - VCM within 4 mV of their final values from READY on. The energy of a reading, 0.389 nJ at tt with the early clock phase and 0.440 nJ with the late one, misses the 0.4 nJ target at the late phase. doc/datasheet.md has the figures at each corner, and crossings/results.md those at the crossings of the ranges.
+READY rises 1.755 to 1.875 us after PWRUP at every corner and both clock phases, with VOUT and VOUT - VCM within 4 mV of their final values from READY on. The energy of a reading, 0.389 nJ at tt with the early clock phase and 0.440 nJ with the late one, misses the 0.4 nJ target at the late phase. doc/datasheet.md has the figures at each corner, and crossings/results.md those at the crossings of the ranges, which were run before JPT_AMB joined the front end and have not been run again.
 
 ## Ports
 
