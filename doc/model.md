@@ -198,7 +198,7 @@ RUN is the --out folder of a tb_model run. The noise is an estimate from .noise,
 
 The cardiac SNR is measured from the played readings. A sine with an offset is fitted by least squares at every rate from 0.5 to 3 Hz, on a grid of a tenth of the record's frequency resolution, and the rate whose fit takes the most power is kept. The cardiac power is half the square of its amplitude. cardiac_snr_db compares it with the mean square of what the fit leaves, one reading at a time. cardiac_snr_band_db compares it with the part of the residual's periodogram from 0.5 to 3 Hz, which is what a filter over the heart-rate band would pass. The command refuses a pulse that ends before READY and a record shorter than two cycles at 0.5 Hz.
 
-With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the tb_model runs above:
+With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the tb_model runs on commit 800e857:
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
@@ -216,8 +216,8 @@ With the mode on, every pulse is a wake-up of ambient_wake with its own level, s
 
 ## Tests
 
-tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, with and without c_amb, which must move the crossover and leave c_ota alone, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
 
-For the mains cases it checks the level and slope of the flicker at known phases, the share of lit readings outside the range against its closed form, a steady ambient that the dark reading removes, the refusal of the mode without its parameters and the plot. For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
+For the mains cases it checks the level and slope of the flicker at known phases, the share of lit readings outside the range against its closed form, a steady ambient that the dark reading removes, the refusal of the mode without its parameters and the plot. For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, c_vin taking the place of c_amb at VIN, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
