@@ -147,35 +147,37 @@ The parameters are written to model_params.json in the run folder, those of the 
 
 The other six decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac, tb_noise and model/decks/amb_wake.sp (amb_wake). amb_wake is JPT_IP in the mode with 4 uA of ambient before PWRUP and a 4 uA LED step at LED_ON, one run of tb_amb, which runs nine. tb_model refuses it unless its drive, light and loads are the lines of benches/tb_amb.sp. It runs to 6 us, so that its final value is the mean of the last 1 us as in tb_wake. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. settle_err_pct is a locked row (model_settle, at most 10 %), and amb_settle_err_pct the project's row of the mode (model_amb_settle, at most 10 %). t_settle in the mode runs from PWRUP, so it holds the 3.13 us to LED_ON that the sequencer fixes, and the 10 % leaves the LED step's own settling about 0.4 us of room.
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 1 --out /tmp/fix_CORNER`, one corner at a time on commit 73ba370 (runs /tmp/fix_tt, /tmp/fix_ss_hot, /tmp/fix_ss_hot_lowrc, /tmp/fix_ff_hot). They compare the model with the transistors on the extracted JPT_CORE, JPT_FB, JPT_VCM and JPT_AMB with the wiring between them, and the sequencer in d_cosim. The column "before" is settle_err_pct of the runs on commit 800e857, whose model decks held no JPT_AMB.
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 1 --out /tmp/fix_CORNER`, one corner at a time on commit 73ba370 (runs /tmp/fix_tt, /tmp/fix_ss_cold, /tmp/fix_ss_hot, /tmp/fix_ss_hot_lowrc, /tmp/fix_ff_hot). They compare the model with the transistors on the extracted JPT_CORE, JPT_FB, JPT_VCM and JPT_AMB with the wiring between them, and the sequencer in d_cosim. The column "before" is settle_err_pct of the runs on commit 800e857, whose model decks held no JPT_AMB.
 
 | Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | settle_err_pct before | t_settle in the mode, transistors (us) | t_settle in the mode, model (us) | amb_settle_err_pct |
 |---|---|---|---|---|---|---|---|
 | tt | 1.104 | 1.126 | 1.95 | 2.62 | 4.136 | 4.139 | 0.07 |
+| ss_cold | 1.506 | 1.511 | 0.39 | 2.34 | 4.592 | 4.588 | 0.09 |
 | ss_hot | 1.168 | 1.166 | 0.17 | 2.85 | 4.600 | 4.598 | 0.03 |
 | ss_hot_lowrc | 1.186 | 1.136 | 4.17 | 4.52 | 4.178 | 4.179 | 0.03 |
 | ff_hot | 0.968 | 1.061 | 9.51 | 10.77 | 4.664 | 4.658 | 0.13 |
 
-The figures of ss_cold are those of the runs on commit 800e857 and are not repeated here. model_settle and model_amb_settle are met at every corner run.
+model_settle and model_amb_settle are met at every corner run.
 
-Before the model decks held JPT_AMB, model_settle was missed at ff_hot. The transistors had become faster when the block joined the front end with the mode off (0.993 to 0.968 us at ff_hot, 1.128 to 1.104 us at tt), and the model had not moved. We reran tb_wake at ff_hot with the block's instance taken out and the wiring left in place, and it settled 22 ns later. With the block, VIN and VOUT come up lower during the precharge (by 4.6 and 25 mV at 0.25 us after PWRUP), and the loop carries that into a VOUT about 1 mV higher where it enters the band. With a mode-off JPT_AMB beside the waking cores and c_amb in Cin (85 fF at ff_hot), the model's t_settle at ff_hot fell from 1.073 to 1.061 us.
+Before the model decks held JPT_AMB, model_settle was missed at ff_hot. The transistors had become faster when the block joined the front end with the mode off (0.993 to 0.968 us at ff_hot, 1.128 to 1.104 us at tt), and the model had not moved. We reran the tb_wake deck of the earlier ff_hot run with the block's instance taken out and the wiring left in place, and it settled 22 ns later. With the block, VIN and VOUT come up lower during the precharge (by 4.6 and 25 mV at 0.25 us after PWRUP), and the loop carries that into a VOUT about 1 mV higher where it enters the band. With a mode-off JPT_AMB beside the waking cores and c_amb in Cin (85 fF at ff_hot), the model's t_settle at ff_hot fell from 1.073 to 1.061 us.
 
 The rest of the miss at ff_hot does not come from the block, so the margin there stays small:
 
 - From 0.4 us after PWRUP to the FASTCHG fall, the model's VCM sits about 0.6 mV below the transistors' and its VIN about 0.7 mV above. Its first stage sees about 1.4 mV less of a 10 mV error, so VOUT rises more slowly and is 6 to 7 mV low after the fall. This was already there before JPT_AMB (8 % at ff_hot).
 - The FASTCHG fall couples into IBP_1U through the 3.1 fF that the wiring gives the two nets. IBP_1U dips by 5 mV and the core's supply current by 5.5 uA for about 100 ns. With that capacitor set to the 0.08 fF of the wiring before JPT_AMB, tb_wake at ff_hot settled 5 ns later. The model has no such coupling.
-- The same tb_wake deck at ff_hot, run again with one more saved vector and the sequencer model of this work tree, settled 9 ns earlier than in its tb_model run.
+- That deck, run again unchanged but for one more saved vector and the sequencer model of this work tree, settled 9 ns earlier than in its tb_model run, so the transistor figure itself moves by about 1 %.
 
 In the mode, t_settle is set by LED_ON and the LED step, and the model follows the transistors to 15 ns at every corner run. VOUT - VCM at the AMB_SAMPLE fall and its final value are held out:
 
 | Corner | At the hold, transistors (mV) | At the hold, model (mV) | Final, transistors (mV) | Final, model (mV) |
 |---|---|---|---|---|
 | tt | -0.62 | 0.59 | 396.13 | 396.52 |
+| ss_cold | 0.03 | 1.15 | 441.35 | 441.45 |
 | ss_hot | 0.34 | 2.91 | 461.80 | 463.49 |
 | ss_hot_lowrc | -0.17 | 1.00 | 346.87 | 347.70 |
 | ff_hot | -1.09 | 1.13 | 465.74 | 467.25 |
 
-The final values agree within 1.7 mV. At the hold the transistors sit 1.2 to 2.6 mV below the model at every corner run, which the model does not explain yet. The OTA's offset is not in the model. The transistor figures of the mode differ from those of the runs on 800e857 by up to 2.7 mV, because the extracted netlists and the wiring of those runs were not those of this commit (0.789 fF from AMB_SAMPLE to FASTCHG, for example, against 0.866 fF).
+The final values agree within 1.7 mV. At the hold the transistors sit 1.1 to 2.6 mV below the model at every corner run, which the model does not explain yet. The OTA's offset is not in the model. The transistor figures of the mode differ from those of the runs on 800e857 by up to 2.7 mV, because the extracted netlists and the wiring of those runs were not those of this commit (0.789 fF from AMB_SAMPLE to FASTCHG, for example, against 0.866 fF).
 
 We checked the decks of model/decks against the decks that tb_model used to write out from its own text, with `signoff sim signoff/jaspulsetia.toml tb_model` at tt and at ss_hot on each. Every figure that the bench prints, from the model and from the transistors, came out the same to the digits printed (at tt, t_settle 1.133 us from the model and 1.1281 us from the transistors, settle_err_pct 0.43867; at ss_hot, 1.2014 us, 1.2381 us and 2.962). The fitted parameters agreed to within two parts in a billion.
 
@@ -184,6 +186,7 @@ The held-out figures of the mode-off runs come from the same runs:
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
 | tt | 7.50 | 5.93 | below 0.001 | 0.89 | 1.07 |
+| ss_cold | 8.19 | 1.14 | below 0.001 | 0.69 | 0.89 |
 | ss_hot | 10.61 | 2.82 | below 0.001 | 0.73 | 0.90 |
 | ss_hot_lowrc | 0.53 | 11.28 | below 0.001 | 0.91 | 1.57 |
 | ff_hot | 9.31 | 3.68 | below 0.001 | 0.65 | 0.74 |
