@@ -72,3 +72,7 @@ Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB
 - **Share capacitor shorted in the drawing.** With three units the share capacitor's array had one row, and its top-plate strap fell on the same track as the bottom plate's, so SHARE was tied to AVSS. LVS caught it (signoff/jaspulsetia_amb.toml). Five units give the array two rows.
 - **Held gate pulled by the servo output.** After the hold the servo output falls to AVSS while the LED settles, from 1.3 V in the dark and 0.6 V at 8 uA. Its spine ran beside HOLD's, and the coupling moved the held current enough to put the reading 3.2 mV low in the dark and 4.6 mV high at 8 uA (tb_amb at tt, extracted front end). HOLD's spine now runs beside the static VCP.
 - **Servo gain against slew.** The servo's gain is about 370 (tt), so its offset at the hold grows with the distance of the gate voltage from the servo's balance point, to -1.4 mV in the dark (tt) and -2.9 mV at ff_hot (tb_amb, extracted front end). Folded branches of 1 uA and sinks of 3 uA raised the gain to 1100 and brought the dark residual to -0.4 to -1.1 mV, but a starved branch then slews the 4 pF at 0.75 V/us only, and at 8 uA the null was 60 mV short at the hold (ss_cold) and 33 mV (ss_hot). The branches went back to 3 uA. The hold row stays open.
+
+## Model with the ambient source in the circuit
+
+- **Model settling row at ff_hot.** Once JPT_AMB sat in the front end with the mode off, the transistors settled at 0.968 us at ff_hot instead of 0.993 us and the model's row read 10.76 % against 10 (CI run of 96d3aa1, extracted front end). With the block VIN and VOUT come up lower during the precharge, and no model deck held it. Every deck that wakes a core now has a mode-off JPT_AMB beside it, and its VIN capacitance goes into Cin but not into c_ota, which gives 9.51 % at ff_hot and at most 4.17 % elsewhere (tb_model at each corner, doc/model.md). The margin at ff_hot is thin, and doc/model.md lists what is still unmodelled there.
