@@ -102,7 +102,7 @@ class Ambient:
 class Params:
     rf: float              # ohm
     cf: float              # F
-    cin: float             # F, photodiode, OTA input and the ambient-light block with the mode off
+    cin: float             # F, photodiode and OTA input
     a0: float              # V/V
     gbw: float             # Hz
     f2: float              # Hz, effective second pole at the loop crossover
@@ -140,7 +140,6 @@ class Params:
     vout_low: float = 0.0
     rsh: float = 100e6     # photodiode shunt
     c_hold: float = 2e-12  # ADC sampling capacitor
-    c_amb: float = 0.0     # F, VIN load of the ambient-light block with the mode off, inside cin
     clock_period: float = CLOCK_PERIOD
     first_edge: float = FIRST_EDGE
     pre_cycles: int = PRE_CYCLES
@@ -167,7 +166,7 @@ class Params:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive, not {getattr(self, name)}")
         for name in ["t_bias", "t_land", "t_start", "v_start", "t_recover", "t_charge", "charge_span", "t_charge_vcm",
-                     "charge_span_vcm", "vcm", "v_fast", "v_pre", "f_flicker", "en_vcm", "c_amb"]:
+                     "charge_span_vcm", "vcm", "v_fast", "v_pre", "f_flicker", "en_vcm"]:
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative")
         if not self.vout_low < self.vcm < self.vout_high:
@@ -357,7 +356,7 @@ def wake(params, i_step, i_dark=0.0, t_wake=0.2e-6, t_stop=T_STOP, edge=2e-9, li
     ambient = params.ambient if mode else None
     if mode and ambient is None:
         raise ModelError("the parameters hold no ambient-light mode")
-    cin = params.cin - params.c_amb + ambient.c_vin if ambient else params.cin
+    cin = params.cin + ambient.c_vin if ambient else params.cin
     source = np.full_like(i_step, ambient.i_preset) if ambient else None
     dt = step_time(params)
     count = int(math.ceil(t_stop / dt)) + 1

@@ -271,7 +271,7 @@ def edge(time, wave, start, low, high, rising):
     return 0.4 * swing / (t70 - t30), t10
 
 
-def open_loop(columns, cf, c_amb=0.0):
+def open_loop(columns, cf):
     frequency = np.real(columns["frequency"])
     gain = columns["gain"]
     a0 = abs(gain[0])
@@ -288,7 +288,7 @@ def open_loop(columns, cf, c_amb=0.0):
     c_ota = current / (2 * math.pi * 1e5)
 
     # effective second pole, from the phase lag at the loop crossover
-    crossover = gbw * cf / (cf + PHOTODIODE + c_ota + c_amb)
+    crossover = gbw * cf / (cf + PHOTODIODE + c_ota)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round(phase[0] / 360)
     lag = -np.interp(math.log10(crossover), np.log10(frequency), phase) - math.degrees(math.atan(crossover / pole))
@@ -624,12 +624,11 @@ def extract(folder, pool):
     jobs = {name: pool.submit(run, folder, name, body) for name, body in decks}
     logs = {name: job.result() for name, job in jobs.items()}
 
-    passive = parse_values(logs["passive"], ["rf_ohm", "cf_farad", "v_hold_v", "c_hold_farad", "c_amb_farad"])
+    passive = parse_values(logs["passive"], ["rf_ohm", "cf_farad", "v_hold_v", "c_hold_farad"])
     core = parse_values(logs["core"], ["vout_high_v"])
     levels = parse_values(logs["divider"], ["vcm_v"])
     vcm_noise = spot_noise(table(folder, "vcm_noise.txt", ["frequency", "vcm_noise"]), "vcm_noise", 1e4)
-    loop = open_loop(table(folder, "open.txt", ["frequency", "gain", "drive"]), passive["cf_farad"],
-                     passive["c_amb_farad"])
+    loop = open_loop(table(folder, "open.txt", ["frequency", "gain", "drive"]), passive["cf_farad"])
     noise = ota_noise(table(folder, "ota_noise.txt", ["frequency", "en"]))
     step = step_response(table(folder, "step.txt", ["time", "vout", "vin"]), core["vout_high_v"])
     network = divider_network(table(folder, "string.txt", ["frequency", "z_string"]),
@@ -639,8 +638,7 @@ def extract(folder, pool):
                                             "vout_lower", "vcm_balanced", "vin_current"])
 
     params = jpt_model.Params(
-        rf=passive["rf_ohm"], cf=passive["cf_farad"], cin=PHOTODIODE + loop["c_ota"] + passive["c_amb_farad"],
-        c_amb=passive["c_amb_farad"],
+        rf=passive["rf_ohm"], cf=passive["cf_farad"], cin=PHOTODIODE + loop["c_ota"],
         a0=loop["a0"], gbw=loop["gbw"], f2=loop["f2"],
         slew_up=step["slew_up"], slew_down=step["slew_down"], t_recover=step["t_recover"],
         vout_high=core["vout_high_v"], v_hold=passive["v_hold_v"], c_hold=passive["c_hold_farad"],

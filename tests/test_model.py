@@ -301,15 +301,6 @@ def test_source_gm_follows_its_current_between_floor_and_full():
     assert jpt_model.source_gm(params, 0.0) == pytest.approx(9e-6)
 
 
-def test_mode_puts_its_own_vin_load_in_place_of_the_mode_off_load():
-    plain = mode_params(c_vin=0.3e-12)
-    loaded = dataclasses.replace(plain, cin=plain.cin + 0.1e-12, c_amb=0.1e-12)
-    _, vout, vin, _ = jpt_model.ambient_wake(plain, 4e-6, 4e-6, t_stop=2.4e-6)
-    _, vout_loaded, vin_loaded, _ = jpt_model.ambient_wake(loaded, 4e-6, 4e-6, t_stop=2.4e-6)
-    assert np.allclose(vout_loaded, vout, rtol=0, atol=1e-9)
-    assert np.allclose(vin_loaded, vin, rtol=0, atol=1e-9)
-
-
 def test_mode_without_its_parameters_fails():
     params = ideal_params()
     with pytest.raises(jpt_model.ModelError):
@@ -527,18 +518,6 @@ def test_open_loop_extraction_of_a_two_pole_ota(a0, gbw, f2):
     assert found["gbw"] == pytest.approx(gbw, rel=0.01)
     assert found["f2"] == pytest.approx(f2, rel=0.03)
     assert found["c_ota"] == pytest.approx(0.5e-12, rel=1e-3)
-
-
-def test_ambient_block_moves_the_crossover_and_stays_out_of_c_ota():
-    frequency = np.logspace(0, 9, 181)
-    s = 2j * np.pi * frequency
-    gain = 8000.0 / ((1 + s * 8000.0 / (2 * np.pi * 8e6)) * (1 + s / (2 * np.pi * 20e6)))
-    drive = 1j * 2 * np.pi * frequency * 0.5e-12
-    columns = {"frequency": frequency, "gain": gain, "drive": drive}
-    plain = tb_model.open_loop(columns, cf=3e-12)
-    loaded = tb_model.open_loop(columns, cf=3e-12, c_amb=0.2e-12)
-    assert loaded["c_ota"] == pytest.approx(plain["c_ota"], rel=1e-9)
-    assert loaded["crossover"] == pytest.approx(plain["gbw"] * 3e-12 / (3e-12 + 15e-12 + 0.5e-12 + 0.2e-12), rel=1e-6)
 
 
 @pytest.mark.parametrize("slew", [2e6, 4e6])

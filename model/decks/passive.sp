@@ -19,15 +19,6 @@ XADC_BENCH 0 0 VBENCH SAMPLE SAMPLE_N BENCH_ADC
 VHOLD DRIVE 0 dc 0 ac 1
 XADC_CLOSED DRIVE 0 VBENCH VBENCH 0 BENCH_ADC
 
-* AMBIENT-LIGHT BLOCK, MODE OFF
-* Its VIN load with the mode off, the drain switches, the servo's gate and the
-* floor and null switches, at VIN's level.
-VAVDD AVDD 0 {vdd}
-VOFF OFF 0 0
-VVIN_AMB VIN_AMB 0 dc {vdd/4} ac 1
-VVOUT_AMB VOUT_AMB 0 {vdd/4+0.5}
-XAMB AVDD 0 OFF OFF OFF OFF VIN_AMB VOUT_AMB HOLD_AMB JPT_AMB
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -39,7 +30,6 @@ print rf_ohm v_hold_v
 ac lin 1 100k 100k
 let cf_farad = abs(imag(i(VIN)))/(2*pi*100e3)
 let c_hold_farad = abs(imag(i(VHOLD)))/(2*pi*100e3)
-let c_amb_farad = abs(imag(i(VVIN_AMB)))/(2*pi*100e3)
-print cf_farad c_hold_farad c_amb_farad
+print cf_farad c_hold_farad
 .endc
 .end

@@ -6,7 +6,6 @@ model_step: wake-up and slew of the core OTA with its input overdriven, for the 
 * SUPPLIES
 VAVDD AVDD 0 {vdd}
 VBENCH VBENCH 0 {vdd}
-VOFF OFF 0 0
 
 * WAKE-UP AND SLEW, INPUT OVERDRIVEN
 * Keep this transient apart from the open-loop and high-limit cores of model_core. With them
@@ -25,7 +24,6 @@ XFB_STEP REF_STEP VOUT_STEP 0 JPT_FB
 VREF_STEP REF_STEP 0 {vdd/4}
 XADC_STEP VOUT_STEP 0 VBENCH VBENCH 0 BENCH_ADC
 CW_PWRUP_N PWRUP_N_STEP 0 {c_wire_pwrup_n}
-XAMB_STEP AVDD 0 IBP_STEP OFF OFF OFF VIN_STEP VOUT_STEP HOLD_STEP JPT_AMB
 
 .control
 set num_threads=1

@@ -6,7 +6,6 @@ model_vcm: wake-up of the common-mode reference and of two cores on it, for the 
 * PRECHG and FASTCHG last t_prechg and t_fastchg, the windows that the sequencer gives them.
 VAVDD AVDD 0 {vdd}
 VBENCH VBENCH 0 {vdd}
-VOFF OFF 0 0
 VPWRUP PWRUP_SRC 0 pwl(0 0 {t_wake} 0 {t_wake+2n} {vdd})
 RPWRUP PWRUP_SRC PWRUP 1k
 VGATE GATE_OFF 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+2n} 0)
@@ -35,8 +34,7 @@ CLOAD VCM 0 1p
 * Both inputs are on VCM, and the feedback network goes to the precharged photodiode, so the
 * output starts from where it floats in the circuit. The follower's current is the charge
 * that the waking input pair gives VIN. FASTCHG ends late here, so that the output can settle
-* before VCM steps. Each core has a JPT_AMB beside it with the mode off, as in the front end,
-* because its loads on VIN, VOUT and IBP_1U move the wake-up.
+* before VCM steps.
 XIBP_BALANCED VBENCH 0 IBP_BALANCED GATE_OFF BENCH_IBP
 XCORE_BALANCED AVDD 0 IBP_BALANCED PWRUP PWRUP_N_BALANCED VIN_BALANCED VCM_BALANCED VOUT_BALANCED JPT_CORE
 EVIN_BALANCED VIN_BALANCED 0 VCM_BALANCED 0 1
@@ -49,7 +47,6 @@ CW_PWRUP_N_BALANCED PWRUP_N_BALANCED 0 {c_wire_pwrup_n}
 CW_VIN_BALANCED VIN_PRE_BALANCED 0 {c_wire_vin}
 CW_VOUT_BALANCED VOUT_BALANCED 0 {c_wire_vout}
 CLOAD_BALANCED VCM_BALANCED 0 1p
-XAMB_BALANCED AVDD 0 IBP_BALANCED OFF OFF FASTCHG_LONG VIN_PRE_BALANCED VOUT_BALANCED HOLD_BALANCED JPT_AMB
 
 * WAKE-UP WITH THE INPUT BELOW VCM
 * Where this output leaves the balanced one, the first stage has taken over.
@@ -66,7 +63,6 @@ CW_PWRUP_N_LOWER PWRUP_N_LOWER 0 {c_wire_pwrup_n}
 CW_VIN_LOWER VIN_PRE_LOWER 0 {c_wire_vin}
 CW_VOUT_LOWER VOUT_LOWER 0 {c_wire_vout}
 CLOAD_LOWER VCM_LOWER 0 1p
-XAMB_LOWER AVDD 0 IBP_LOWER OFF OFF FASTCHG_LONG VIN_PRE_LOWER VOUT_LOWER HOLD_LOWER JPT_AMB
 
 .control
 set num_threads=1

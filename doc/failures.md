@@ -75,4 +75,4 @@ Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB
 
 ## Model with the ambient source in the circuit
 
-- **Model settling row at ff_hot.** Once JPT_AMB sat in the front end with the mode off, the transistors settled at 0.968 us at ff_hot instead of 0.993 us and the model's row read 10.76 % against 10 (CI run of 96d3aa1, extracted front end). With the block VIN and VOUT come up lower during the precharge, and no model deck held it. Every deck that wakes a core now has a mode-off JPT_AMB beside it, and its VIN capacitance goes into Cin but not into c_ota, which gives 9.51 % at ff_hot and at most 4.17 % elsewhere (tb_model at each corner, doc/model.md). The margin at ff_hot is thin, and doc/model.md lists what is still unmodelled there.
+- **Model settling row at ff_hot.** Once JPT_AMB sat in the front end with the mode off, the transistors settled at 0.968 us at ff_hot instead of 0.993 us and the model's row read 10.76 % against 10 (CI run of 96d3aa1, extracted front end). With the block, VIN and VOUT come up lower during the precharge, and no model deck held it. Putting a mode-off JPT_AMB beside every waking core of the model decks, with its VIN capacitance in Cin but not in c_ota, gave 9.51 % at ff_hot and at most 4.17 % elsewhere (tb_model at each corner, one corner at a time). In the clean-clone CI run of that change (fc59538), the VCM deck with its two extra blocks grew to about 2.8 GB, and with every corner running at once the kernel killed it at ss_hot_lowrc for want of memory, so the run ended SIGNOFF FAIL. The change was taken back and the row stays open. It needs tb_model to run its decks one at a time, or a smaller VCM deck, before it can come back.

@@ -72,11 +72,11 @@ tb_model runs thirteen decks in its run folder, two at a time and the longest fi
 
 | Deck | Circuit |
 |---|---|
-| model/decks/passive.sp | JPT_FB alone, the bench ADC load open and closed, and JPT_AMB with the mode off |
+| model/decks/passive.sp | JPT_FB alone, and the bench ADC load open and closed |
 | model/decks/core.sp | JPT_CORE open loop and with its input overdriven, .op, .ac and .noise |
-| model/decks/step.sp | JPT_CORE waking with its input stepped around VCM and a mode-off JPT_AMB beside it, transient |
+| model/decks/step.sp | JPT_CORE waking with its input stepped around VCM, transient |
 | model/decks/divider.sp | JPT_VCM awake, and two copies with both charge windows open, .op, .ac, .noise and transient |
-| model/decks/vcm.sp | JPT_VCM alone, a balanced core and a core with its input below VCM, each on its own JPT_VCM and with a mode-off JPT_AMB beside it, waking on the sequencer's windows |
+| model/decks/vcm.sp | JPT_VCM alone, a balanced core and a core with its input below VCM, each on its own JPT_VCM, waking on the sequencer's windows |
 | model/decks/amb.sp | JPT_AMB in the mode with its hold node driven: source and floor, hold node and servo, .op, slow ramps in a transient, and .ac |
 | model/decks/amb_loop.sp | JPT_AMB on the sequencer's windows around an ideal TIA, transient |
 
@@ -101,8 +101,7 @@ The decks that wake a core or the reference put the wire loads on VCM, PWRUP_N, 
 | rf, cf | feedback network | passive.sp, .op at 0.5 V across JPT_FB and .ac at 100 kHz |
 | v_hold, c_hold | ADC sampling capacitor before PWRUP, and its value | passive.sp, bench ADC load with SAMPLE and SAMPLE_N driven by the sources of tb_wake and VOUT at AVSS (.op), and closed (.ac) |
 | a0, gbw, f2 | OTA gain, gain-bandwidth, effective second pole | core.sp, JPT_CORE open loop with the JPT_FB and ADC loads, .ac |
-| cin | photodiode (15 pF), OTA input (c_ota) and the ambient-light block with the mode off (c_amb) | core.sp, drive current of the open-loop input at 100 kHz, and c_amb |
-| c_amb | VIN load of JPT_AMB with the mode off | passive.sp, .ac at 100 kHz of VIN with AMB_MODE low and VOUT 0.5 V above it |
+| cin | photodiode (15 pF) and OTA input (c_ota) | core.sp, drive current of the open-loop input at 100 kHz |
 | en_white, f_flicker | OTA input noise | core.sp, .noise of the open loop, fitted from 100 Hz to 100 kHz |
 | vout_high | output high limit | core.sp, .op with the input 0.2 V below VCM |
 | slew_up, slew_down, t_recover | slew between 30 and 70 % of the swing, delay to leave the rail | step.sp, input stepped by 0.4 V around VCM |
@@ -135,49 +134,39 @@ VCM's charge is not a follower current, because VCM is driven by its own JPT_VCM
 
 GBW is found from the gain at 100 kHz and the dominant pole. f2 is chosen so that a single second pole gives the phase lag that the open loop shows at the loop crossover, GBW Cf / (Cf + Cin). c_vcm adds c_ota because the VCM half of the input pair is taken to load VCM as the other half loads VIN.
 
-JPT_AMB sits on VIN, VOUT and IBP_1U with the mode off at every wake-up. Its loads there are the source's drain switch, the servo pair's gates, the floor and null switches, the null resistor string and the open switch on the bias line. The waking cores of vcm.sp and step.sp therefore each have a JPT_AMB beside them with AMB_MODE and AMB_SAMPLE low, on their own IBP_1U, VIN and VOUT, so that t_bias, the rise, the relaxation, t_start, q_wake and the slews carry those loads. Its VIN capacitance c_amb is added to Cin, and so to the loop crossover that sets f2, but it is kept out of c_ota. Counting it in c_ota would add c_amb VCM to q_wake, a charge that does not exist, because the block has no input pair that wakes. In the mode the model uses the block's own VIN load c_vin in place of c_amb.
-
 In amb_loop.sp VIN is held at VDD/4 and VOUT is VDD/4 plus 100 kOhm times the current that VIN needs, a TIA without poles, with 4 uA of ambient from the start and 4 uA more at LED_ON. Its core is there only for the bias diode on IBP_1U. The servo keeps running after the hold, so its output swings to a rail as VOUT - VIN grows at the hold and again at LED_ON, and the off hold switch passes some of that swing to C_H. At tt the hold node rose 1 mV as the switch opened, 4 mV more in the next 40 ns and came back to 1.5 mV above its held level after LED_ON. q_hold is that net change, so it is only right for an LED step near 4 uA.
 
 The two sweeps of amb.sp are slow ramps over 100 us in a transient, because with the ngbehavior=hsa of signoff's .spiceinit every point of a .dc sweep of this deck needed gmin stepping, and 31 points took 2 minutes. The ramps move the gate and VOUT slowly enough that the charge currents they cause stay under 1 nA. The servo's ramp ends at +/-0.3 V, where the servo is still nearly linear, so i_pull and i_push are lower bounds and the model's null can only start more slowly than the block's. The hold node and VIN are each driven for the .ac in a copy of their own, with the gate where the source gives the floor and 4 uA.
 
-The parameters are written to model_params.json in the run folder, those of the mode in its table "ambient". The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time. With a JPT_AMB beside each waking core, a corner took about 7 minutes on a loaded machine, and the largest ngspice run of the bench peaked near 2.8 GB.
+The parameters are written to model_params.json in the run folder, those of the mode in its table "ambient". The transient of the step deck must not share a circuit with the cores of the core deck, because the extracted core's transient beside the open loop with its 1 F drive capacitor and 1 GH inductor did not finish within 10 minutes. A stuck deck is stopped by the bench's limit in the models configuration (20 minutes), which fails the bench. A time limit of each deck's own, 8 minutes, failed every corner of a CI run on a loaded machine, where the VCM deck took longer, so the decks have none. The transient decks save only the vectors they write. On the extracted core the whole bench takes 95 to 130 s a corner with two ngspice runs at a time.
 
 ## Comparison
 
 The other six decks are transistor runs that the model takes nothing from: tb_wake as its deck writes it (wake), tb_wake with i_dark=8u i_step=0 (wake_lit), tb_wake with t_edge=-1n (wake_late), tb_ac, tb_noise and model/decks/amb_wake.sp (amb_wake). amb_wake is JPT_IP in the mode with 4 uA of ambient before PWRUP and a 4 uA LED step at LED_ON, one run of tb_amb, which runs nine. tb_model refuses it unless its drive, light and loads are the lines of benches/tb_amb.sp. It runs to 6 us, so that its final value is the mean of the last 1 us as in tb_wake. Each is built from the bench file with its includes written out, its .param lines set and its output files renamed, so they can share the run folder, and is run with the header and cells after its title line as the model decks are. tb_model prints the model's figure, the transistor figure and their difference, always as an absolute percentage of the transistor figure. settle_err_pct is a locked row (model_settle, at most 10 %), and amb_settle_err_pct the project's row of the mode (model_amb_settle, at most 10 %). t_settle in the mode runs from PWRUP, so it holds the 3.13 us to LED_ON that the sequencer fixes, and the 10 % leaves the LED step's own settling about 0.4 us of room.
 
-The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 1 --out /tmp/fix_CORNER`, one corner at a time on commit 73ba370 (runs /tmp/fix_tt, /tmp/fix_ss_cold, /tmp/fix_ss_hot, /tmp/fix_ss_hot_lowrc, /tmp/fix_ff_hot). They compare the model with the transistors on the extracted JPT_CORE, JPT_FB, JPT_VCM and JPT_AMB with the wiring between them, and the sequencer in d_cosim. The column "before" is settle_err_pct of the runs on commit 800e857, whose model decks held no JPT_AMB.
+The figures below are from `signoff sim signoff/jaspulsetia.toml tb_model --corner CORNER -j 2`, one corner at a time, on the extracted JPT_CORE, JPT_FB, JPT_VCM and JPT_AMB with the wiring between them, and the sequencer in d_cosim. The runs were made on commit 800e857 and the commits after it that change only model/pulses.py, the tests, the notes and the form of Params.from_dict.
 
-| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | settle_err_pct before | t_settle in the mode, transistors (us) | t_settle in the mode, model (us) | amb_settle_err_pct |
-|---|---|---|---|---|---|---|---|
-| tt | 1.104 | 1.126 | 1.95 | 2.62 | 4.136 | 4.139 | 0.07 |
-| ss_cold | 1.506 | 1.511 | 0.39 | 2.34 | 4.592 | 4.588 | 0.09 |
-| ss_hot | 1.168 | 1.166 | 0.17 | 2.85 | 4.600 | 4.598 | 0.03 |
-| ss_hot_lowrc | 1.186 | 1.136 | 4.17 | 4.52 | 4.178 | 4.179 | 0.03 |
-| ff_hot | 0.968 | 1.061 | 9.51 | 10.77 | 4.664 | 4.658 | 0.13 |
+| Corner | t_settle, transistors (us) | t_settle, model (us) | settle_err_pct | t_settle in the mode, transistors (us) | t_settle in the mode, model (us) | amb_settle_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.104 | 1.133 | 2.62 | 4.111 | 4.125 | 0.35 |
+| ss_cold | 1.506 | 1.541 | 2.34 | 4.577 | 4.576 | 0.02 |
+| ss_hot | 1.168 | 1.202 | 2.85 | 4.578 | 4.582 | 0.08 |
+| ss_hot_lowrc | 1.186 | 1.132 | 4.52 | 4.179 | 4.176 | 0.07 |
+| ff_hot | 0.968 | 1.073 | 10.77 | 4.643 | 4.643 | 0.01 |
 
-model_settle and model_amb_settle are met at every corner run.
+model_amb_settle is met at every corner. model_settle is missed at ff_hot. The model's figure there is the same as before JPT_AMB was connected (1.073 us, and the model of 6992f11 gives 1.0727 us from the same parameters), while the transistors' fell from 0.993 to 0.968 us when JPT_AMB joined the front end with the mode off. None of the model decks holds JPT_AMB in the front end, so its loads on VIN, VOUT and IBP_1U with the mode off are missing from the wake-up parameters. The held-out lit case moved the same way, and at tt the run of 6992f11 before the mode's model gave the same settle_err_pct (2.6186) and settle_lit_err_pct (9.0191) as these runs.
 
-Before the model decks held JPT_AMB, model_settle was missed at ff_hot. The transistors had become faster when the block joined the front end with the mode off (0.993 to 0.968 us at ff_hot, 1.128 to 1.104 us at tt), and the model had not moved. We reran the tb_wake deck of the earlier ff_hot run with the block's instance taken out and the wiring left in place, and it settled 22 ns later. With the block, VIN and VOUT come up lower during the precharge (by 4.6 and 25 mV at 0.25 us after PWRUP), and the loop carries that into a VOUT about 1 mV higher where it enters the band. With a mode-off JPT_AMB beside the waking cores and c_amb in Cin (85 fF at ff_hot), the model's t_settle at ff_hot fell from 1.073 to 1.061 us.
-
-The rest of the miss at ff_hot does not come from the block, so the margin there stays small:
-
-- From 0.4 us after PWRUP to the FASTCHG fall, the model's VCM sits about 0.6 mV below the transistors' and its VIN about 0.7 mV above. Its first stage sees about 1.4 mV less of a 10 mV error, so VOUT rises more slowly and is 6 to 7 mV low after the fall. This was already there before JPT_AMB (8 % at ff_hot).
-- The FASTCHG fall couples into IBP_1U through the 3.1 fF that the wiring gives the two nets. IBP_1U dips by 5 mV and the core's supply current by 5.5 uA for about 100 ns. With that capacitor set to the 0.08 fF of the wiring before JPT_AMB, tb_wake at ff_hot settled 5 ns later. The model has no such coupling.
-- That deck, run again unchanged but for one more saved vector and the sequencer model of this work tree, settled 9 ns earlier than in its tb_model run, so the transistor figure itself moves by about 1 %.
-
-In the mode, t_settle is set by LED_ON and the LED step, and the model follows the transistors to 15 ns at every corner run. VOUT - VCM at the AMB_SAMPLE fall and its final value are held out:
+In the mode, t_settle is set by LED_ON and the LED step, and the model follows the transistors to 15 ns at every corner. VOUT - VCM at the AMB_SAMPLE fall and its final value are held out:
 
 | Corner | At the hold, transistors (mV) | At the hold, model (mV) | Final, transistors (mV) | Final, model (mV) |
 |---|---|---|---|---|
-| tt | -0.62 | 0.59 | 396.13 | 396.52 |
-| ss_cold | 0.03 | 1.15 | 441.35 | 441.45 |
-| ss_hot | 0.34 | 2.91 | 461.80 | 463.49 |
-| ss_hot_lowrc | -0.17 | 1.00 | 346.87 | 347.70 |
-| ff_hot | -1.09 | 1.13 | 465.74 | 467.25 |
+| tt | -1.08 | -0.03 | 394.54 | 394.66 |
+| ss_cold | -0.70 | 0.50 | 441.17 | 441.22 |
+| ss_hot | -0.72 | 1.54 | 460.39 | 461.53 |
+| ss_hot_lowrc | -0.99 | -0.02 | 344.30 | 345.02 |
+| ff_hot | -1.53 | 0.49 | 463.08 | 464.48 |
 
-The final values agree within 1.7 mV. At the hold the transistors sit 1.1 to 2.6 mV below the model at every corner run, which the model does not explain yet. The OTA's offset is not in the model. The transistor figures of the mode differ from those of the runs on 800e857 by up to 2.7 mV, because the extracted netlists and the wiring of those runs were not those of this commit (0.789 fF from AMB_SAMPLE to FASTCHG, for example, against 0.866 fF).
+The final values agree within 1.4 mV. At the hold the transistors sit 1 to 2.3 mV below the model at every corner, which the model does not explain yet. The OTA's offset is not in the model.
 
 We checked the decks of model/decks against the decks that tb_model used to write out from its own text, with `signoff sim signoff/jaspulsetia.toml tb_model` at tt and at ss_hot on each. Every figure that the bench prints, from the model and from the transistors, came out the same to the digits printed (at tt, t_settle 1.133 us from the model and 1.1281 us from the transistors, settle_err_pct 0.43867; at ss_hot, 1.2014 us, 1.2381 us and 2.962). The fitted parameters agreed to within two parts in a billion.
 
@@ -185,15 +174,15 @@ The held-out figures of the mode-off runs come from the same runs:
 
 | Corner | settle_lit_err_pct | settle_late_err_pct | zt_err_pct | bw_err_pct | noise_err_pct |
 |---|---|---|---|---|---|
-| tt | 7.50 | 5.93 | below 0.001 | 0.89 | 1.07 |
-| ss_cold | 8.19 | 1.14 | below 0.001 | 0.69 | 0.89 |
-| ss_hot | 10.61 | 2.82 | below 0.001 | 0.73 | 0.90 |
-| ss_hot_lowrc | 0.53 | 11.28 | below 0.001 | 0.91 | 1.57 |
-| ff_hot | 9.31 | 3.68 | below 0.001 | 0.65 | 0.74 |
+| tt | 9.02 | 5.83 | below 0.001 | 0.99 | 1.07 |
+| ss_cold | 11.80 | 0.76 | below 0.001 | 0.80 | 0.89 |
+| ss_hot | 13.72 | 3.24 | below 0.001 | 0.84 | 0.89 |
+| ss_hot_lowrc | 0.47 | 12.70 | below 0.001 | 0.94 | 1.57 |
+| ff_hot | 10.27 | 4.13 | below 0.001 | 0.75 | 0.74 |
 
 These held-out figures gate nothing.
 
-At every corner run the model's bandwidth is 0.65 to 0.91 % low and its noise 0.74 to 1.57 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
+At every corner the model's bandwidth is 0.7 to 1.0 % low and its noise 0.7 to 1.6 % high, both on the safe side. The transimpedance at 1 kHz is Rf at every corner, so its agreement tests only the passive deck.
 
 Note that t_settle is not a smooth function of the parameters. It jumps when an overshoot grazes the 4 mV band, and elsewhere it is set by a slow exponential crossing the band edge. On the schematic core, during development, leaving the relaxation out moved settle_err_pct at tt by about 20 points, so a change in the core can move the figure by several percent. The late case uses the start-up of the balanced core with PRECHG at its default fall, although the bias kick lasts 119 ns longer there.
 
@@ -207,7 +196,7 @@ RUN is the --out folder of a tb_model run. The noise is an estimate from .noise,
 
 The cardiac SNR is measured from the played readings. A sine with an offset is fitted by least squares at every rate from 0.5 to 3 Hz, on a grid of a tenth of the record's frequency resolution, and the rate whose fit takes the most power is kept. The cardiac power is half the square of its amplitude. cardiac_snr_db compares it with the mean square of what the fit leaves, one reading at a time. cardiac_snr_band_db compares it with the part of the residual's periodogram from 0.5 to 3 Hz, which is what a filter over the heart-rate band would pass. The command refuses a pulse that ends before READY and a record shorter than two cycles at 0.5 Hz.
 
-With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the tb_model runs on commit 800e857:
+With the defaults (10 ms period, 5 us pulses, 4 uA with 1 % modulation at 1.2 Hz) the model gives, for 3000 pulses (30 s), at the parameters of the tb_model runs above:
 
 | Corner | Noise at VOUT (uV rms) | Lowest SNR (dB) | Median SNR (dB) | Worst settling error at READY (mV) | Cardiac amplitude (uV) | Cardiac SNR, each reading (dB) | Cardiac SNR, 0.5 to 3 Hz (dB) |
 |---|---|---|---|---|---|---|---|
@@ -225,8 +214,8 @@ With the mode on, every pulse is a wake-up of ambient_wake with its own level, s
 
 ## Tests
 
-tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, with and without c_amb, which must move the crossover and leave c_ota alone, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
+tests/test_model.py checks the model against closed forms: the single-pole settle of an ideal OTA (t = RfCf ln(Iph Rf / 4 mV)) at two values of Cf, the charge sharing at PWRUP, the kick of q_wake / Cf that the gate charge gives VOUT and its decay with RfCf, the gate charge arriving whole over its span, the rise of the waking output at slew_wake and its landing, the relaxation of a waiting output, the precharge of a sleeping VIN with r_precharge times its capacitance, the slow loop against a pinned VIN at two values of r_precharge, the release of VIN as PRECHG falls, the charge of VCM beside the string and its recovery on the string alone, a VCM that the precharge current leaves alone, a VCM wake charge that VIN does not see, the switch charges at their own falls, the sequencer times at three first edges, Zt and the bandwidth of an ideal OTA, and the noise at 10 kHz. It checks the extraction on a synthetic two-pole gain, a synthetic ramp, a synthetic balanced wake-up at two slews, a synthetic charge pulse, the VCM charge fitted to a synthetic balanced VCM at two timings and a VCM without a charge, divider levels at two scales, two impossible dividers and synthetic switch steps. It also checks that model_corner.sp gives the windows, drives and wire loads, that every deck of model/decks has its title line, includes model_corner.sp, ends with .end and uses no parameter that model_corner.sp does not give, that every JPT_VCM instance in the decks has every port of the cell, that the transient is kept apart from the open loop, that the ADC switch in the passive deck is driven by the sources of tb_wake and that a deck driving it otherwise is refused, that a deck runs with the header and cells after its title, that the bench decks set their parameters and own their files, the choice of the worst pulse in both orders, and that a missing, garbled, non-finite or text parameter fails.
 
-For the mains cases it checks the level and slope of the flicker at known phases, the share of lit readings outside the range against its closed form, a steady ambient that the dark reading removes, the refusal of the mode without its parameters and the plot. For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, c_vin taking the place of c_amb at VIN, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
+For the mains cases it checks the level and slope of the flicker at known phases, the share of lit readings outside the range against its closed form, a steady ambient that the dark reading removes, the refusal of the mode without its parameters and the plot. For the mode it checks the null's decay against tau, the servo offset reaching VOUT as v_offset (1 + Rf / r_null), the hold charge as gm_eff q_hold / C_H, the lag and drift of a ramp, a preset far off left unfinished at the hold, the LED step settling from LED_ON with Rf Cf, the floor and preset before the null, gm_eff along its line, and the times of AMB_SAMPLE, LED_ON and READY at both clock phases with the counts read from the RTL. It checks the extraction of the source's gm_eff, the servo's gain, offset and limits with the null path, the hold and null charges of two synthetic runs, the settling of a synthetic run of the mode, and that a run ending before READY, a source that does not fall, a servo that does not change sign, a missing or renamed printed value, a garbled or missing table and a whole-circuit deck lit otherwise than tb_amb all fail, as do mode parameters that are negative, unknown, missing, text or not finite.
 
 The cardiac SNR is checked on readings with a known per-reading SNR of 10 and 20 dB. It must read within 0.5 dB, and the band figure within 1 dB, so an error of a factor of 2 in power (3 dB) fails, which a further test confirms in both directions. Readings that are not finite, not one row, shorter than two cycles, sampled too slowly for the band or not numbers must fail.
