@@ -349,5 +349,5 @@ figures of those runs are in doc/ambient.md.
      - medium
      - Flicker, the ramp, the hold step and the residual share the 4 mV of a
        reading. The ramp row runs 5 nA/us from 4 uA.
-     - Row amb_ramp (tb_amb). The played record with 100 Hz flicker is in
-       doc/ambient.md where it exists, otherwise in signoff/pending.
+     - Row amb_ramp (tb_amb), and the played record with 100 and 120 Hz
+       flicker in the datasheet's pulsed operation (model figures at tt).
