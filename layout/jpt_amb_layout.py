@@ -8,7 +8,7 @@ import jpt_core_layout as core
 from jpt_core_layout import (CAP_PITCH, CAP_SIDE, MET3, MET4, NWELL, PSDM, RES_PITCH, ROW_GAP, STAGGER, UNIT,
                              VIA3, WELL_MARGIN, Block, Router, box, dummy_cell, mim_cell, resistor_cell, square,
                              unit_cell, write_layout)
-from jpt_vcm_layout import COLUMN_GAP, Column, Slots, chain, column, label
+from jpt_vcm_layout import Column, chain, column, label, mim_array, place_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -85,20 +85,6 @@ def placement(devices):
     return nmos, pmos
 
 
-def mim_array(top, mim, count, x, y):
-    """COUNT units in rows of CAP_COLUMNS from (x, y) up, top plates joined on met4; returns the row heights."""
-    rows = [y + CAP_PITCH * j for j in range(-(-count // CAP_COLUMNS))]
-    for i in range(count):
-        top.add(gdstk.Reference(mim, (x + CAP_PITCH * (i % CAP_COLUMNS), rows[i // CAP_COLUMNS])))
-    for j, row_y in enumerate(rows):
-        for i in range(min(CAP_COLUMNS, count - CAP_COLUMNS * j) - 1):
-            bar_x = x + CAP_PITCH * i + CAP_SIDE - 0.2
-            box(top, MET4, bar_x, row_y + 4.0, bar_x + CAP_PITCH - CAP_SIDE + 0.4, row_y + 6.0)
-        if j:
-            box(top, MET4, x + 4.0, row_y - CAP_PITCH + CAP_SIDE - 0.2, x + 6.0, row_y + 0.2)
-    return rows
-
-
 def lvt_cell():
     cell = unit_cell("UNIT_PMOS_LVT", PSDM)
     box(cell, LVTN, -0.2, -0.4, UNIT + 0.2, 1.8)
@@ -143,25 +129,7 @@ def build(out):
     missing = [name for name, d in devices.items() if "res_high_po" in d["model"] and name not in placed]
     if missing:
         raise SystemExit(f"resistors not placed: {missing}")
-    band_top = max(col.ys[-1] for col in columns)
-    slots = Slots(y0, round((band_top - y0) / RES_PITCH))
-
-    requests = [(col, side, net) for col in columns for side in (-1, 1) for net in col.spans[side] if net in nets]
-    requests.sort(key=lambda r: (r[0].spans[r[1]][r[2]][1] - r[0].spans[r[1]][r[2]][0], r[2]))
-    for col, side, net in requests:
-        low, high = col.spans[side][net]
-        y = slots.take(low, high, col.ys[0], col.ys[-1])
-        col.reach(side, net, y)
-        col.links.append((side, net, y))
-    for col in columns:
-        col.ground = slots.take(col.ys[0], col.ys[-1], col.ys[0], col.ys[-1])
-        col.assign_tracks()
-
-    x = x0
-    for col in columns:
-        col.x = x + col.half
-        col.draw(top, router, cells["RES_HIGH_PO"])
-        x = col.x + col.half + COLUMN_GAP
+    band_top, _, _ = place_columns(top, router, columns, nets, cells["RES_HIGH_PO"], x0, y0)
 
     # TRANSISTOR ROWS
     nmos_rows, pmos_rows = placement(devices)
@@ -197,7 +165,7 @@ def build(out):
     plate_right = cap_x + CAP_PITCH * (CAP_COLUMNS - 1) + CAP_SIDE + 0.2
     y = rows_bottom
     for cap in sorted((d for d in devices.values() if "cap_mim" in d["model"]), key=lambda d: d["nets"][1] != "AVDD"):
-        heights = mim_array(top, cells["CAP_MIM"], cap["m"], cap_x, y + 0.2)
+        heights = mim_array(top, cells["CAP_MIM"], cap["m"], cap_x, y + 0.2, CAP_COLUMNS)
         upper = heights[-1] + CAP_SIDE + 0.2
         box(top, MET3, cap_x - 2.0, y, plate_right, upper)
         for net, strap_y, end in ((cap["nets"][0], heights[len(heights) // 2] + 5.0, cap_x + 0.5),

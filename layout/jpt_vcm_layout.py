@@ -194,14 +194,38 @@ def tap_bar(cell, x0, y0, x1, y1):
         square(cell, MCON, x, y, 0.17)
 
 
+def place_columns(top, router, columns, nets, resistor, x0, y0):
+    """Route every net that leaves a column on its own met2 height, short spans first, and draw the
+    columns side by side from x0; returns the top of the resistor band, the x after the last column and the heights still free."""
+    band_top = max(col.ys[-1] for col in columns)
+    slots = Slots(y0, round((band_top - y0) / RES_PITCH))
+    requests = [(col, side, net) for col in columns for side in (-1, 1) for net in col.spans[side] if net in nets]
+    requests.sort(key=lambda r: (r[0].spans[r[1]][r[2]][1] - r[0].spans[r[1]][r[2]][0], r[2]))
+    for col, side, net in requests:
+        low, high = col.spans[side][net]
+        y = slots.take(low, high, col.ys[0], col.ys[-1])
+        col.reach(side, net, y)
+        col.links.append((side, net, y))
+    for col in columns:
+        col.ground = slots.take(col.ys[0], col.ys[-1], col.ys[0], col.ys[-1])
+        col.assign_tracks()
+
+    x = x0
+    for col in columns:
+        col.x = x + col.half
+        col.draw(top, router, resistor)
+        x = col.x + col.half + COLUMN_GAP
+    return band_top, x, slots
+
+
 # MIM ARRAYS
-def mim_array(top, mim, count, x, y):
-    """COUNT units in rows of CAP_COLUMNS from (x, y) up, top plates joined on met4; returns the row heights."""
-    rows = [y + CAP_PITCH * j for j in range(-(-count // CAP_COLUMNS))]
+def mim_array(top, mim, count, x, y, columns=CAP_COLUMNS):
+    """COUNT units in rows of COLUMNS from (x, y) up, top plates joined on met4; returns the row heights."""
+    rows = [y + CAP_PITCH * j for j in range(-(-count // columns))]
     for i in range(count):
-        top.add(gdstk.Reference(mim, (x + CAP_PITCH * (i % CAP_COLUMNS), rows[i // CAP_COLUMNS])))
+        top.add(gdstk.Reference(mim, (x + CAP_PITCH * (i % columns), rows[i // columns])))
     for j, row_y in enumerate(rows):
-        for i in range(min(CAP_COLUMNS, count - CAP_COLUMNS * j) - 1):
+        for i in range(min(columns, count - columns * j) - 1):
             bar_x = x + CAP_PITCH * i + CAP_SIDE - 0.2
             box(top, MET4, bar_x, row_y + 4.0, bar_x + CAP_PITCH - CAP_SIDE + 0.4, row_y + 6.0)
         if j:
@@ -272,26 +296,7 @@ def build(out):
         Column(column(interleave(devices, "RS", "VCM"), interleave(devices, "RPRE", "PRE_MID")), y0),
         Column(column(timer, kick), y0),
     ]
-    band_top = max(col.ys[-1] for col in columns)
-    slots = Slots(y0, round((band_top - y0) / RES_PITCH))
-
-    # one met2 run for each net that leaves a column, short spans first
-    requests = [(col, side, net) for col in columns for side in (-1, 1) for net in col.spans[side] if net in nets]
-    requests.sort(key=lambda r: (r[0].spans[r[1]][r[2]][1] - r[0].spans[r[1]][r[2]][0], r[2]))
-    for col, side, net in requests:
-        low, high = col.spans[side][net]
-        y = slots.take(low, high, col.ys[0], col.ys[-1])
-        col.reach(side, net, y)
-        col.links.append((side, net, y))
-    for col in columns:
-        col.ground = slots.take(col.ys[0], col.ys[-1], col.ys[0], col.ys[-1])
-        col.assign_tracks()
-
-    x = x0
-    for col in columns:
-        col.x = x + col.half
-        col.draw(top, router, cells["RES_HIGH_PO"])
-        x = col.x + col.half + COLUMN_GAP
+    band_top, x, slots = place_columns(top, router, columns, nets, cells["RES_HIGH_PO"], x0, y0)
 
     # MIM ARRAYS
     # C_VCM below and the timer's capacitor above share one met3 bottom plate on
