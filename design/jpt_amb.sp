@@ -142,7 +142,7 @@ XMRSP SHARE PRESET_N REPLICA AVDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=2 ad=0.29 a
 
 * SOURCE
 * Low-threshold units leave room for 59 kOhm of degeneration (0.58 pA/rtHz at
-* 85 C) and keep the gate 0.36 V above AVSS at 10 uA and ss_cold. They leak
+* 85 C) and keep the gate 0.31 V above AVSS at 10 uA and ss_cold. They leak
 * with the gate at AVDD, so an NMOS switch opens the drain when the mode is
 * off.
 XRS1 AVDD SRC_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1
@@ -159,7 +159,7 @@ XMSRCS VIN AMB_MODE SRC_D AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0
 * falls to zero in the dark and the loop gain varies by less than 1.3 over the
 * range. It also keeps the dark gate drive 0.35 V below AVDD at ff_hot, inside
 * the servo's range. A resistor sets it, because the flicker noise of a mirror
-* sink here came to 5 pA/rtHz at 10 kHz, against 0.33 pA/rtHz for 177 kOhm at
+* sink here came to 7.2 pA/rtHz at 10 kHz, against 0.33 pA/rtHz for 177 kOhm at
 * 85 C.
 XMFLS VIN AMB_MODE FLOOR_T AVSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 m=1 mult=1
 XRFL1 FLOOR_T FLOOR_1 AVSS sky130_fd_pr__res_high_po w=1.41 l=41.5 m=1 mult=1

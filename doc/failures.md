@@ -72,6 +72,7 @@ Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB
 - **Share capacitor shorted in the drawing.** With three units the share capacitor's array had one row, and its top-plate strap fell on the same track as the bottom plate's, so SHARE was tied to AVSS. LVS caught it (signoff/jaspulsetia_amb.toml). Five units give the array two rows.
 - **Held gate pulled by the servo output.** After the hold the servo output falls to AVSS while the LED settles, from 1.3 V in the dark and 0.6 V at 8 uA. Its spine ran beside HOLD's, and the coupling moved the held current enough to put the reading 3.2 mV low in the dark and 4.6 mV high at 8 uA (tb_amb at tt, extracted front end). HOLD's spine now runs beside the static VCP.
 - **Servo gain against slew.** The servo's gain is about 370 (tt), so its offset at the hold grows with the distance of the gate voltage from the servo's balance point, to -1.4 mV in the dark (tt) and -2.9 mV at ff_hot (tb_amb, extracted front end). Folded branches of 1 uA and sinks of 3 uA raised the gain to 1100 and brought the dark residual to -0.4 to -1.1 mV, but a starved branch then slews the 4 pF at 0.75 V/us only, and at 8 uA the null was 60 mV short at the hold (ss_cold) and 33 mV (ss_hot). The branches went back to 3 uA. The hold row stays open.
+- **Noise bench with no way to the held gate.** The noise bench first forced the gate through the hierarchical node XDUT.XAMB.HOLD, which exists in the schematic only, because the extracted block names its inner nets by position. The gate is now the block's port HOLD (AMB_HOLD in JPT_TOP), a test point that nothing outside drives. The bench's first way to the null, a .dc sweep of that node, needed gmin stepping at every point and ran for minutes. It now lets the servo null the 8 uA through a 1 TOhm link in one operating point and then holds that gate drive.
 
 ## Model with the ambient source in the circuit
 
