@@ -351,3 +351,9 @@ figures of those runs are in doc/ambient.md.
        reading. The ramp row runs 5 nA/us from 4 uA.
      - Row amb_ramp (tb_amb), and the played record with 100 and 120 Hz
        flicker in the datasheet's pulsed operation (model figures at tt).
+   * - 35
+     - Sampling ambient, the null path halves Rf without capacitance: 41 deg
+       at ss_hot_lowrc.
+     - high
+     - Open; three fixes traded the hold for margin (failure notes).
+     - Row pm_amb (tb_loop_amb), pending.

@@ -20,7 +20,7 @@ The counts are AMB_CYCLES = 23 and LED_CYCLES = 13, set with the other counts in
 
 - **Source.** Sixteen low-threshold PMOS units from AVDD through 59 kOhm of res_high_po push the cancelling current into VIN. The degeneration sets the source's noise (0.58 pA/rtHz at 85 C) and makes the held current nearly independent of VIN. An NMOS switch in the drain opens when the mode is off, because low-threshold units leak with their gate at AVDD.
 - **Floor.** A 177 kOhm resistor from VIN to AVSS, switched on in the mode, keeps about 2.5 uA in the source. The source's gm_eff then stays within 1.3 over 0 to 8 uA of ambient, and never falls to zero in the dark.
-- **Servo and null path.** A folded cascode with a low-threshold pair senses VOUT - VIN and drives the gate through the hold switch. While it runs, a CMOS switch closes 98 kOhm beside Rf, which halves the feedback resistance and moves the TIA's poles out. The pair is degenerated to about 25 uS, which keeps the loop below the TIA's poles at 10 uA with 4 pF on the gate.
+- **Servo and null path.** A folded cascode with a low-threshold pair senses VOUT - VIN and drives the gate through the hold switch. While it runs, a CMOS switch closes 98 kOhm beside Rf, which halves the feedback resistance and moves the TIA's poles out, but with no capacitance beside it also moves the feedback factor's zero up to the loop's crossover (see the loop's margin under Figures). The pair is degenerated to about 25 uS, which keeps the loop below the TIA's poles at 10 uA with 4 pF on the gate.
 - **Preset.** During FASTCHG the gate first shares its charge with 2 pF kept at AVSS, then a replica of the source at 2 uA pulls it to about the floor's gate drive.
 - **Hold.** C_H is 4 pF of MIM between the gate and AVDD, so supply ripple does not become current. The hold switch is a CMOS pair of two units with one-unit dummies on the hold side. The servo's gain is only about 370, and both its offset at the hold and the coupling of nearby nets into the gate fall with C_H for a given loop crossover, which is why C_H is large. The gate is brought out as HOLD, a test point that only the noise bench drives.
 - **Bias.** The servo's mirrors hang on IBP_1U only in the mode, through a CMOS switch with a pull-down, so the block adds no load to the core's bias with the mode off.
@@ -48,8 +48,15 @@ The noise figures come from tb_amb_noise (`signoff sim ... tb_amb_noise --corner
 
 With 12 uA of ambient, above the range, READY still comes at its count, 4.756 us after PWRUP. The source cancels as much as its gate drive allows and the rest appears at VOUT as photocurrent: nothing at tt, ss_hot_lowrc and ff_hot (within 0.1 uA), 0.78 uA at ss_hot and 1.52 uA at ss_cold, where VOUT - VCM reads 605 mV at READY with the 4 uA LED (tb_amb, same runs).
 
+The TIA's loop while the ambient is sampled (AMB_MODE and AMB_SAMPLE high, FASTCHG and PRECHG low, servo closed) is broken at the OTA's input on the VIN side by tb_loop_amb, row pm_amb. The figures are the runs `signoff sim signoff/jaspulsetia.toml tb_loop_amb --corner C` on the extracted front end at commit a0d9358, one for each corner. The loop crosses over near 1.2 to 1.5 MHz.
+
+| Phase margin (deg) | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| 0 uA of ambient | 52.83 | 60.50 | 57.23 | 43.22 | 59.31 | at least 50 |
+| 8 uA of ambient | 51.44 | 58.30 | 56.03 | 41.24 | 58.30 | at least 50 |
+
 With AMB_EN low, the block pushes at most 0.0049 nA into VIN at any corner (row amb_leak of signoff/jaspulsetia_amb.toml on the same drawing).
 
 ## Open
 
-The hold residual misses its 1 mV row at every corner, and the reading misses 4 mV at 8 uA at tt, ss_hot and ss_hot_lowrc. Both stand in signoff/pending with their worst figures. The attempts behind them are in doc/failures.md: the servo's offset needs more gain without losing slew, and the constant part of the hold step needs the couplings into the held gate cut further.
+The hold residual misses its 1 mV row at every corner, and the reading misses 4 mV at 8 uA at tt, ss_hot and ss_hot_lowrc. The TIA's loop margin while the ambient is sampled misses 50 deg at ss_hot_lowrc (41.24 deg with 8 uA). All three stand in signoff/pending with their worst figures. The attempts behind them are in doc/failures.md: the servo's offset needs more gain without losing slew, and the constant part of the hold step needs the couplings into the held gate cut further. The margin needs a capacitance beside the null path. With 2 pF there the margin was met, but the servo, which senses across the same network, slowed and left about 20 mV at the hold; the servo retunes tried with less capacitance either stayed under 50 deg or read worse.

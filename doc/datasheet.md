@@ -153,6 +153,9 @@ With AMB_EN high the front end cancels up to 8 uA of ambient light at VIN before
 | Input-referred noise at 10 kHz, 8 uA held, its shot noise excluded | 1.12 pA/rtHz (ss_hot_lowrc) | 1.2 pA/rtHz |
 | AVDD current with 8 uA held, after READY | 104 to 114 uA | |
 | Current into VIN with the mode off | 0.0049 nA | 1 nA |
+| TIA loop phase margin while the ambient is sampled, 0 and 8 uA | 41.24 deg (ss_hot_lowrc, 8 uA) | at least 50 deg |
+
+The loop margin comes from tb_loop_amb on the extracted front end at commit a0d9358 and misses at ss_hot_lowrc only (51.44 deg at tt); it stands in signoff/pending, and doc/ambient.md gives it at each corner.
 
 Above the range (12 uA), READY still rises at its count and the source cancels as much as its gate drive allows, so the rest appears at VOUT as photocurrent: up to 1.52 uA at ss_cold, none at tt.
 

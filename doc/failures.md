@@ -73,6 +73,12 @@ Figures in this section come from the dev deck of the mode (JPT_TOP with JPT_AMB
 - **Held gate pulled by the servo output.** After the hold the servo output falls to AVSS while the LED settles, from 1.3 V in the dark and 0.6 V at 8 uA. Its spine ran beside HOLD's, and the coupling moved the held current enough to put the reading 3.2 mV low in the dark and 4.6 mV high at 8 uA (tb_amb at tt, extracted front end). HOLD's spine now runs beside the static VCP.
 - **Servo gain against slew.** The servo's gain is about 370 (tt), so its offset at the hold grows with the distance of the gate voltage from the servo's balance point, to -1.4 mV in the dark (tt) and -2.9 mV at ff_hot (tb_amb, extracted front end). Folded branches of 1 uA and sinks of 3 uA raised the gain to 1100 and brought the dark residual to -0.4 to -1.1 mV, but a starved branch then slews the 4 pF at 0.75 V/us only, and at 8 uA the null was 60 mV short at the hold (ss_cold) and 33 mV (ss_hot). The branches went back to 3 uA. The hold row stays open.
 - **Noise bench with no way to the held gate.** The noise bench first forced the gate through the hierarchical node XDUT.XAMB.HOLD, which exists in the schematic only, because the extracted block names its inner nets by position. The gate is now the block's port HOLD (AMB_HOLD in JPT_TOP), a test point that nothing outside drives. The bench's first way to the null, a .dc sweep of that node, needed gmin stepping at every point and ran for minutes. It now lets the servo null the 8 uA through a 1 TOhm link in one operating point and then holds that gate drive.
+- **TIA loop margin while the ambient is sampled.** The null path's 98 kOhm beside Rf halves the feedback resistance with no capacitance beside it, so the zero of the feedback factor moves from about 0.5 to about 1 MHz, next to the loop's crossover near 1.4 MHz. No bench broke the loop in the mode, and the plan's review took the null path only to move the TIA's poles out. tb_loop_amb (row pm_amb, extracted front end, commit a0d9358) reads 41.24 deg at ss_hot_lowrc with 8 uA and 43.22 without, 51.44 deg at tt, against 50. A run with C_H at 2000 units, which freezes the servo at MHz, gives 51.3 deg at ss_hot_lowrc on the schematic, so about 8 deg go to the servo's integrating path at VIN and the rest to the null path's zero. Three changes were tried, and none landed:
+  - a MIM capacitor of 10 units (2 pF) from the switch side of the null string to VOUT, drawn and extracted (DRC and LVS passed, amb_leak 0.0049 nA): pm_amb 55.82 deg at worst (ss_hot_lowrc), 63.85 at tt; but the servo senses VOUT - VIN across a network whose pole now has the time constant of the zero the TIA needs, its envelope slowed from about 0.36 to 0.6 us at ss_hot, and at 8 uA the null rang past zero. amb_hold went to 22.07 mV at ss_cold, 20.51 at ss_hot and 21.21 at ff_hot (from 1.72, 3.30 and 2.87), and amb_read to 35.49 mV at ss_cold (from 2.35); amb_ramp, met before, read 9.57 mV at ss_cold (tb_amb at each corner, extracted front end). 5, 13 and 15 units on the schematic gave 53.7, 60.9 and 61.4 deg at ss_hot_lowrc, and 5 units still left -7.5 mV at the hold at ss_hot with 8 uA;
+  - 10 units with a zero in the servo, 6 or 8 res_high_po units in series with C_H and a PMOS that bypasses them after the hold (schematic, ss_hot, 8 uA): the hold read +13.3 and +19.6 mV and the reading +25 and +48 mV, because the slew current through the zero resistor and the servo's proportional gain near the TIA's crossover moved the gate;
+  - the servo retuned around 4 to 10 units: degeneration of 3 or 4 units, a tail of 6 to 8 uA with the sinks raised, C_H of 6 to 8 pF, a preset replica of 4 or 5 uA (schematic, ss_hot, 8 uA). The reading errors ran from -26.1 to +5.1 mV; the best, 4 units with a 6 uA tail, read +2.49 mV at 50.9 deg on the schematic, about 48 deg once extracted, and 6 units with a 6 uA tail read +4.46 mV at 54.35 deg.
+
+  No change kept the mode's rows within a tenth of their figures while bringing the margin to 50 deg extracted, so the circuit is unchanged and pm_amb stands in signoff/pending with its best figure. A capacitance beside the null path would need a servo whose sensed voltage does not pass through it; no such servo was tried.
 
 ## Model with the ambient source in the circuit
 
