@@ -80,7 +80,7 @@ READY rises 1.755 to 1.875 us after PWRUP at every corner and both clock phases,
 |---|---|---|
 | AVDD, AVSS | supply | 1.7 to 1.9 V, for every block and the sequencer |
 | IBP_1U | input | 1 uA sourced by an outside PMOS mirror, gated outside while powered down |
-| PWRUP | input | high powers the front end up, asynchronous to CLK |
+| PWRUP | input | high powers the front end up, asynchronous to CLK; must stay low until AVDD is within 1.7 to 1.9 V, because a wake-up started on a rising supply can raise READY before VOUT has settled |
 | CLK | input | 8 MHz clock of the sequencer |
 | VIN | input | photodiode cathode, held at VCM by the loop and at AVSS while powered down |
 | VOUT | output | VCM + Iph * Rf, held at AVSS while powered down |

@@ -30,7 +30,7 @@ Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on befo
 | Loop phase margin | deg | at least 50 | 66.3 | 70.5 | 69.0 | 59.0 | 70.7 |
 | Input-referred noise at 10 kHz | pA/rtHz | at most 0.8 | 0.542 | 0.483 | 0.540 | 0.659 | 0.528 |
 | Deviation from a line, 0 to 8 uA | % | at most 0.5 | 0.0002 | 0.0002 | 0.0003 | 0.0003 | 0.0002 |
-| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step | us | at most 5 (stretch 2) | 1.13 | 1.55 | 1.24 | 1.14 | 0.99 |
+| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step, first CLK edge 5 ns after PWRUP | us | at most 5 (stretch 2) | 1.13 | 1.55 | 1.24 | 1.14 | 0.99 |
 | Wake-up, light on before PWRUP | us | at most 5 | 1.17 | 1.83 | 1.61 | 1.36 | 1.70 |
 | PWRUP to READY, every case | us | at most 2 | 1.875 | 1.875 | 1.875 | 1.875 | 1.875 |
 | VOUT error from READY on, light steps | mV | at most 4 | 0.76 | 3.40 | 0.92 | 0.59 | 2.82 |

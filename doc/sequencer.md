@@ -6,7 +6,7 @@ jpt_seq counts clocks from the release of PWRUP. It holds PRECHG high for the VI
 
 | Port | Direction | Description |
 |---|---|---|
-| PWRUP | input | High powers the front end up. Asynchronous to CLK, and low clears every flop |
+| PWRUP | input | High powers the front end up. Asynchronous to CLK, and low clears every flop. Must stay low until AVDD is within 1.7 to 1.9 V, because a wake-up started on a rising supply can raise READY before VOUT has settled |
 | CLK | input | 8 MHz clock, free-running |
 | AMB_EN | input | High selects the ambient-light mode for the next wake-up. Read while PWRUP is low and ignored while it is high |
 | READY | output | High from READY_CYCLES clocks after the release (AMB_CYCLES + 1 + LED_CYCLES in the mode) until PWRUP falls |
