@@ -24,7 +24,7 @@ The circuit is SPICE on the kit's devices, hand-written except JPT_VCM, whose re
 
 ## Results
 
-The table below is the output of `signoff run signoff/jaspulsetia.toml` in the clean-clone CI run of commit 96d3aa1 (.ci/run with an empty HOME, 8 cores, 39.8 minutes), whose verdict is SIGNOFF OPEN. Every row of the specification is met at every corner except the model's settling time at ff_hot (10.76 % against 10 %). Open, and listed in signoff/pending with their figures, are that row, the energy of a reading at the late clock phase, and three rows of the ambient-light mode: the residual at the hold, and the reading at 8 uA at tt, ss_hot and ss_hot_lowrc. The four planted faults of this configuration are caught, rf_short_unit by the drawing script of JPT_FB, which refuses the broken string. The four drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS in the same run): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows), signoff/jaspulsetia_fb.toml (Rf at 1 kHz), signoff/jaspulsetia_vcm.toml (VCM / AVDD) and signoff/jaspulsetia_amb.toml (the source's leakage into VIN with the mode off).
+The table below is the output of `signoff run signoff/jaspulsetia.toml` in the clean-clone CI run of commit 2ebf9d5 (.ci/run with an empty HOME, 8 cores, 71.2 minutes), whose verdict is SIGNOFF OPEN. Every row of the specification is met at every corner except the model's settling time at ff_hot (10.76 % against 10 %). Open, and listed in signoff/pending with their figures, are that row, the energy of a reading at the late clock phase, and four rows of the ambient-light mode: the residual at the hold, the reading at 8 uA at tt, ss_hot and ss_hot_lowrc at both clock phases, and the TIA loop's phase margin while the ambient is sampled at ss_hot_lowrc (41.2 deg against 50). The four planted faults of this configuration are caught, rf_short_unit by the drawing script of JPT_FB, which refuses the broken string. The four drawn blocks are simulated as extracted by Magic (capacitance only) with the wiring between them, and only the sequencer's cells as schematics, which is why signoff marks the rows that use them "on the schematic". Each row is judged at every corner (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_hot) unless the specification names fewer (the active current and the reading at tt, the logic rows at one setting), and "Worst" gives its worst figure and where. Each drawn block also passes its own configuration (SIGNOFF PASS in the same run): signoff/jaspulsetia_core.toml (DRC, LVS, extraction and the OTA's open-loop rows), signoff/jaspulsetia_fb.toml (Rf at 1 kHz), signoff/jaspulsetia_vcm.toml (VCM / AVDD) and signoff/jaspulsetia_amb.toml (the source's leakage into VIN with the mode off).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,6 +69,7 @@ The table below is the output of `signoff run signoff/jaspulsetia.toml` in the c
 | VOUT - VCM at the fall of AMB_SAMPLE, 0 to 8 uA of ambient | at most 1 | 3.2953 | mV | ss_hot | 1.3979 | 3.2953 | missed on the schematic |
 | The reading with the ambient ramping at 5 nA/us from 4 uA | at most 4 | 3.6701 | mV | tt | 1.6824 | 3.6701 | met on the schematic |
 | PWRUP to READY with 12 uA of ambient, above the range | at most 5 | 4.7557 | us | ss_cold | 4.7557 | 4.7557 | met on the schematic |
+| Loop phase margin while the ambient is sampled, null path closed, 0 and 8 uA of ambient | at least 50 | 41.242 | deg | ss_hot_lowrc i_amb=8u | 41.242 | 60.496 | missed |
 | Input-referred noise at 10 kHz with 8 uA of ambient held, its shot noise excluded | at most 1.2 | 1.1226 | pA/rtHz | ss_hot_lowrc | 0.83618 | 1.1226 | met |
 | Model settling time in the ambient-light mode against the transistors at the same corner, 4 uA of ambient and a 4 uA LED step | at most 10 | 0.13538 | % | ff_hot | 0.029224 | 0.13538 | met |
 
@@ -93,7 +94,7 @@ The ADC's sampling switch must close no later than PWRUP rises and may open to s
 
 ## Ambient-light mode
 
-With AMB_EN high, JPT_AMB measures the ambient light at every wake-up with the LED off and holds a current that cancels it at VIN. A servo nulls VOUT - VIN through a low-threshold PMOS source while a null path halves the TIA's feedback resistance, the gate is held on 4 pF when AMB_SAMPLE falls 23 counts after the release, LED_ON rises one count later and READY 13 counts after that, 4.755 to 4.874 us after PWRUP. With AMB_EN low the block is off, draws nothing, and every row above holds with it in place. doc/ambient.md describes the mode and gives its figures.
+With AMB_EN high, JPT_AMB measures the ambient light at every wake-up with the LED off and holds a current that cancels it at VIN. A servo nulls VOUT - VIN through a low-threshold PMOS source while a null path halves the TIA's feedback resistance, the gate is held on 4 pF when AMB_SAMPLE falls 23 counts after the release, LED_ON rises one count later and READY 13 counts after that, 4.755 to 4.874 us after PWRUP. With AMB_EN low the block is off, draws nothing, and every row above holds with it in place. While the ambient is sampled the null path halves the feedback resistance, and the TIA loop keeps 41.2 to 60.5 deg of phase margin over the corners (tb_loop_amb, row pm_amb, open at ss_hot_lowrc). doc/ambient.md describes the mode and gives its figures.
 
 ## Use
 

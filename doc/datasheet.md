@@ -1,6 +1,6 @@
 # jaspulsetia datasheet
 
-jaspulsetia is a duty-cycled transimpedance front end for a photodiode on SKY130. It wakes from PWRUP, settles VOUT = VCM + Iph * Rf within 4 mV, raises READY for the ADC 1.755 to 1.875 us after PWRUP and goes back to sleep between LED pulses. All figures below come from ngspice runs of the kit's devices, with the three drawn blocks JPT_CORE, JPT_FB and JPT_VCM simulated as extracted by Magic (capacitance only), the wiring between them from the floorplan's extraction and the sequencer's cells as schematics, unless a table says it comes from the model. Each table names the run that made it.
+jaspulsetia is a duty-cycled transimpedance front end for a photodiode on SKY130. It wakes from PWRUP, settles VOUT = VCM + Iph * Rf within 4 mV, raises READY for the ADC 1.755 to 1.875 us after PWRUP and goes back to sleep between LED pulses. All figures below come from ngspice runs of the kit's devices, with the drawn blocks simulated as extracted by Magic (capacitance only), the wiring between them from the floorplan's extraction and the sequencer's cells as schematics, unless a table says it comes from the model. Each table names the run that made it.
 
 ## Operating conditions
 
@@ -19,7 +19,7 @@ Corners are those of the sign-off: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high p
 
 ## Characteristics
 
-The table is from `signoff run signoff/jaspulsetia.toml` (extracted front end). The active AVDD current is 89.0 uA at tt (tb_idd, limit 160 uA), the reading at READY at tt is 98.5 kOhm for the 4 uA step (tb_wake, limit 95 to 105 kOhm), and the untrimmed output offset over 30 fixed mismatch seeds at tt lies between -2.56 and 2.79 mV with 2.79 mV at 3 sigma (tb_offset, stretch limit 10 mV). Without mismatch the offset is 0.030 mV (vos_sys_mv of the same bench).
+The table is from `signoff run signoff/jaspulsetia.toml` in the clean-clone CI run of commit 2ebf9d5, the run of the README's table (extracted front end with JPT_AMB, mode off). The active AVDD current is 88.9 uA at tt (tb_idd, limit 160 uA), the reading at READY at tt is 98.5 kOhm for the 4 uA step (tb_wake, limit 95 to 105 kOhm), and the untrimmed output offset over 30 fixed mismatch seeds at tt lies between -2.56 and 2.79 mV with 2.79 mV at 3 sigma (tb_offset, stretch limit 10 mV). Without mismatch the offset is 0.030 mV (vos_sys_mv of the same bench).
 
 Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on before PWRUP, the first CLK edge 5 ns after PWRUP or 1 ns before it), the table gives the worst case at each corner.
 
@@ -30,19 +30,21 @@ Where a row runs several cases (light steps of 1, 4 and 8 uA, 4 and 8 uA on befo
 | Loop phase margin | deg | at least 50 | 66.3 | 70.5 | 69.0 | 59.0 | 70.7 |
 | Input-referred noise at 10 kHz | pA/rtHz | at most 0.8 | 0.542 | 0.483 | 0.540 | 0.659 | 0.528 |
 | Deviation from a line, 0 to 8 uA | % | at most 0.5 | 0.0002 | 0.0002 | 0.0003 | 0.0003 | 0.0002 |
-| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step, first CLK edge 5 ns after PWRUP | us | at most 5 (stretch 2) | 1.13 | 1.55 | 1.24 | 1.14 | 0.99 |
-| Wake-up, light on before PWRUP | us | at most 5 | 1.17 | 1.83 | 1.61 | 1.36 | 1.70 |
+| Wake-up, PWRUP to VOUT within 4 mV, 4 uA step, first CLK edge 5 ns after PWRUP | us | at most 5 (stretch 2) | 1.10 | 1.51 | 1.17 | 1.19 | 0.97 |
+| Wake-up, light on before PWRUP | us | at most 5 | 1.14 | 1.83 | 1.59 | 1.37 | 1.68 |
 | PWRUP to READY, every case | us | at most 2 | 1.875 | 1.875 | 1.875 | 1.875 | 1.875 |
-| VOUT error from READY on, light steps | mV | at most 4 | 0.76 | 3.40 | 0.92 | 0.59 | 2.82 |
-| VOUT - VCM error from READY on, light steps | mV | at most 4 | 0.81 | 3.41 | 1.00 | 0.61 | 2.93 |
-| VOUT error from READY on, light on before PWRUP | mV | at most 4 | 0.75 | 3.30 | 0.79 | 0.40 | 1.65 |
-| VOUT - VCM error from READY on, light on before PWRUP | mV | at most 4 | 0.81 | 3.30 | 0.78 | 0.38 | 1.60 |
-| Rejection of AVDD in VOUT - VCM at 100 kHz | dB | at least 11 | 12.6 | 11.7 | 11.4 | 13.4 | 11.4 |
-| Powered-down AVDD current | uA | at most 0.5 | 0.0017 | 0.0015 | 0.0016 | 0.0016 | 0.0080 |
+| VOUT error from READY on, light steps | mV | at most 4 | 0.76 | 3.40 | 0.91 | 0.54 | 2.87 |
+| VOUT - VCM error from READY on, light steps | mV | at most 4 | 0.81 | 3.41 | 0.99 | 0.55 | 2.98 |
+| VOUT error from READY on, light on before PWRUP | mV | at most 4 | 0.76 | 3.29 | 1.15 | 0.49 | 1.61 |
+| VOUT - VCM error from READY on, light on before PWRUP | mV | at most 4 | 0.81 | 3.30 | 1.14 | 0.47 | 1.70 |
+| Rejection of AVDD in VOUT - VCM at 100 kHz | dB | at least 11 | 12.5 | 11.7 | 11.4 | 13.4 | 11.4 |
+| Powered-down AVDD current | uA | at most 0.5 | 0.0023 | 0.0019 | 0.0022 | 0.0022 | 0.0118 |
 | AVDD current, CLK stopped | uA | at most 160 | 88.9 | 83.4 | 86.4 | 89.4 | 93.6 |
-| Model against transistors, wake-up | % | at most 10 | 0.4 | 0.4 | 3.0 | 0.7 | 7.9 |
+| Model against transistors, wake-up | % | at most 10 | 2.62 | 2.35 | 2.87 | 4.53 | 10.76 (missed) |
 
-The model's settling is within 7.9 % of the transistors at every corner on the extracted front end (doc/model.md). The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
+With the first CLK edge 1 ns before PWRUP instead, the wake-up with the 4 uA step settles later at ss_cold, ss_hot and ff_hot (1.74, 1.43 and 1.34 us, case t_edge=-1n of tb_wake in the same run), earlier at tt and ss_hot_lowrc, and within the limits of 5 us and the stretch 2 us at both phases.
+
+The model's settling row is missed at ff_hot, 10.76 % against 10 %, and stands in signoff/pending; it is met at the other corners (doc/model.md). The circuit's own rows hold at every corner. The least margin is that of the reading at ss_cold (3.4 mV of 4 mV, 8 uA with the late clock phase), which was 1.8 mV with JPT_FB and JPT_VCM as schematics, because the drawn blocks add 0.16 pF to Cf and 2.3 pF to C_VCM.
 
 The crossings of the ranges outside these corners (slow with low passives at 0 C, fast and hot at 1.7 V, fast with low passives at 0 C and 85 C, fast and cold at 1.9 V, slow and cold at 1.9 V) are run by `make crossings` and recorded in crossings/results.md.
 
@@ -161,14 +163,14 @@ Above the range (12 uA), READY still rises at its count and the source cancels a
 
 ## Power-down
 
-While PWRUP is low every current source is off and the sequencer's clock stops at its root gate, so no flop toggles. VOUT, VIN and VCM are held at AVSS, every divider of JPT_VCM rests at AVSS through its head and the timer is discharged. OUT_SRC and BP_SRC, the sources of the core's cascodes, are clamped to AVDD. The powered-down AVDD current includes the sequencer's routed netlist as kit-cell transistors with CLK running. At ff_hot, the worst corner, tb_pd reads:
+While PWRUP is low every current source is off and the sequencer's clock stops at its root gate, so no flop toggles. VOUT, VIN and VCM are held at AVSS, every divider of JPT_VCM rests at AVSS through its head and the timer is discharged. OUT_SRC and BP_SRC, the sources of the core's cascodes, are clamped to AVDD. The powered-down AVDD current includes the sequencer's routed netlist as kit-cell transistors with CLK running. At ff_hot, the worst corner, tb_pd reads in the clean-clone CI run of commit 2ebf9d5, the run of the Characteristics table:
 
 | Node | Voltage |
 |---|---|
 | VIN, VOUT, VCM | below 1.1 uV |
 | FAST_TOP, FAST_MID, FAST_BOTTOM, PRE_MID, REPLICA, TIMER | below 0.4 uV |
 | OUT_SRC, BP_SRC | 1.9 V (AVDD) |
-| Powered-down AVDD current | 0.0080 uA |
+| Powered-down AVDD current | 0.0118 uA |
 
 ## Layout
 
