@@ -288,8 +288,8 @@ read_settled_lit, at every corner.
 With the whole front end extracted, the model's settling row first missed at
 ss_hot_lowrc (36 %) and ff_hot (14 %). The model gave VCM the wake charge of
 VIN. With the charge of VCM fitted to the balanced core's own VCM, the row is
-met at every corner but ff_hot, where it reads 10.76 % against 10 % since
-JPT_AMB joined the front end, and stands in signoff/pending (`signoff run
+met at every corner but ff_hot, where it has read 10.76 % against 10 %
+since JPT_AMB joined the front end, and stands in signoff/pending (`signoff run
 signoff/jaspulsetia.toml` in the clean-clone CI run of commit 2ebf9d5,
 extracted front end; doc/model.md).
 
