@@ -94,7 +94,7 @@ The ADC's sampling switch must close no later than PWRUP rises and may open to s
 
 ## Ambient-light mode
 
-With AMB_EN high, JPT_AMB measures the ambient light at every wake-up with the LED off and holds a current that cancels it at VIN. A servo nulls VOUT - VIN through a low-threshold PMOS source while a null path halves the TIA's feedback resistance, the gate is held on 4 pF when AMB_SAMPLE falls 23 counts after the release, LED_ON rises one count later and READY 13 counts after that, 4.755 to 4.874 us after PWRUP. With AMB_EN low the block is off, draws nothing, and every row above holds with it in place. While the ambient is sampled the null path halves the feedback resistance, and the TIA loop keeps 41.2 to 60.5 deg of phase margin over the corners (tb_loop_amb, row pm_amb, open at ss_hot_lowrc). doc/ambient.md describes the mode and gives its figures.
+With AMB_EN high, JPT_AMB measures the ambient light at every wake-up with the LED off and holds a current that cancels it at VIN. A servo nulls VOUT - VIN through a low-threshold PMOS source while a null path halves the TIA's feedback resistance, the gate is held on 4 pF when AMB_SAMPLE falls 23 counts after the release, LED_ON rises one count later and READY 13 counts after that, 4.755 to 4.874 us after PWRUP. With AMB_EN low the block is off, draws nothing, and every row above holds with it in place. While the ambient is sampled the null path halves the feedback resistance, and the TIA loop keeps 41.2 to 60.5 deg of phase margin over the corners (tb_loop_amb, row pm_amb of the table above, open at ss_hot_lowrc). doc/ambient.md describes the mode and gives its figures.
 
 ## Use
 

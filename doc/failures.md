@@ -56,7 +56,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
   With the VCM charge alone, the replay put the row at 0.4 to 7.9 % over the five corners.
 - **Model bench timed out on a loaded machine.** Each deck of tb_model had a time limit of 8 minutes. In a CI run that shared the machine with other simulations, the VCM deck took longer at every corner and model_settle gave no value. The decks now run to the end, and only the bench's limit in the models configuration (20 minutes) stops a stuck run.
-- **Mode bench near its time limit.** tb_amb runs its nine cases of a corner in one deck, with a limit of 20 minutes. In the clean-clone CI run of 96d3aa1 a corner took about 9 minutes, but in that of 2ebf9d5 the same decks took up to 18.7 minutes, and every bench ran at about half the speed (tb_wake 155 against 94 core-minutes). The bench passed, but a slower machine would have stopped it and failed the configuration. The limit, which only stops a stuck run, is now 40 minutes, as for tb_model.
+- **Mode bench near its time limit.** tb_amb runs its nine cases of a corner in one deck, with a limit of 20 minutes. In the clean-clone CI run of 96d3aa1 a corner took about 9 minutes, but in that of 2ebf9d5 the same decks took up to 18.7 minutes, and every bench ran at about half the speed (tb_wake 155 against 94 core-minutes). Why is not known; the one reading taken, during the next CI run, showed a load average of 13 on the 8 cores. The bench passed, but a run 7 % slower would have been stopped and failed the configuration. The limit, which only stops a stuck run, is now 40 minutes, as for tb_model.
 - **Floating dummy poly.** The row-end dummies were left floating, which put 32 nodes with only a 1e15 Ohm path into the extracted netlist. Each dummy is now tied to its row's body through a poly contact to the tap strip.
 
 
